@@ -1,0 +1,69 @@
+# Pertherm: build and run. `make typ` runs the whole probe at typical; `make check` is the
+# project's test command (build, own tests, sign-off, pending list).
+SHELL   := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+PYTHON  ?= python3
+CONFIG  := signoff/pertherm.toml
+LEAVES  := pt_bias pt_mirror pt_tcell pt_tnand pt_rcell pt_buf
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+RANGE   ?= lo
+
+.PHONY: all netlist typ corners mc test check layout model datasheet sweep pending clean
+
+all: netlist
+
+RTL     := rtl/pt_ctrl.sv rtl/pt_ring_counter.sv rtl/pt_sync.sv
+
+netlist: $(NETLISTS) build/rtl/pt_ctrl.vvp
+
+# pt_ctrl compiled for d_cosim (the probe bench runs it in Icarus).
+build/rtl/pt_ctrl.vvp: $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -s pt_ctrl -o $@ $(RTL)
+
+# xschem needs a ~/.xschem folder or it may exit 1 with no netlist (CI's HOME is empty).
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
+	@test -s $@ || { echo "netlist of $* is empty"; exit 1; }
+	@grep -q '^\*\*\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit $*"; exit 1; }
+
+# The whole probe at typical: pt_analog in transistors, pt_ctrl through d_cosim.
+typ: netlist
+	signoff sim $(CONFIG) probe --corner typical
+
+# One bias range at every corner: RANGE=lo or RANGE=hi.
+corners: netlist
+	@case "$(RANGE)" in lo) r=0;; hi) r=1;; *) echo "RANGE must be lo or hi"; exit 1;; esac; \
+	signoff sim $(CONFIG) corners --at range=$$r
+
+# Mismatch: the ring frequencies at 27 C and 1.2 V over the rows' 30 samples.
+mc: netlist
+	signoff sim $(CONFIG) tmc --corner typical --samples 30
+
+# The project's own tests: measurement code, the logic's bench and reset test.
+test: netlist
+	$(PYTHON) -m pytest -q tests
+
+# The test command: build, own tests, sign-off whole, the pending list.
+check: test
+	signoff run $(CONFIG)
+	@$(MAKE) --no-print-directory pending
+
+pending:
+	@echo "== signoff/pending: open items (each stays until it is built and met) =="
+	@cat signoff/pending
+
+layout:
+	@echo "make layout: not built yet (the drawn core is on signoff/pending)"; exit 1
+model:
+	@echo "make model: not built yet (the model is on signoff/pending)"; exit 1
+datasheet:
+	@echo "make datasheet: not built yet (the datasheet is on signoff/pending)"; exit 1
+sweep:
+	@echo "make sweep: not built yet (the supply and temperature surface is on signoff/pending)"; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,33 @@
+* corners: one bias range (range = 0 low, 1 high) at the corner's process, supply and
+* temperature: ring frequencies and the analog supply current. Run by `make corners RANGE=lo|hi`.
+* pt_analog in transistors; RANGE and EN behind 2 kohm with 200 ps edges; ring clocks loaded
+* by their counters' clock nets (20 fF).
+.include spice/pt_analog.spice
+.include spice/pt_tring.spice
+.include spice/pt_rring.spice
+.param range=0
+vdd  vdd 0 {vdd}
+vmid mid 0 {vdd/2}
+vrg  rg_s 0 {range*vdd}
+rrg  rg_s rg 2k
+ven  en_s 0 pwl(0 0 0.2u 0 0.2002u {vdd})
+ren  en_s en 2k
+xdut vdd 0 rg en tclk rclk pt_analog
+xct  tclk 0 cparasitic c=20f
+xcr  rclk 0 cparasitic c=20f
+.control
+save v(tclk) v(rclk) v(mid) i(vdd)
+tran 0.1n 2u
+meas tran t1 when v(tclk)=v(mid) rise=1 td=0.7u
+meas tran t3 when v(tclk)=v(mid) rise=3 td=0.7u
+meas tran r1 when v(rclk)=v(mid) rise=1 td=0.7u
+meas tran r9 when v(rclk)=v(mid) rise=9 td=0.7u
+meas tran iavg avg i(vdd) from=1u to=2u
+let ft = 2/(t3-t1)/1e6
+let fr = 8/(r9-r1)/1e6
+let idd = -iavg*1e6
+echo "ft_mhz = $&ft"
+echo "fr_mhz = $&fr"
+echo "idd_ua = $&idd"
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Pertherm measurement scripts: product code that the benches call after ngspice runs."""

@@ -1,0 +1,34 @@
+* pt_tring: temperature ring of Pertherm.
+* Five pt_tcell (two starved inverters each, one starving pair shared) and one pt_tnand:
+* 11 inversions. EN = 1 runs the ring; EN = 0 stops it with OUT high.
+* OUT (the enable stage's output) drives one pt_buf outside this cell. Every other stage
+* output carries an equal dummy load: the gates of pt_buf's input devices with source and
+* drain tied to their rail (no current); pt_tcell holds the dummy of its internal node.
+* Wire loads are estimates (cparasitic): 1 fF on each stage net, 3 fF more on the loop-back
+* net N5, which runs the length of the ring back to the enable stage. Remove them once drawn.
+.subckt pt_tring VDD VSS VBP VBN EN OUT
+XEN VDD VSS VBP VBN EN N5 OUT pt_tnand
+XS1 VDD VSS VBP VBN OUT N1 pt_tcell
+XS2 VDD VSS VBP VBN N1 N2 pt_tcell
+XS3 VDD VSS VBP VBN N2 N3 pt_tcell
+XS4 VDD VSS VBP VBN N3 N4 pt_tcell
+XS5 VDD VSS VBP VBN N4 N5 pt_tcell
+* dummy loads, equal to pt_buf's input (PMOS 0.75u, NMOS 0.5u, L 0.13u)
+XDP1 VDD N1 VDD VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
+XDN1 VSS N1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XDP2 VDD N2 VDD VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
+XDN2 VSS N2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XDP3 VDD N3 VDD VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
+XDN3 VSS N3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XDP4 VDD N4 VDD VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
+XDN4 VSS N4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XDP5 VDD N5 VDD VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
+XDN5 VSS N5 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+* estimated wire loads
+XW0 OUT VSS cparasitic c=1f
+XW1 N1 VSS cparasitic c=1f
+XW2 N2 VSS cparasitic c=1f
+XW3 N3 VSS cparasitic c=1f
+XW4 N4 VSS cparasitic c=1f
+XW5 N5 VSS cparasitic c=4f
+.ends pt_tring

@@ -1,0 +1,100 @@
+# pt_ctrl: conversion control
+
+Synthesisable SystemVerilog for sg13g2_stdcell: `rtl/pt_ctrl.sv` (top), `rtl/pt_ring_counter.sv`
+(one per ring), `rtl/pt_sync.sv` (two-flop synchroniser). Bench: `bench/logic/tb_pt_ctrl.sv`
+(self-checking, behavioural rings) and `bench/logic/tb_pt_ctrl_reset.sv` (reset test), run by
+`tests/test_logic.py`.
+
+## Ports
+
+| port | dir | meaning |
+|---|---|---|
+| clk | in | host clock, 50 MHz nominal |
+| rst_n | in | reset, active low: asserted asynchronously, released through two flops |
+| start | in | level: a conversion starts on a rising clk edge with start high and busy low |
+| win_long | in | window: 0 = 256 clk cycles, 1 = 4096; latched at start |
+| range_hi | in | bias range of the temperature ring; latched at start |
+| tclk, rclk | in | temperature and reference ring clocks |
+| ring_en | out | enable of both rings |
+| range | out | latched range_hi, steady while busy |
+| busy | out | high from the accepted start until ring_en has dropped |
+| scan_out | out | the frame register's MSB (a flop output) |
+| scan_en | in | shift the frame on each rising clk edge |
+| scan_in | in | enters the frame's LSB (for a chained path) |
+
+## Sequence (clk cycles)
+
+1. Idle, start high: busy rises; range_hi and win_long are latched; the ring domains' clear is
+   asserted (both counters, their carries, flags and window synchronisers, asynchronously: with
+   the rings stopped a synchronous clear would never act).
+2. The clear is held until ring_en has been low for `RING_OFF_MIN` = 64 cycles (counted from
+   ring_en's fall, or from reset release), then released; ring_en rises on the next edge. The
+   ring domains are thus released while their rings are stopped, and ring_en is low for at
+   least 64 cycles before every rise, the first after reset and back-to-back starts included
+   (by construction 66; the bench's shortest is 66). At 1.5 MHz an edge takes 333 ns around the
+   ring; 64 cycles are 1.28 us.
+3. `SETTLE_CYCLES` = 128 cycles (2.56 us) for the mirror to settle after a range change.
+4. The window is open for exactly 256 or 4096 cycles (a clk-domain flop).
+5. Drain: each ring domain reports (ack) from the time it sees the window open until it has
+   seen it closed and its last registered carry has landed; pt_ctrl waits, through a two-flop
+   synchroniser per ring, for each report to have risen and fallen again. After
+   `TIMEOUT_CYCLES` = 1024 cycles (20.48 us) without both, the timeout bit is set (dead ring,
+   or a ring that stopped in mid-window).
+6. The frame loads from the counters, which are still by then.
+7. ring_en and busy drop together on the next edge. With start still high, the next conversion
+   is accepted on the edge after and goes on with step 1.
+
+Short-window conversion at 50 MHz with live rings: about 66 + 1 + 128 + 256 + 5 to 10 + 2
+cycles, about 9.1 us from start to the end of busy, with 64 more cycles of ring_en low before
+the next rise. start is ignored while busy; range and win_long changes while busy wait for the
+next start.
+
+## Counters
+
+Each ring drives its own `pt_ring_counter`: the window passes a two-flop synchroniser clocked
+by the ring, so both window edges see the same delay and a count is off by at most one edge.
+The carry is pipelined (review R5): a 4-bit low stage counts while the synchronised window is
+high; its wrap is registered and lands in a 6-bit middle stage one ring edge later, whose wrap
+is registered again and lands in a 6-bit top stage. Only the low stage is gated by the
+window; carries always land, and ack falls one ring edge after the last one. Saturation is
+judged on the completed value: a carry into an all-ones top stage sets the counter's overflow,
+and the reported count is then 65535. overflow in the frame is the OR of both counters.
+
+## Frame and scan
+
+36 bits, shifted MSB first: `{count_t[15:0], count_r[15:0], range_hi, win_long, overflow,
+timeout}` (bit 35 = count_t[15], bit 0 = timeout). The frame loads one edge before busy falls;
+a load wins over a shift on the same edge.
+
+scan_out is frame bit 35, so it shows count_t[15] as soon as the frame is loaded, and with it
+when scan_en rises. Each rising clk edge that samples scan_en high shifts by one: the first
+such edge (the first rising edge after scan_en goes high, when the host drives scan_en on a
+falling edge) moves bit 34 to scan_out. Sample scan_out before each rising edge (e.g. on the
+falling edge, or 5 ns before the rising one): sample n (n = 0 before the first shift) is frame
+bit 35 - n, for n = 0 to 35; sample 36 + j is the scan_in value taken at shifting edge j + 1.
+The frame is not restored by shifting: read it once, or chain it back through scan_in.
+
+## Timing assumptions
+
+- start, range_hi, win_long, scan_en and scan_in are synchronous to clk (set on the falling
+  edge by the bench). tclk and rclk are asynchronous to clk and to each other.
+- clk: the long window at 400 MHz counts 32768 at 50 MHz and 65536 at 25 MHz, so a 400 MHz ring
+  saturates only for clk at or below 25 MHz (the bench shows 65530 without overflow at
+  25 MHz with 399.963 MHz, and saturation at 20 MHz).
+- Ring frequency: a ring must give its report within the time-out, counted from the window's
+  close. It sees the window two or three edges after it opens and reports closed at most six
+  edges after it shuts (three through the synchroniser and ack, up to two carries, one of
+  margin), so rings above about 0.3 MHz (at 50 MHz clk) never time out; the locked floor is
+  1 MHz and the bench runs 1.0 and 1.5 MHz cleanly.
+- Ring domain: 2.5 ns (400 MHz) at the kit's slow Liberty with a 5 % derate. A pre-layout
+  check in scratch (Yosys and ABC onto sg13g2_stdcell_slow_1p08V_125C, OpenSTA with ideal
+  clocks, no wires, `set_timing_derate -late 1.05`) gave 1.0 ns of setup slack on both ring
+  clocks and 6 ns on clk at 10 ns; the flow's routed result is what counts.
+- Cross-domain paths are false paths: the window into each ring domain and ack back to clk go
+  through two flops; the counts are read by clk only after both acks have fallen (still
+  data); the ring domains' asynchronous clear comes from one clk-domain flop and is released
+  only with the rings stopped (ring_en low).
+- In ngspice (d_cosim with Icarus) every input bridge has in_low = in_high = vdd/2 and short
+  delays: an input between two distinct thresholds is x, and 0 to x and x to 1 are both rising
+  edges (review R6). The d_cosim shim sets every input to 0 at time 0, so rst_n starts
+  asserted.
