@@ -1,6 +1,12 @@
 * pt_tring: temperature ring of Pertherm.
 * Five pt_tcell (two starved inverters each, one starving pair shared) and one pt_tnand:
 * 11 inversions. EN = 1 runs the ring; EN = 0 stops it with OUT high.
+* Each pt_tcell starves its rising input edge twice (MID falls through the NMOS starver, OUT
+* rises through the PMOS starver) and passes the falling one unstarved; pt_tnand starves its
+* rising output. The edge that leaves OUT rising thus runs 11 starved inversions; the other
+* edge returns unstarved in a few hundred ps, so OUT is a short low pulse each period (the
+* buffer and the counter see one clean rising edge per period). No inverter parks its output
+* on a starving node that its partner drives, so no charge passes between the two outputs.
 * OUT (the enable stage's output) drives one pt_buf outside this cell. Every other stage
 * output carries an equal dummy load: the gates of pt_buf's input devices with source and
 * drain tied to their rail (no current); pt_tcell holds the dummy of its internal node.

@@ -22,3 +22,46 @@ all are schematic simulations (no layout is drawn yet).
    (80.5 MHz, 15.6 uA at tt).
 5. **Bench slips (no result touched):** a VDD node left local to a subcircuit gave nan; scratch
    decks run in parallel overwrote one file name.
+
+## Temperature ring and buffer (scratch decks with an ideal stand-in bias, then bench rings)
+
+6. **First ring at twice the target frequency with three times the starve current** (switches
+   2x inv_1: 44.5 MHz and 9.1 uA of ring current at 3 uA starve). Cause: charge passing through
+   the shared starving nodes (a partner glitch of about 0.3 V) and crowbar through both switches
+   on the slow starved edges. Carried into failure 8.
+7. **Stand-in bias off by 19 % in the low range** (scratch only): the stand-in's NMOS copy sat at
+   a drain voltage of VBP. The real mirror cascodes its copy (failure 3).
+8. **Range ratio 3.29 to 3.52 at typical with both inverters of a pt_tcell on both starvers**
+   (bench rings, typical, -40 / 27 / 125 C; 3.2 in every switch sizing, MIM load or starver
+   length tried). Cause, shown with ideal-bias scratch rings at tt 27 C: the shared starving node
+   passes charge from MID straight into OUT, a current-independent part of each edge that is
+   larger in the low range. The same devices with one starver pair per inverter gave 4.30; the
+   shared cell 3.47 (docs/stage.md). Neither switch sizes (0.33x to 3x), longer switches, caps on
+   MID, OUT or the starving nodes, nor gating helped (2.86 to 3.58). Fix (range-ratio attempt 1):
+   each starver of a pt_tcell's shared pair serves one edge of one inverter (MID falls through
+   the NMOS starver, OUT rises through the PMOS starver), the other edges go to the rails
+   unstarved; no output parks on a node that its partner drives. Ratio 3.80 to 4.23 over the
+   three corners and both temperature ends (bench rings).
+9. **Runt pulse at TOSC** after failure 8's fix with the old enable stage (starved both ways):
+   TOSC fell only to about 0.66 V because the fast edge came back before the starved fall ended.
+   Fix: pt_tnand starves its rising output only.
+10. **fast_hot rings runs stopped with 'timestep too small' at node en** with 3x inv_1 unstarved
+   devices (edges of about 10 ps at ff). Fix: unstarved devices of 2x inv_1 drive at L = 0.18 um;
+   every rings run at the three corners then passed. The root cause was not found beyond the
+   fast edges; it is watched in every bench at fast_hot.
+11. **Sensitivity fell with failure 8's fix**: 0.606 %/K at typical before, 0.446 %/K after
+   (bench rings at typical); 0.310 %/K at fast_hot (bench tsense), just over the 0.3 limit. Cause:
+   the unstarved edge adds a delay that follows temperature less than the starved one. Not yet
+   fixed; the stretch row (0.5 %/K) is missed.
+
+## Benches and tools
+
+12. **The probe bench ran 12 minutes with pt_ctrl absent**: the d_cosim path was one folder level
+   short, ngspice printed 'Unable to open input file' and went on with every output at 0. Fix:
+   the right relative path (six levels up from the run's folder); the measurement script fails
+   when ring_en never rises, so such a run can't pass.
+13. **The probe bench was too slow**: 38 us of transient at reltol 1e-4 did not finish in 20
+   minutes (about 40 s of CPU for each us once the rings run; the d_cosim bridges add about 40 %).
+   Fix: reltol back to ngspice's 1e-3 (the supply bench moved by 0.5 %, 89.94 against 90.39 uA, at
+   2.6 times the speed), start held high so that the three conversions run back to back, and the
+   frames read while the next conversion runs: 34.4 us, about 22 minutes at typical.

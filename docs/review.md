@@ -8,7 +8,7 @@ the part is not built, it says so and the part stands on `signoff/pending`.
 | finding | what it asks | shown by | state |
 |---|---|---|---|
 | R1 | one bias point for ff sensitivity, matching and current | VT(L) record (`bench/devchar.sp`, docs/devchar.md); bench `tsense` at all three corners; bench `tmc` over 30 samples; bench `supply` | see README results table |
-| R2 | range ratio >= 3.6 at fast-hot | bench `rings`, `ratio` at every corner and at -40, 27, 125 C; the shared-starver charge step in docs/stage.md | see README results table |
+| R2 | range ratio >= 3.6 at fast-hot | the shared-starver charge step measured (docs/stage.md), the stage reworked so that no output parks on its partner's starving node; bench `rings`, `ratio` at every corner and at -40, 27, 125 C | see README results table |
 | R3 | frequency floor at slow-cold and ceiling at fast-hot | bench `rings` at slow_cold -40 C and fast_hot 125 C | see README results table |
 | R4 | counters cleared with the ring stopped; frame loaded before ring_en drops | logic bench `bench/logic/tb_pt_ctrl.sv` (back-to-back conversions, reset in mid-window) run by `tests/test_logic.py`; bench `probe` (three conversions) | run in CI |
 | R5 | pipelined carry lost at the window's closing edge; saturation | logic bench cases: window closing at a wrap of the low stage, overflow | run in CI |
