@@ -65,3 +65,11 @@ all are schematic simulations (no layout is drawn yet).
    Fix: reltol back to ngspice's 1e-3 (the supply bench moved by 0.5 %, 89.94 against 90.39 uA, at
    2.6 times the speed), start held high so that the three conversions run back to back, and the
    frames read while the next conversion runs: 34.4 us, about 22 minutes at typical.
+14. **CI takes 52 minutes on 8 cores (3101 s, the run of this landing), over the aim of 30**
+   (review R9). Cause: the probe bench at fast_hot, whose unstarved ring edges (failure 8's fix)
+   force short time steps, ran about 40 minutes of one core; typical about 25. Open: a shorter
+   probe timeline (or fewer steps on the fast unstarved edges) is the next step.
+15. **The probe's operating point converges only through ngspice's transient fallback**
+   (sign-off note on bench probe). The rings are stopped and pt_ctrl is in reset at time 0, and
+   every figure is taken microseconds later from the enable edge; the counts agree with the
+   measured ring frequencies within 0.87 LSB at every corner. Open: the cause is not found yet.

@@ -15,7 +15,7 @@ the part is not built, it says so and the part stands on `signoff/pending`.
 | R6 | bridges make Icarus count each edge twice | bench `probe`: every adc_bridge into pt_ctrl has in_low = in_high = vdd/2; `pertherm/probe.py` fails on any unknown scan_out level and compares each count with frequency times window (`tests/test_probe.py` plants a doubled count) | run in CI |
 | R7 | calibration in one range, estimate in both | the model bench: not built yet (pending `model`) | pending |
 | R8 | the reference ring's supply slope across corners | reference inverters of the bias pair's device types and lengths (pt_rcell); the estimator's tie to the stack's offset and `estimate_supply` at ss and ff: not built yet (pending `model`) | circuit done, estimator pending |
-| R9 | CI time | CI wall time printed by `.ci/run` and recorded in the README | recorded |
+| R9 | CI time | CI wall time printed by `.ci/run` and recorded in the README: 3101 s on 8 cores, over the 30-minute aim, set by the probe bench at fast_hot (docs/failures.md, failure 14) | recorded, over the aim |
 
 ## Second review (issue 4)
 
