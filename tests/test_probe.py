@@ -121,12 +121,12 @@ def test_rising_edges_interpolate():
 
 
 def test_raw_ascii_case_reads():
-    sig = read_raw("tests/cases/small_ascii.raw")
+    sig = read_raw("tests/cases/small_ascii_raw.txt")
     assert list(sig) == ["time", "v(a)"]
     assert np.allclose(sig["v(a)"], [0.0, 0.6, 1.2])
 
 
-@pytest.mark.parametrize("name", ["garbled_header.raw", "truncated_binary.raw"])
+@pytest.mark.parametrize("name", ["garbled_header_raw.txt", "truncated_binary_raw.txt"])
 def test_raw_garbled_fails(name):
     with pytest.raises(RawError):
         read_raw(f"tests/cases/{name}")
