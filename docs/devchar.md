@@ -46,5 +46,6 @@ VTN_cc falls with finger width: 0.422 V at 0.3 um, 0.411 V at 1 um, 0.391 V at 4
   segments with one gate: PMOS 9 x 6.3u/0.13u, NMOS 8 x 16u/0.13u in 1 um fingers (a wide NMOS
   finger loses up to 40 mV of threshold). The mirror's input leg is a separate copy of the PMOS
   stack; the reference ring's inverters use 0.13 um segments of both types.
-- Result (bias cell with pt_mirror, 1.2 V): bias current 11.8 uA at tt 27 C, VX 0.54 V; unit-current sensitivity
+- Result (scratch decks of the bias cell with pt_mirror on their xschem netlists, schematic,
+  1.2 V; the ring's own figures are the sign-off benches' in the README): bias current 11.8 uA at tt 27 C, VX 0.54 V; unit-current sensitivity
   0.59 %/K at tt, 0.43 %/K at ff, 0.87 %/K at ss; slow_cold 1/7.5 of typical.
