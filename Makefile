@@ -6,7 +6,7 @@ export PDK_ROOT
 PYTHON  ?= python3
 CONFIG  := signoff/pertherm.toml
 LEAVES  := pt_bias pt_mirror pt_tcell pt_tnand pt_rcell pt_buf
-NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/pt_tring.spice
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 RANGE   ?= lo
 
@@ -29,6 +29,14 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	@test -s $@ || { echo "netlist of $* is empty"; exit 1; }
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit $*"; exit 1; }
+
+# The ring as one drawn cell: its SPICE level with both leaves' subcircuits, for LVS and the
+# extracted benches.
+build/netlist/pt_tring.spice: spice/pt_tring.spice build/netlist/pt_tcell.spice build/netlist/pt_tnand.spice
+	@mkdir -p $(@D)
+	{ for leaf in pt_tcell pt_tnand; do \
+	    sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/netlist/$$leaf.spice; \
+	  done; cat spice/pt_tring.spice; } > $@
 
 # The whole probe at typical: pt_analog in transistors, pt_ctrl through d_cosim.
 typ: netlist
@@ -56,8 +64,22 @@ pending:
 	@echo "== signoff/pending: open items (each stays until it is built and met) =="
 	@cat signoff/pending
 
-layout:
-	@echo "make layout: not built yet (the drawn core is on signoff/pending)"; exit 1
+# ---- Layout: one Magic Tcl script a drawn cell, then Magic's extraction (capacitance only) ----
+LAYOUT_CELLS := pt_bias pt_mirror pt_tcell pt_tnand pt_tring
+DRAWN        := pt_bias pt_mirror pt_tring
+MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE         := signoff/pertherm_core.toml
+
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/$*.log 2>&1 \
+	  || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "layout script $< wrote no $@"; tail -20 build/layout/$*.log; exit 1; }
+
+build/layout/pt_tring.mag: build/layout/pt_tcell.mag build/layout/pt_tnand.mag
+
+layout: netlist $(LAYOUT_CELLS:%=build/layout/%.mag)
+	signoff extract $(CORE) $(DRAWN)
 model:
 	@echo "make model: not built yet (the model is on signoff/pending)"; exit 1
 datasheet:

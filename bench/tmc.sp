@@ -12,8 +12,8 @@ ven  en_s 0 pwl(0 0 0.1u 0 0.1002u {vdd} 0.9u {vdd} 0.9002u 0 2.4u 0 2.4002u {vd
 ren  en_s en 2k
 vrg  rg_s 0 pwl(0 0 0.9u 0 0.9002u {vdd})
 rrg  rg_s rg 2k
-xbias vdd 0 vx pt_bias
-xmir  vdd 0 vx rg vbp vbn pt_mirror
+xbias vdd 0 vx vbn pt_bias
+xmir  vdd 0 rg vbp vbn pt_mirror
 xtr   vdd 0 vbp vbn en tosc pt_tring
 xbt   vdd 0 tosc tclk pt_buf
 xct  tclk 0 cparasitic c=20f

@@ -7,10 +7,11 @@
 *   TCLK     temperature ring clock to pt_ctrl's counter
 *   RCLK     reference ring clock to pt_ctrl's counter
 .subckt pt_analog VDD VSS RANGE EN TCLK RCLK
-* bias cell: diode PMOS on diode NMOS, always on; VX carries both thresholds' drift
-xbias VDD VSS VX pt_bias
-* mirror: constant-current input leg copying the bias PMOS; RANGE picks 1 or 4 diode units
-xmir  VDD VSS VX RANGE VBP VBN pt_mirror
+* bias cell: diode PMOS on diode NMOS, always on; VX carries both thresholds' drift. Its
+* mirror input leg (a copy of the bias PMOS, drawn interleaved with it) sources into VBN.
+xbias VDD VSS VX VBN pt_bias
+* mirror: RANGE picks 1 or 4 diode units for the leg's constant current
+xmir  VDD VSS RANGE VBP VBN pt_mirror
 * temperature ring: 5 shared-starver cells and a starved NAND, 11 inversions
 xtr   VDD VSS VBP VBN EN TOSC pt_tring
 * reference ring: MIM-loaded plain inverters and a NAND

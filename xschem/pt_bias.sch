@@ -4,6 +4,52 @@ K {}
 V {}
 S {}
 E {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -440 0 0 {name=MI0 l=0.13u w=6.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -470 0 0 {name=li1 lab=VDD}
+C {lab_pin.sym} -20 -440 0 0 {name=li2 lab=VX}
+C {lab_pin.sym} 20 -410 0 0 {name=li3 lab=I_1}
+C {lab_pin.sym} 20 -440 0 0 {name=li4 lab=VDD}
+T {Mirror input leg: a separate copy of the bias PMOS (9 x 6.3u/0.13u, gate VX), drawn interleaved with it segment by segment so its offset cancels against the bias PMOS. Sources IREF into the mirror diode (VBN). About 12 uA at tt, constant in both ranges (drain at VBN, 0.33 to 0.58 V, leaves it 0.5 V or more of headroom).} 40 -400 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 -440 0 0 {name=MI1 l=0.13u w=6.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 -470 0 0 {name=li5 lab=I_1}
+C {lab_pin.sym} 240 -440 0 0 {name=li6 lab=VX}
+C {lab_pin.sym} 280 -410 0 0 {name=li7 lab=I_2}
+C {lab_pin.sym} 280 -440 0 0 {name=li8 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 -440 0 0 {name=MI2 l=0.13u w=6.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 -470 0 0 {name=li9 lab=I_2}
+C {lab_pin.sym} 500 -440 0 0 {name=li10 lab=VX}
+C {lab_pin.sym} 540 -410 0 0 {name=li11 lab=I_3}
+C {lab_pin.sym} 540 -440 0 0 {name=li12 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -440 0 0 {name=MI3 l=0.13u w=6.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 -470 0 0 {name=li13 lab=I_3}
+C {lab_pin.sym} 760 -440 0 0 {name=li14 lab=VX}
+C {lab_pin.sym} 800 -410 0 0 {name=li15 lab=I_4}
+C {lab_pin.sym} 800 -440 0 0 {name=li16 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -440 0 0 {name=MI4 l=0.13u w=6.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 -470 0 0 {name=li17 lab=I_4}
+C {lab_pin.sym} 1020 -440 0 0 {name=li18 lab=VX}
+C {lab_pin.sym} 1060 -410 0 0 {name=li19 lab=I_5}
+C {lab_pin.sym} 1060 -440 0 0 {name=li20 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -440 0 0 {name=MI5 l=0.13u w=6.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -470 0 0 {name=li21 lab=I_5}
+C {lab_pin.sym} 1280 -440 0 0 {name=li22 lab=VX}
+C {lab_pin.sym} 1320 -410 0 0 {name=li23 lab=I_6}
+C {lab_pin.sym} 1320 -440 0 0 {name=li24 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -440 0 0 {name=MI6 l=0.13u w=6.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 -470 0 0 {name=li25 lab=I_6}
+C {lab_pin.sym} 1540 -440 0 0 {name=li26 lab=VX}
+C {lab_pin.sym} 1580 -410 0 0 {name=li27 lab=I_7}
+C {lab_pin.sym} 1580 -440 0 0 {name=li28 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 -440 0 0 {name=MI7 l=0.13u w=6.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1840 -470 0 0 {name=li29 lab=I_7}
+C {lab_pin.sym} 1800 -440 0 0 {name=li30 lab=VX}
+C {lab_pin.sym} 1840 -410 0 0 {name=li31 lab=I_8}
+C {lab_pin.sym} 1840 -440 0 0 {name=li32 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 -440 0 0 {name=MI8 l=0.13u w=6.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2100 -470 0 0 {name=li33 lab=I_8}
+C {lab_pin.sym} 2060 -440 0 0 {name=li34 lab=VX}
+C {lab_pin.sym} 2100 -410 0 0 {name=li35 lab=IREF}
+C {lab_pin.sym} 2100 -440 0 0 {name=li36 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP0 l=0.13u w=6.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VX}
@@ -94,7 +140,8 @@ C {lab_pin.sym} 1840 220 0 0 {name=l68 lab=VSS}
 C {iopin.sym} -300 -300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -280 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -300 -260 0 0 {name=p3 lab=VX}
-T {pt_bias: one diode PMOS on one diode NMOS across the supply, joined at VX, always on.} -300 -600 0 0 0.2 0.2 {}
+C {iopin.sym} -300 -240 0 0 {name=p4 lab=IREF}
+T {pt_bias: one diode PMOS on one diode NMOS across the supply, joined at VX, always on; and the mirror input leg, a copy of the bias PMOS, sourcing IREF.} -300 -600 0 0 0.2 0.2 {}
 T {The overdrive left after both thresholds (about 0.25 V at typical) sets the stack current and magnifies the thresholds drift: about 0.6 %/K at tt, 0.43 %/K at ff.} -300 -560 0 0 0.2 0.2 {}
 T {Stack current about 11.8 uA at tt, 1.2 V, 27 C (3.5 uA at ss 1.14 V -40 C; 34 uA at ff 1.26 V 125 C). Self-biased: no zero-current state, no start-up circuit.} -300 -520 0 0 0.2 0.2 {}
 T {Sizes from the VT(L) record in docs/devchar.md.} -300 -480 0 0 0.2 0.2 {}

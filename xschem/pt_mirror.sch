@@ -4,52 +4,6 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MI0 l=0.13u w=6.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VX}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=I_1}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-T {Input leg: a separate copy of the bias PMOS (9 x 6.3u/0.13u, gate VX): its own offset cancels against the bias PMOS. About 12 uA at tt, constant in both ranges (drain at VBN, 0.33 to 0.58 V, leaves it 0.5 V or more of headroom).} 40 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MI1 l=0.13u w=6.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=I_1}
-C {lab_pin.sym} 240 0 0 0 {name=l6 lab=VX}
-C {lab_pin.sym} 280 30 0 0 {name=l7 lab=I_2}
-C {lab_pin.sym} 280 0 0 0 {name=l8 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MI2 l=0.13u w=6.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=I_2}
-C {lab_pin.sym} 500 0 0 0 {name=l10 lab=VX}
-C {lab_pin.sym} 540 30 0 0 {name=l11 lab=I_3}
-C {lab_pin.sym} 540 0 0 0 {name=l12 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=MI3 l=0.13u w=6.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=I_3}
-C {lab_pin.sym} 760 0 0 0 {name=l14 lab=VX}
-C {lab_pin.sym} 800 30 0 0 {name=l15 lab=I_4}
-C {lab_pin.sym} 800 0 0 0 {name=l16 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MI4 l=0.13u w=6.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 -30 0 0 {name=l17 lab=I_4}
-C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=VX}
-C {lab_pin.sym} 1060 30 0 0 {name=l19 lab=I_5}
-C {lab_pin.sym} 1060 0 0 0 {name=l20 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MI5 l=0.13u w=6.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -30 0 0 {name=l21 lab=I_5}
-C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=VX}
-C {lab_pin.sym} 1320 30 0 0 {name=l23 lab=I_6}
-C {lab_pin.sym} 1320 0 0 0 {name=l24 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=MI6 l=0.13u w=6.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 -30 0 0 {name=l25 lab=I_6}
-C {lab_pin.sym} 1540 0 0 0 {name=l26 lab=VX}
-C {lab_pin.sym} 1580 30 0 0 {name=l27 lab=I_7}
-C {lab_pin.sym} 1580 0 0 0 {name=l28 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 0 0 0 {name=MI7 l=0.13u w=6.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1840 -30 0 0 {name=l29 lab=I_7}
-C {lab_pin.sym} 1800 0 0 0 {name=l30 lab=VX}
-C {lab_pin.sym} 1840 30 0 0 {name=l31 lab=I_8}
-C {lab_pin.sym} 1840 0 0 0 {name=l32 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 0 0 0 {name=MI8 l=0.13u w=6.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2100 -30 0 0 {name=l33 lab=I_8}
-C {lab_pin.sym} 2060 0 0 0 {name=l34 lab=VX}
-C {lab_pin.sym} 2100 30 0 0 {name=l35 lab=VBN}
-C {lab_pin.sym} 2100 0 0 0 {name=l36 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=MINVP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 190 0 0 {name=l37 lab=VDD}
 C {lab_pin.sym} -20 220 0 0 {name=l38 lab=RANGE}
@@ -154,11 +108,10 @@ C {lab_pin.sym} 0 690 0 0 {name=l108 lab=VSS}
 T {Estimated wire load of VBP to the ring.} 40 700 0 0 0.15 0.15 {}
 C {iopin.sym} -300 -300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -280 0 0 {name=p2 lab=VSS}
-C {iopin.sym} -300 -260 0 0 {name=p3 lab=VX}
 C {iopin.sym} -300 -240 0 0 {name=p4 lab=RANGE}
 C {iopin.sym} -300 -220 0 0 {name=p5 lab=VBP}
 C {iopin.sym} -300 -200 0 0 {name=p6 lab=VBN}
-T {pt_mirror: constant-current input leg (copy of the bias PMOS) into an NMOS diode of 4 equal units (VBN); RANGE = 1 switches units 1 to 3 out in their drains (4x unit current).} -300 -600 0 0 0.2 0.2 {}
+T {pt_mirror: the reference current IREF from pt_bias (VBN pin) into an NMOS diode of 4 equal units (VBN); RANGE = 1 switches units 1 to 3 out in their drains (4x unit current).} -300 -600 0 0 0.2 0.2 {}
 T {An NMOS copy of one unit, cascoded from a half-size replica, feeds the PMOS diode (VBP). Unit current at tt 1.2 V 27 C: 3.0 uA low range, 12 uA high range.} -300 -560 0 0 0.2 0.2 {}
-T {Supply current (leg, replica, copy) about 30 uA in the high range at typical.} -300 -520 0 0 0.2 0.2 {}
+T {Supply current (replica, copy) about 18 uA in the high range at typical.} -300 -520 0 0 0.2 0.2 {}
 T {Devices that must match are separate instances: units, copy, leg segments.} -300 -480 0 0 0.2 0.2 {}
