@@ -20,7 +20,7 @@
 // free-running ring clocks; rst_n is asserted asynchronously and released through a
 // synchroniser.
 module pt_ctrl (
-  input  logic clk,       // 50 MHz nominal, from the host
+  input  logic clk,       // 50 MHz nominal, timed for 100 MHz, from the host
   input  logic rst_n,     // asynchronous reset, active low
   input  logic start,     // level: a conversion starts on a clk edge with start high and busy low
   input  logic win_long,  // window: 0 = 256 clk cycles, 1 = 4096
@@ -34,18 +34,18 @@ module pt_ctrl (
   input  logic scan_en,   // shift the frame on each clk edge
   input  logic scan_in    // enters behind the frame (chained path)
 );
-  localparam int unsigned SETTLE_CYCLES  = 128;   // 2.56 us at 50 MHz: mirror settling
-  localparam int unsigned WIN_SHORT      = 256;   // 5.12 us at 50 MHz
-  localparam int unsigned WIN_LONG       = 4096;  // 81.92 us at 50 MHz
-  localparam int unsigned RING_OFF_MIN   = 64;    // ring_en low at least this long before a rise
-  localparam int unsigned TIMEOUT_CYCLES = 1024;  // 20 us: ~20 edges of a 1 MHz ring
+  localparam int unsigned SETTLE_CYCLES  = 256;   // 2.56 us at 100 MHz: mirror settling at slow_cold
+  localparam int unsigned WIN_SHORT      = 256;   // 2.56 us at 100 MHz, 5.12 us at 50 MHz
+  localparam int unsigned WIN_LONG       = 4096;  // 40.96 us at 100 MHz, 81.92 us at 50 MHz
+  localparam int unsigned RING_OFF_MIN   = 128;   // 1.28 us at 100 MHz: one lap of a 1 MHz ring
+  localparam int unsigned TIMEOUT_CYCLES = 1024;  // 10.24 us at 100 MHz: 10 edges of a 1 MHz ring
   localparam int unsigned FRAME_BITS     = 36;
 
   localparam logic [11:0] SETTLE_LAST  = 12'(SETTLE_CYCLES - 1);
   localparam logic [11:0] WSHORT_LAST  = 12'(WIN_SHORT - 1);
   localparam logic [11:0] WLONG_LAST   = 12'(WIN_LONG - 1);
   localparam logic [11:0] TIMEOUT_LAST = 12'(TIMEOUT_CYCLES - 1);
-  localparam logic [6:0]  OFF_DONE     = 7'(RING_OFF_MIN);
+  localparam logic [7:0]  OFF_DONE     = 8'(RING_OFF_MIN);
 
   typedef enum logic [2:0] {
     S_IDLE,    // waiting for start
@@ -61,7 +61,7 @@ module pt_ctrl (
   logic        rst_ni;      // clk-domain reset: asserted asynchronously, released on clk
   state_t      state;
   logic [11:0] tmr;         // settle, window and time-out timer
-  logic [6:0]  off_cnt;     // clk cycles with ring_en low, saturating at RING_OFF_MIN
+  logic [7:0]  off_cnt;     // clk cycles with ring_en low, saturating at RING_OFF_MIN
   logic        ring_clr_n;  // asynchronous clear of the ring domains, a flop output
   logic        win;         // counting window
   logic        range_q, wl_q, timeout_q;
@@ -93,7 +93,7 @@ module pt_ctrl (
   always_ff @(posedge clk or negedge rst_ni) begin
     if (!rst_ni)                 off_cnt <= '0;
     else if (ring_en)            off_cnt <= '0;
-    else if (off_cnt != OFF_DONE) off_cnt <= off_cnt + 7'd1;
+    else if (off_cnt != OFF_DONE) off_cnt <= off_cnt + 8'd1;
   end
 
   // ---- Sequence ----

@@ -10,8 +10,7 @@
 * OUT (the enable stage's output) drives one pt_buf outside this cell. Every other stage
 * output carries an equal dummy load: the gates of pt_buf's input devices with source and
 * drain tied to their rail (no current); pt_tcell holds the dummy of its internal node.
-* Wire loads are estimates (cparasitic): 1 fF on each stage net, 3 fF more on the loop-back
-* net N5, which runs the length of the ring back to the enable stage. Remove them once drawn.
+* The ring is drawn (layout/pt_tring.tcl), so its wire loads come from extraction.
 .subckt pt_tring VDD VSS VBP VBN EN OUT
 XEN VDD VSS VBP VBN EN N5 OUT pt_tnand
 XS1 VDD VSS VBP VBN OUT N1 pt_tcell
@@ -30,11 +29,4 @@ XDP4 VDD N4 VDD VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
 XDN4 VSS N4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XDP5 VDD N5 VDD VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
 XDN5 VSS N5 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-* estimated wire loads
-XW0 OUT VSS cparasitic c=1f
-XW1 N1 VSS cparasitic c=1f
-XW2 N2 VSS cparasitic c=1f
-XW3 N3 VSS cparasitic c=1f
-XW4 N4 VSS cparasitic c=1f
-XW5 N5 VSS cparasitic c=4f
 .ends pt_tring

@@ -58,7 +58,7 @@ C {lab_pin.sym} 20 410 0 0 {name=l73 lab=D3}
 C {lab_pin.sym} -20 440 0 0 {name=l74 lab=VBN}
 C {lab_pin.sym} 20 470 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} 20 440 0 0 {name=l76 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 440 0 0 {name=MRP l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 440 0 0 {name=MRP l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 410 0 0 {name=l77 lab=VDD}
 C {lab_pin.sym} 240 440 0 0 {name=l78 lab=VBP}
 C {lab_pin.sym} 280 470 0 0 {name=l79 lab=T}
@@ -92,12 +92,12 @@ C {lab_pin.sym} 1540 440 0 0 {name=l98 lab=VBN}
 C {lab_pin.sym} 1580 470 0 0 {name=l99 lab=VSS}
 C {lab_pin.sym} 1580 440 0 0 {name=l100 lab=VSS}
 T {NMOS copy of one unit (2u/1u).} 1600 480 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 440 0 0 {name=MDP l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 440 0 0 {name=MDP l=0.25u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1840 410 0 0 {name=l101 lab=VDD}
 C {lab_pin.sym} 1800 440 0 0 {name=l102 lab=VBP}
 C {lab_pin.sym} 1840 470 0 0 {name=l103 lab=VBP}
 C {lab_pin.sym} 1840 440 0 0 {name=l104 lab=VDD}
-T {PMOS diode: the ring PMOS starver device (4u/1u): VBP.} 1860 480 0 0 0.15 0.15 {}
+T {PMOS diode: the ring PMOS starver device (4u/0.25u): VBP. L = 0.25 um keeps VBP 0.12 V above VBN at ff, 1.26 V, 125 C in the high range, so the copy cascode keeps its headroom.} 1860 480 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 2080 440 0 0 {name=CBN model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 2080 410 0 0 {name=l105 lab=VBN}
 C {lab_pin.sym} 2080 470 0 0 {name=l106 lab=VSS}

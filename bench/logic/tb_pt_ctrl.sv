@@ -20,8 +20,8 @@
 // clk (saturation); dead rings; a ring stopping in mid-window; reset in mid-window (R4).
 // Ends with one line: "logic: failures = N checks = M".
 module tb_pt_ctrl;
-  localparam int RING_OFF_MIN = 64;   // review (issue 4, case 2): ring_en low before each rise
-  localparam int SETTLE = 128;
+  localparam int RING_OFF_MIN = 128;  // review (issue 4, case 2): ring_en low before each rise
+  localparam int SETTLE = 256;
   localparam int WIN_SHORT = 256;
   localparam int WIN_LONG = 4096;
   localparam int TIMEOUT = 1024;
@@ -308,7 +308,7 @@ module tb_pt_ctrl;
       $dumpfile("tb_pt_ctrl.vcd");
       $dumpvars(0, tb_pt_ctrl);
     end
-    check(dut.RING_OFF_MIN == RING_OFF_MIN, "pt_ctrl's RING_OFF_MIN is not 64");
+    check(dut.RING_OFF_MIN == RING_OFF_MIN, "pt_ctrl's RING_OFF_MIN is not 128");
 
     // reset, then all outputs known
     repeat (5) @(negedge clk);

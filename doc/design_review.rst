@@ -1,0 +1,130 @@
+.. ------------------------------------------------------------------------------------------
+.. design_review.rst   review findings, their fixes and their tests
+.. ------------------------------------------------------------------------------------------
+
+=====================
+Pertherm design review
+=====================
+
+1. Findings
+===========
+
+The table below holds every finding of the review of the plan (R1 to R9), of the review of the
+first cut (R10 to R15) and of the second review of the plan (S1 and S2). Severity is high where
+a locked row fails without the fix, medium where a row's margin or a figure's meaning is at
+stake, and low where only time or cost is. The last column names the bench, row or test that
+covers the finding; figures are in the README's results table with their runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - R1
+     - One bias point can't give ff sensitivity, matching and low current at once.
+     - high
+     - Typical overdrive near 0.25 V; NMOS short and wide near weak inversion; the mirror's input
+       leg copies the bias PMOS and is drawn interleaved with it; series stacks of short
+       segments; threshold against length characterised first.
+     - rows sensitivity, tring_mismatch_low and _high, idd_sampling_high; the device record
+       (Device characterisation note)
+   * - R2
+     - Range ratio below 3.6 at fast-hot.
+     - high
+     - Each starver of the shared pair serves one edge of one inverter, so no output parks on its
+       partner's starving node; the charge step was measured first (Stage note).
+     - row range_ratio at every corner and at -40, 27 and 125 C
+   * - R3
+     - The frequency target lets either end of the ring rows fail.
+     - high
+     - Typical low range near 20 MHz; the extremes measured at slow_cold -40 C and fast_hot
+       125 C.
+     - rows tring_low_mhz and tring_high_mhz
+   * - R4
+     - Counters cleared with their clock stopped; frame loaded after the ring stops.
+     - high
+     - Asynchronous clear released before ring_en rises; frame loaded from still counters
+       before ring_en drops.
+     - logic bench (back-to-back conversions, reset in mid-window); bench restart
+   * - R5
+     - A pipelined carry drops counts at the window's closing edge.
+     - high
+     - Only the lowest stage is gated; the carry always lands before the domain reports
+       closed; saturation judged on the completed value.
+     - logic bench cases: window closing on a wrap, overflow
+   * - R6
+     - Bridges make Icarus count each ring edge twice.
+     - high
+     - Every bridge into pt_ctrl has in_low = in_high = vdd/2 and short delays; the decode fails
+       on any unknown level.
+     - rows function_typical and function_corners; tests/test_probe.py (a doubled count)
+   * - R7
+     - Calibration in one range, estimate judged in both.
+     - high
+     - Calibration counts in both ranges, each range's level set per part.
+     - not built yet: rows estimate_1v2 and estimate_supply (signoff/pending)
+   * - R8
+     - The reference ring's supply slope is not known well enough for 10 C at ff.
+     - high
+     - Reference inverters of the bias pair's device types and lengths; the estimator ties
+       their threshold to the stack's calibrated offset.
+     - circuit built (pt_rcell); estimator not built yet: row estimate_supply
+   * - R9
+     - CI time of the model bench.
+     - low
+     - Sampled model runs fit from .dc sweeps; unfitted ring points only in unseeded runs.
+     - CI wall time in the README
+   * - R10
+     - The ring's sensitivity sits about 0.13 %/K below the starve current's own; fast_hot had
+       0.310 %/K against 0.3.
+     - high
+     - Loss measured with an ideal-bias ring (Stage note, section 4); the bias PMOS segments and
+       the input leg drawn in 0.3 um fingers raise the starve current's own slope (sensitivity
+       attempt 1). The model's edge swing against the opposing threshold is not built yet.
+     - row sensitivity on the schematic and on the extracted core (signoff/pertherm_core.toml)
+   * - R11
+     - The range ratio moves with temperature; at fast_hot the copy's cascode runs out of
+       headroom.
+     - medium
+     - Headroom restored by a PMOS diode and starvers of four times the W/L (range ratio
+       attempt 2); the bow that calibration can't remove is a project row.
+     - project row ratio_bow (bench tratio)
+   * - R12
+     - The frequency benches can't measure the slow end that the rows allow.
+     - high
+     - Each range is measured only inside its own EN segment, each window holds two periods at
+       1 MHz, and a missing edge fails the run.
+     - benches rings, tsense, tratio, tmc, corners
+   * - R13
+     - The whole-probe bench misses its time budget.
+     - low
+     - Clocked at 100 MHz; one high-range conversion in bench probe and the restart case in its
+       own bench beside it; explicit maximum step.
+     - CI wall time in the README, with each probe bench's time
+   * - R14
+     - An estimator fitted as a surface at typical can't follow a part to the other corners.
+     - high
+     - The estimator's form is the model's physics (not built yet).
+     - not built yet: rows estimate_1v2 and estimate_supply
+   * - R15
+     - pt_ctrl's waits were sized at 50 MHz while the logic is timed for 100 MHz.
+     - medium
+     - Ring-off wait 128 cycles (1.28 us at 100 MHz, one lap of a 1 MHz ring) and settle wait
+       256 cycles (2.56 us at 100 MHz).
+     - bench restart at 100 MHz (row restart); logic bench
+   * - S1
+     - The estimate rows can't see model-form error, since the estimator inverts the model's own
+       equations.
+     - high
+     - Unseeded model runs add the transistor-minus-model residual to the model's frequencies
+       before counting (not built yet).
+     - not built yet: row model_agreement
+   * - S2
+     - A back-to-back start re-enables a slow ring with old edges still travelling.
+     - high
+     - pt_ctrl keeps ring_en low for at least 128 clk cycles before every rise, after reset too.
+     - project row restart; logic bench

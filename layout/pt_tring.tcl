@@ -1,0 +1,164 @@
+# ------------------------------------------------------------------------------------------
+# pt_tring.tcl   temperature ring, stages assembled by abutment
+# ------------------------------------------------------------------------------------------
+
+# ---- Device sizes (um) ----
+set load_pw 0.75 ;  set load_pl 0.13   ;# dummy load, pt_buf's input PMOS
+set load_nw 0.5  ;  set load_nl 0.13   ;# dummy load, pt_buf's input NMOS
+set stages  5
+
+# ---- Floorplan (um), shared with pt_tcell and pt_tnand ----
+set rail      0.6
+set height    12.5
+set n_top     3.5
+set p_bottom  7.0
+set y_vbn     3.9
+set y_sig     4.8
+set y_mid     5.3     ;# EN on the enable stage
+set y_vbp     6.3
+set well_y    6.6
+set margin    0.5
+
+# ---- Helpers ----
+proc rect {layer x0 y0 x1 y1} {
+    box ${x0}um ${y0}um ${x1}um ${y1}um
+    paint $layer
+}
+
+proc via1 {x y} { rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
+proc via2 {x y} { rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
+proc via3 {x y} { rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
+proc vline {layer x y0 y1} { rect $layer [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] $y1 }
+proc hline {layer y x0 x1} { rect $layer $x0 [expr {$y - 0.1}] $x1 [expr {$y + 0.1}] }
+
+proc place {cell name x {orient ""}} {
+    box 0 0 0 0
+    getcell $cell {*}$orient child 0 0 parent ${x}um 0um
+    identify $name
+}
+
+# Generated device cells already read in with the stages are reused, not drawn again.
+set new_cells {}
+proc device {name type w l x y} {
+    global new_cells
+    if {$type eq "nmos"} {
+        set params [list w $w l $l nf 1 guard 0 conn_gates 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
+        set yc [expr {$y - $w / 2.0 + 0.095}]
+    } else {
+        set params [list w $w l $l nf 1 guard 0 conn_gates 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0]
+        set yc [expr {$y + $w / 2.0 - 0.095}]
+    }
+    set full [magic::gencell_defaults sg13_lv_$type sg13g2 [dict create {*}$params]]
+    set cell sg13_lv_${type}_[magic::get_gencell_hash $full]
+    if {[lsearch -exact [cellname list allcells] $cell] < 0} {
+        set cell [magic::gencell_makecell sg13g2::sg13_lv_$type {*}$params]
+        lappend new_cells $cell
+    }
+    box 0 0 0 0
+    getcell $cell child 0 0 parent ${x}um ${yc}um
+    identify $name
+}
+
+proc port_label {name layer x y index} {
+    box ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    port make $index
+}
+
+# ---- Stages ----
+units microns
+drc off
+cd build/layout
+load pt_tring -force
+place pt_tnand XEN 0
+place pt_tcell XS1 0
+
+# leaf widths
+select cell XEN
+set nand_width [lindex [box values] 2]
+select cell XS1
+set stage_width [lindex [box values] 2]
+select clear
+
+# ---- Dummy load cell ----
+# The stage nets N1 to N5 carry pt_buf's input as a dummy load, drawn as a narrow cell of
+# the ring's pitch behind each stage.
+load pt_tload -force
+set half       [expr {max($load_pl, $load_nl) / 2.0 + 0.34}]
+set x_load     [expr {$margin + $half}]
+set load_width [expr {2 * $x_load}]
+set top_rail   [expr {$height - $rail}]
+
+device MDN nmos $load_nw $load_nl $x_load $n_top
+device MDP pmos $load_pw $load_pl $x_load $p_bottom
+
+rect metal1 0 0 $load_width $rail
+rect metal1 0 $top_rail $load_width $height
+rect psd    0.3 0.12 [expr {$load_width - 0.3}] 0.48
+rect psc    0.4 0.22 [expr {$load_width - 0.4}] 0.38
+rect nwell  0 $well_y $load_width [expr {$height + 0.3}]
+rect nsd    0.3 [expr {$top_rail + 0.12}] [expr {$load_width - 0.3}] [expr {$height - 0.12}]
+rect nsc    0.4 [expr {$top_rail + 0.22}] [expr {$load_width - 0.4}] [expr {$height - 0.22}]
+
+foreach side {-1 1} {
+    set x [expr {$x_load + $side * ($load_nl / 2.0 + 0.19)}]
+    rect metal1 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] [expr {$n_top - 0.1}]
+    set x [expr {$x_load + $side * ($load_pl / 2.0 + 0.19)}]
+    rect metal1 [expr {$x - 0.13}] [expr {$p_bottom + 0.1}] [expr {$x + 0.13}] $height
+}
+
+hline metal2 $y_vbn 0 $load_width
+hline metal2 $y_vbp 0 $load_width
+hline metal2 $y_sig 0 $load_width
+vline metal1 $x_load [expr {$n_top + 0.14}] [expr {$p_bottom - 0.14}]
+via1 $x_load $y_sig
+
+port_label VDD metal1 0.3 [expr {$height - $rail / 2.0}] 1
+port_label VSS metal1 0.3 [expr {$rail / 2.0}] 2
+port_label N   metal2 0.2 $y_sig 3
+
+# ---- Assembly ----
+load pt_tring
+select cell XS1
+move to ${nand_width}um 0um
+select clear
+set x $nand_width
+for {set i 1} {$i <= $stages} {incr i} {
+    if {$i > 1} { place pt_tcell XS$i $x }
+    set x [expr {$x + $stage_width}]
+    place pt_tload XL$i $x
+    set x [expr {$x + $load_width}]
+}
+set ring_width $x
+
+# Loop-back: the last stage net runs back to the enable stage's input in metal4 over the
+# signal track, away from the bias lines. On a metal2 track beside VBP it coupled 8 fF into
+# the starvers' gates.
+foreach x_end [list 0.3 [expr {$ring_width - 0.3}]] {
+    via2 $x_end $y_sig
+    via3 $x_end $y_sig
+    rect metal3 [expr {$x_end - 0.15}] [expr {$y_sig - 0.3}] [expr {$x_end + 0.15}] [expr {$y_sig + 0.3}]
+}
+hline metal4 $y_sig 0.15 [expr {$ring_width - 0.15}]
+
+# ---- Labels ----
+# each on the top cell's own metal
+rect metal1 0 0 0.6 $rail
+rect metal1 0 $top_rail 0.6 $height
+rect metal2 0 [expr {$y_vbp - 0.1}] 0.4 [expr {$y_vbp + 0.1}]
+rect metal2 0 [expr {$y_vbn - 0.1}] 0.4 [expr {$y_vbn + 0.1}]
+rect metal2 0 [expr {$y_mid - 0.1}] 0.4 [expr {$y_mid + 0.1}]
+rect metal2 [expr {$nand_width - 0.3}] [expr {$y_sig - 0.1}] [expr {$nand_width + 0.3}] [expr {$y_sig + 0.1}]
+port_label VDD metal1 0.3 [expr {$height - $rail / 2.0}] 1
+port_label VSS metal1 0.3 [expr {$rail / 2.0}] 2
+port_label VBP metal2 0.2 $y_vbp 3
+port_label VBN metal2 0.2 $y_vbn 4
+port_label EN  metal2 0.2 $y_mid 5
+port_label OUT metal2 $nand_width $y_sig 6
+
+# ---- Save ----
+foreach cell [concat $new_cells pt_tload pt_tring] {
+    load $cell
+    save
+}
+quit -noprompt
