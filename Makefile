@@ -51,12 +51,14 @@ corners: netlist
 mc: netlist
 	signoff sim $(CONFIG) tmc --corner typical --samples 30
 
-# The project's own tests: measurement code, the logic's bench and reset test.
-test: netlist
+# The project's own tests: measurement code, the logic's bench and reset test, the own rule
+# script on the drawn core.
+test: netlist layout
 	$(PYTHON) -m pytest -q tests
 
 # The test command: build, own tests, sign-off whole, the pending list.
 check: test
+	signoff run $(CORE)
 	signoff run $(CONFIG)
 	@$(MAKE) --no-print-directory pending
 
@@ -89,3 +91,11 @@ sweep:
 
 clean:
 	rm -rf build
+
+# ---- Corner crossings: outside CI, each bench once at every crossing of bench/crossings.toml ----
+CROSSINGS := bench/crossings.toml
+
+.PHONY: crossings
+crossings: netlist layout
+	signoff sim $(CROSSINGS) rings -j 2 --out build/signoff/crossings/rings
+	signoff sim $(CROSSINGS) startup supply -j 2 --out build/signoff/crossings/startup_supply

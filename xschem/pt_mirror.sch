@@ -98,14 +98,6 @@ C {lab_pin.sym} 1800 440 0 0 {name=l102 lab=VBP}
 C {lab_pin.sym} 1840 470 0 0 {name=l103 lab=VBP}
 C {lab_pin.sym} 1840 440 0 0 {name=l104 lab=VDD}
 T {PMOS diode: the ring PMOS starver device (4u/0.25u): VBP. L = 0.25 um keeps VBP 0.12 V above VBN at ff, 1.26 V, 125 C in the high range, so the copy cascode keeps its headroom.} 1860 480 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2080 440 0 0 {name=CBN model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2080 410 0 0 {name=l105 lab=VBN}
-C {lab_pin.sym} 2080 470 0 0 {name=l106 lab=VSS}
-T {Estimated wire load of VBN to the ring.} 2120 480 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 660 0 0 {name=CBP model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 630 0 0 {name=l107 lab=VBP}
-C {lab_pin.sym} 0 690 0 0 {name=l108 lab=VSS}
-T {Estimated wire load of VBP to the ring.} 40 700 0 0 0.15 0.15 {}
 C {iopin.sym} -300 -300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -280 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -300 -240 0 0 {name=p4 lab=RANGE}
