@@ -25,47 +25,44 @@ model and the estimator are not built yet).
 ```
 
 Leaf cells are xschem schematics (`xschem/`); the levels above them are hand-written SPICE
-(`spice/`); the logic is `rtl/`; benches are plain ngspice decks (`bench/`); the measurement
-scripts are `pertherm/`; tests are `tests/`. Block notes: docs/stage.md (the temperature ring's stage and its shared starving pair), docs/devchar.md (threshold against
-length, the bias pair's lengths), docs/pt_ctrl.md (the conversion control), docs/review.md (the
-review findings and what shows each handled), docs/failures.md (design failures, cause and fix).
+(`spice/`); the drawn core is written in Magic Tcl (`layout/`: pt_bias with the mirror's input
+leg interleaved, pt_mirror, and the ring pt_tring assembled by abutment from pt_tcell and
+pt_tnand); the logic is `rtl/`; benches are plain ngspice decks (`bench/`); the measurement
+scripts and the project's own rule script (LU.b and wide-metal spacing) are `pertherm/`; tests
+are `tests/`. Documents in `doc/`: the stage note (the ring's stage, its shared starving pair and
+its sensitivity), the device characterisation note, the conversion control note, the corner
+crossings, the design review table (doc/design_review.rst) and the design failures.
 
 ## Results
 
-Figures from the CI run of `signoff run signoff/pertherm.toml` on a clean clone of commit 760f610
-(session of 2026-12-24; the circuits have not changed since), all on the **schematic** (xschem netlists with the kit's junction
-areas and estimated wire loads; no layout is drawn yet, no model is built yet). Worst figure
-over the three corners (typical tt 1.2 V 27 C; slow_cold ss 1.14 V -40 C; fast_hot ff 1.26 V
-125 C) and, where the row says so, over -40, 27 and 125 C at each corner.
+The table gives the worst figure over the three corners (typical tt 1.2 V 27 C; slow_cold ss
+1.14 V -40 C; fast_hot ff 1.26 V 125 C) and, where the row says so, over -40, 27 and 125 C at
+each corner. Every figure names its run (`signoff sim signoff/pertherm.toml BENCH`, session of
+2026-12-24) and its netlist. The figures below were made on the schematic before the bias cell
+and mirror were drawn (ring extracted where said); the sign-off runs of CI simulate the
+extracted core for every bench, and their figures are those printed by `make check`.
 
-| row | limit | figure | where | netlist | bench |
-|---|---|---|---|---|---|
-| sensitivity | >= 0.3 %/K | 0.310 %/K (typical 0.448, slow_cold 0.705) | fast_hot, 1.2 V | schematic (the row asks for the extracted layout: pending) | tsense |
-| sensitivity_stretch | >= 0.5 %/K | 0.310 %/K, missed (stretch, gates nothing) | fast_hot | schematic | tsense |
-| tring_low_mhz | 1 to 400 MHz | 3.37 to 50.5 MHz (typical 27 C: 19.7) | slow_cold -40 C / fast_hot 125 C | schematic | rings |
-| tring_high_mhz | 1 to 400 MHz | 12.8 to 209.1 MHz (typical 27 C: 79.4) | slow_cold -40 C / fast_hot 125 C | schematic | rings |
-| rring_mhz | 20 to 300 MHz | 52.9 to 123.9 MHz | slow_cold / fast_hot | schematic | rings |
-| range_ratio | 3.6 to 4.4 | 3.795 to 4.228 | slow_cold 27 C / typical 125 C | schematic | rings |
-| tring_mismatch_low | <= 4 % | 3.29 % (30 samples) | typical, 27 C, 1.2 V | schematic | tmc |
-| tring_mismatch_high | <= 4 % | 3.12 % (30 samples) | typical, 27 C, 1.2 V | schematic | tmc |
-| idd_sampling_high | <= 150 uA | 90.9 uA | typical | schematic | supply |
-| function_typical | <= 1.5 LSB | 0.82 LSB | typical | schematic + pt_ctrl RTL (d_cosim) | probe |
-| function_corners | <= 1.5 LSB | 0.865 LSB (slow_cold 0.465) | fast_hot | schematic + pt_ctrl RTL (d_cosim) | probe |
-| startup | <= 10 us | 1.74 us (typical 0.096) | slow_cold | schematic | startup |
-| restart (project row) | <= 1.5 LSB | 0.501 LSB (fast_hot 0.454, slow_cold 0.464) | every corner | schematic + pt_ctrl RTL | probe |
-| frame_flags (project row) | 0 | 0 | every corner | schematic + pt_ctrl RTL | probe |
-| estimate_1v2, estimate_supply, model_agreement | 5 C, 10 C, 2 % | not built (pending) | | model | model |
-| logic_bench, logic_reset | 0, 0 | not wired as a sign-off bench yet (pending); the Icarus bench (0 failed checks) and reset test (0 unknown outputs) pass in the project's tests (tests/test_logic.py) | | RTL | logic |
-| flow_* | slack >= 0, 0 violations | not built (pending) | | | flow |
+| row | limit | figure | netlist | bench |
+|---|---|---|---|---|
+| sensitivity | >= 0.3 %/K | 0.341 %/K at fast_hot (typical 0.503) | schematic | tsense |
+| sensitivity_stretch | >= 0.5 %/K | 0.341 %/K at fast_hot, missed (stretch, gates nothing) | schematic | tsense |
+| tring_low_mhz | 1 to 400 MHz | 2.53 MHz at slow_cold -40 C; 56.0 MHz at fast_hot 125 C | schematic | rings |
+| tring_high_mhz | 1 to 400 MHz | 9.70 MHz at slow_cold -40 C; 221.7 MHz at fast_hot 125 C | schematic | rings |
+| range_ratio | 3.6 to 4.4 | 3.72 (slow_cold 27 C) to 4.01 (typical 125 C) | schematic | tratio |
+| ratio_bow (project row) | -1 to +1 % | -2.64 % slow_cold, +1.22 % fast_hot, +0.36 % typical: unmet, on signoff/pending | schematic | tratio |
+| tring_mismatch_low / _high | <= 4 % | 3.72 % / 3.68 % (30 samples) | schematic | tmc |
+| function_typical | <= 1.5 LSB | 0.60 LSB (one high-range conversion at 100 MHz) | schematic + pt_ctrl RTL | probe |
+| estimate_*, model_agreement, logic_*, flow_* | | not built (signoff/pending) | | |
 
-Probe conversions at typical (count against ring frequency times the 5.12 us window): low range
-100 (100.50 expected), the back-to-back restart 100 (100.50), high range 407 (406.18); reference
-ring 418 (417.98). At slow_cold: 17 (17.21), 17 (17.21), 65 (65.30); reference 278 (278.46). At
-fast_hot: 258 (258.45), 258 (258.45), 1073 (1072.53); reference 577 to 579.
+The drawn core: pt_bias 2980.6 um2, pt_mirror 1045.3 um2, pt_tring 675.3 um2 (signoff run
+signoff/pertherm_core.toml --only drc,lvs), each with zero DRC errors in the kit's deck and an
+LVS match. With the ring extracted and the rest schematic, the rings bench at typical gave
+20.8 / 84.7 MHz and a ratio of 4.07 at 27 C (before the PMOS starvers were shortened to
+0.25 um). The corner crossings (outside CI) are in doc/crossings.md.
 
-CI wall time: 3101 s (52 minutes) on 8 cores, over the aim of 30 minutes (review R9): the probe
-bench at fast_hot alone ran about 40 minutes of one core and sets it; `signoff run` took 2798 s for
-the rows and the rest for the planted fault. Shortening the probe is open (docs/failures.md).
+CI wall time on 8 cores is printed by `.ci/run` as its last line. The previous landing's run
+took 3101 s, set by the probe bench at fast_hot; the probe is now two benches (probe and
+restart) clocked at 100 MHz that run side by side.
 
 ## Sign-off
 
@@ -80,13 +77,15 @@ reason, and every part of the specification not built yet.
 ## Commands
 
 - `make typ`: the whole probe at typical (pt_analog in transistors, pt_ctrl in Icarus through
-  d_cosim; three conversions, frames decoded from scan_out).
+  d_cosim; one high-range conversion at a 100 MHz clk, its frame decoded from scan_out).
 - `make check`: the test command. It builds the netlists and the logic, runs the project's own
   tests (pytest: the measurement scripts, the logic's self-checking bench and reset test), runs
-  `signoff run signoff/pertherm.toml` whole and prints `signoff/pending`. `.ci/run` installs what
+  `signoff run signoff/pertherm_core.toml` (the drawn core) and `signoff run
+  signoff/pertherm.toml` whole, and prints `signoff/pending`. `.ci/run` installs what
   it needs and calls it.
 
 Other targets: `make corners RANGE=lo|hi` (one bias range at the three corners), `make mc` (the
-mismatch bench over 30 samples), `make netlist`. `make layout`, `make model`, `make datasheet`
-and `make sweep` are not built yet: each fails with a one-line message, and its part stands on
-`signoff/pending`.
+mismatch bench over 30 samples), `make netlist`. `make layout` (draws the core
+with Magic and extracts it, capacitance only), `make crossings` (the corner crossings, outside
+CI). `make model`, `make datasheet` and `make sweep` are not built yet: each fails with a
+one-line message, and its part stands on `signoff/pending`.

@@ -73,3 +73,41 @@ all are schematic simulations (no layout is drawn yet).
    (sign-off note on bench probe). The rings are stopped and pt_ctrl is in reset at time 0, and
    every figure is taken microseconds later from the enable edge; the counts agree with the
    measured ring frequencies within 0.87 LSB at every corner. Open: the cause is not found yet.
+
+## Corners closed, and the core drawn (schematic and extracted runs, outside CI unless named)
+
+16. **Sensitivity at fast_hot only 0.310 %/K, with the extracted core still to come.** Cause:
+   each starved edge swings to the opposing unstarved device's threshold, which falls with
+   temperature (the stage note, section on the sensitivity lost in the stage). Fix
+   (sensitivity attempt 1): the bias PMOS segments and the input leg in 0.3 um fingers raise
+   |VTP|, so the overdrive shrinks: 0.335 %/K at fast_hot (bench tsense, schematic), 0.341 with
+   the PMOS starvers of failure 17.
+17. **The copy's cascode had no headroom at fast_hot in the high range** (VBP 0.456 V under VBN
+   0.588 V; cascode VDS 22 mV, scratch operating point at ff, 1.26 V, 125 C). Fix (range-ratio
+   attempt 2): the PMOS diode, its replica and the PMOS starvers at L = 0.25 um (VBP 0.712 V).
+   The ratio's bow at fast_hot fell from +2.78 % to +1.22 % (bench tratio, schematic); the bow
+   at slow_cold (-2.64 %) is the stage's own and stays open on signoff/pending.
+18. **The rings bench could borrow an edge from the next segment** (review R12). Fix: each
+   range is measured inside its own EN segment, in a 2.2 us window (two periods at 1 MHz),
+   with `meas ... from= to=`; a missing edge fails the measure and so the run.
+19. **A larger maximum step moved the probe's ring frequency by 0.41 %.** The probe deck at
+   typical with a 0.25 ns or 0.5 ns maximum step ran 258 s and 244 s against 335 s at 0.1 ns
+   (hand runs of the signoff deck, one load), with the same counts, but the temperature ring's
+   measured frequency moved from 190.60 to 189.82 counts a window, over the 0.2 % allowed. The
+   probe keeps an explicit maximum step of 0.1 ns; the time is cut by the 100 MHz clk and the
+   split into two benches instead.
+20. **The probe's operating point no longer falls back to a transient one.** In the split
+   benches at 100 MHz the operating point converges by dynamic gmin stepping (run log of bench
+   probe at typical). The cause of the earlier fallback (failure 15) was not identified.
+21. **Layout slips met while drawing, each caught by the kit's DRC deck or by LVS:** the
+   generator's `w` is one finger's width (16u in 16 fingers drew 256 um); guard rings too close
+   to the gate ends (pSD.i, pSD.j: `set_y_to_guard 0.45`); the kit's gate and drain vias on
+   1 um gates and on 0.3 um fingers within the Metal1 and Metal2 spacing (vias drawn by hand);
+   sources joined only through the substrate (LVS, joined on Metal1); via stacks off the
+   narrower of two drain strips (V1.c); tie rows running to the cell edge (NW.e); a loop-back
+   track beside VBP that coupled 8.2 fF into the PMOS starvers' gates and cut the range ratio
+   from 4.01 to 3.89 (moved to Metal4 over the signal track).
+22. **The kit's wide-metal rules pass two wide lines facing each other** (two 0.5 um Metal1 lines
+   0.20 um apart pass M1.e in the kit's deck, run_drc.py on a test layout). Cause: the deck
+   checks the wide part against its own metal with shielding on. The project's rule script
+   checks with shielding off (tests/test_rules.py, two wide lines).
