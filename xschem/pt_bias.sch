@@ -144,4 +144,4 @@ C {iopin.sym} -300 -240 0 0 {name=p4 lab=IREF}
 T {pt_bias: one diode PMOS on one diode NMOS across the supply, joined at VX, always on; and the mirror input leg, a copy of the bias PMOS, sourcing IREF.} -300 -600 0 0 0.2 0.2 {}
 T {The overdrive left after both thresholds (about 0.25 V at typical) sets the stack current and magnifies the thresholds drift: about 0.6 %/K at tt, 0.43 %/K at ff.} -300 -560 0 0 0.2 0.2 {}
 T {Stack current about 11.8 uA at tt, 1.2 V, 27 C (3.5 uA at ss 1.14 V -40 C; 34 uA at ff 1.26 V 125 C). Self-biased: no zero-current state, no start-up circuit.} -300 -520 0 0 0.2 0.2 {}
-T {Sizes from the VT(L) record in docs/devchar.md.} -300 -480 0 0 0.2 0.2 {}
+T {Sizes from the VT(L) record of the device characterisation note.} -300 -480 0 0 0.2 0.2 {}

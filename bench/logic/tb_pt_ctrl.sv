@@ -20,7 +20,7 @@
 // clk (saturation); dead rings; a ring stopping in mid-window; reset in mid-window (R4).
 // Ends with one line: "logic: failures = N checks = M".
 module tb_pt_ctrl;
-  localparam int RING_OFF_MIN = 128;  // review (issue 4, case 2): ring_en low before each rise
+  localparam int RING_OFF_MIN = 128;  // review case S2: ring_en low before each rise
   localparam int SETTLE = 256;
   localparam int WIN_SHORT = 256;
   localparam int WIN_LONG = 4096;

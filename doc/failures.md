@@ -9,7 +9,7 @@ all are schematic simulations (no layout is drawn yet).
    0.40 V, so the PMOS carried about 0.39 V of overdrive. Fix: a series stack of NMOS segments
    raises VX to about 0.54 V (0.59 %/K of unit current at tt).
 2. **Sensitivity fell when the widths were scaled up** (0.549 to 0.492 %/K). Cause: wide NMOS
-   fingers lose threshold (up to 40 mV at 10 um width, docs/devchar.md). Fix: 1 um NMOS
+   fingers lose threshold (up to 40 mV at 10 um width, device characterisation note). Fix: 1 um NMOS
    fingers (0.568 %/K).
 3. **Range ratio only 3.44 at tt (3.39 at ss) with a plain NMOS copy.** Cause: the copy's drain
    sat at VBP (0.73 / 0.58 V) while the diode units sat at VBN (0.33 / 0.44 V); the 2u/1u NMOS
@@ -36,7 +36,7 @@ all are schematic simulations (no layout is drawn yet).
    length tried). Cause, shown with ideal-bias scratch rings at tt 27 C: the shared starving node
    passes charge from MID straight into OUT, a current-independent part of each edge that is
    larger in the low range. The same devices with one starver pair per inverter gave 4.30; the
-   shared cell 3.47 (docs/stage.md). Neither switch sizes (0.33x to 3x), longer switches, caps on
+   shared cell 3.47 (stage note). Neither switch sizes (0.33x to 3x), longer switches, caps on
    MID, OUT or the starving nodes, nor gating helped (2.86 to 3.58). Fix (range-ratio attempt 1):
    each starver of a pt_tcell's shared pair serves one edge of one inverter (MID falls through
    the NMOS starver, OUT rises through the PMOS starver), the other edges go to the rails

@@ -9,7 +9,7 @@ Synthesisable SystemVerilog for sg13g2_stdcell: `rtl/pt_ctrl.sv` (top), `rtl/pt_
 
 | port | dir | meaning |
 |---|---|---|
-| clk | in | host clock, 50 MHz nominal |
+| clk | in | host clock, 50 MHz nominal, timed for 100 MHz |
 | rst_n | in | reset, active low: asserted asynchronously, released through two flops |
 | start | in | level: a conversion starts on a rising clk edge with start high and busy low |
 | win_long | in | window: 0 = 256 clk cycles, 1 = 4096; latched at start |
@@ -27,25 +27,26 @@ Synthesisable SystemVerilog for sg13g2_stdcell: `rtl/pt_ctrl.sv` (top), `rtl/pt_
 1. Idle, start high: busy rises; range_hi and win_long are latched; the ring domains' clear is
    asserted (both counters, their carries, flags and window synchronisers, asynchronously: with
    the rings stopped a synchronous clear would never act).
-2. The clear is held until ring_en has been low for `RING_OFF_MIN` = 64 cycles (counted from
+2. The clear is held until ring_en has been low for `RING_OFF_MIN` = 128 cycles (counted from
    ring_en's fall, or from reset release), then released; ring_en rises on the next edge. The
    ring domains are thus released while their rings are stopped, and ring_en is low for at
-   least 64 cycles before every rise, the first after reset and back-to-back starts included
-   (by construction 66; the bench's shortest is 66). At 1.5 MHz an edge takes 333 ns around the
-   ring; 64 cycles are 1.28 us.
-3. `SETTLE_CYCLES` = 128 cycles (2.56 us) for the mirror to settle after a range change.
+   least 128 cycles before every rise, the first after reset and back-to-back starts included
+   (by construction 130). A ring at the 1 MHz floor laps in about 1 us; 128 cycles are 1.28 us
+   at 100 MHz, the fastest clk the logic is timed for, and 2.56 us at 50 MHz.
+3. `SETTLE_CYCLES` = 256 cycles (2.56 us at 100 MHz) for the mirror to settle after a range
+   change at slow_cold.
 4. The window is open for exactly 256 or 4096 cycles (a clk-domain flop).
 5. Drain: each ring domain reports (ack) from the time it sees the window open until it has
    seen it closed and its last registered carry has landed; pt_ctrl waits, through a two-flop
    synchroniser per ring, for each report to have risen and fallen again. After
-   `TIMEOUT_CYCLES` = 1024 cycles (20.48 us) without both, the timeout bit is set (dead ring,
+   `TIMEOUT_CYCLES` = 1024 cycles (10.24 us at 100 MHz) without both, the timeout bit is set (dead ring,
    or a ring that stopped in mid-window).
 6. The frame loads from the counters, which are still by then.
 7. ring_en and busy drop together on the next edge. With start still high, the next conversion
    is accepted on the edge after and goes on with step 1.
 
-Short-window conversion at 50 MHz with live rings: about 66 + 1 + 128 + 256 + 5 to 10 + 2
-cycles, about 9.1 us from start to the end of busy, with 64 more cycles of ring_en low before
+Short-window conversion at 100 MHz with live rings: about 130 + 1 + 256 + 256 + 5 to 10 + 2
+cycles, about 6.5 us from start to the end of busy, with 128 more cycles of ring_en low before
 the next rise. start is ignored while busy; range and win_long changes while busy wait for the
 next start.
 
