@@ -1,5 +1,6 @@
-# Pertherm: build and run. `make typ` runs the whole probe at typical; `make check` is the
-# project's test command (build, own tests, sign-off, pending list).
+# ------------------------------------------------------------------------------------------
+# Makefile   Pertherm build, layout, tests and sign-off
+# ------------------------------------------------------------------------------------------
 SHELL   := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
