@@ -17,13 +17,15 @@ xct  tclk 0 cparasitic c=20f
 xcr  rclk 0 cparasitic c=20f
 .control
 save v(tclk) v(rclk) v(mid) i(vdd)
-tran 0.1n 2u
-meas tran t1 when v(tclk)=v(mid) rise=1 td=0.7u
-meas tran t3 when v(tclk)=v(mid) rise=3 td=0.7u
-meas tran r1 when v(rclk)=v(mid) rise=1 td=0.7u
-meas tran r9 when v(rclk)=v(mid) rise=9 td=0.7u
-meas tran iavg avg i(vdd) from=1u to=2u
-let ft = 2/(t3-t1)/1e6
+tran 0.1n 3u
+
+* The window from 0.8 to 3 us holds two periods at the 1 MHz floor; a missing edge fails the run.
+meas tran t1 when v(tclk)=v(mid) rise=1 from=0.8u to=3u
+meas tran t2 when v(tclk)=v(mid) rise=2 from=0.8u to=3u
+meas tran r1 when v(rclk)=v(mid) rise=1 from=0.8u to=3u
+meas tran r9 when v(rclk)=v(mid) rise=9 from=0.8u to=3u
+meas tran iavg avg i(vdd) from=1u to=3u
+let ft = 1/(t2-t1)/1e6
 let fr = 8/(r9-r1)/1e6
 let idd = -iavg*1e6
 echo "ft_mhz = $&ft"
