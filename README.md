@@ -44,7 +44,7 @@ extracted core for every bench, and their figures are those printed by `make che
 
 | row | limit | figure | netlist | bench |
 |---|---|---|---|---|
-| sensitivity | >= 0.3 %/K | 0.340 %/K at fast_hot (typical 0.508, slow_cold 0.823) | extracted core (bias cell, mirror, ring), reference ring and buffers schematic; `signoff run signoff/pertherm_core.toml` with the deck bench/tsense.sp | tsense |
+| sensitivity | >= 0.3 %/K | 0.340 %/K at fast_hot (typical 0.509, slow_cold 0.823); SIGNOFF PASS of the core with zero DRC errors, an LVS match and the layout fault caught | extracted core alone (bias cell, mirror, ring); CI's `signoff run signoff/pertherm_core.toml` on a clean clone | tsense (deck bench/tsense_core.sp) |
 | sensitivity | >= 0.3 %/K | 0.341 %/K at fast_hot (typical 0.503) | schematic | tsense |
 | sensitivity_stretch | >= 0.5 %/K | 0.341 %/K at fast_hot, missed (stretch, gates nothing) | schematic | tsense |
 | tring_low_mhz | 1 to 400 MHz | 2.53 MHz at slow_cold -40 C; 56.0 MHz at fast_hot 125 C | schematic | rings |
