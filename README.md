@@ -39,8 +39,10 @@ The table gives the worst figure over the three corners (typical tt 1.2 V 27 C; 
 1.14 V -40 C; fast_hot ff 1.26 V 125 C) and, where the row says so, over -40, 27 and 125 C at
 each corner. Every figure names its run (`signoff sim signoff/pertherm.toml BENCH`, session of
 2026-12-24) and its netlist. The figures below were made on the schematic before the bias cell
-and mirror were drawn (ring extracted where said); the sign-off runs of CI simulate the
-extracted core for every bench, and their figures are those printed by `make check`.
+and mirror were drawn (ring extracted where said). In CI, signoff/pertherm.toml simulates the
+extracted mirror and ring and the bias cell's schematic (its finger-by-finger extraction made
+CI overrun; signoff/pending), and signoff/pertherm_core.toml the whole extracted core; their
+figures are those printed by `make check`.
 
 | row | limit | figure | netlist | bench |
 |---|---|---|---|---|
