@@ -111,3 +111,11 @@ all are schematic simulations (no layout is drawn yet).
    0.20 um apart pass M1.e in the kit's deck, run_drc.py on a test layout). Cause: the deck
    checks the wide part against its own metal with shielding on. The project's rule script
    checks with shielding off (tests/test_rules.py, two wide lines).
+23. **A rings run stopped with 'timestep too small' at node en** (CI run on a clean clone, bench
+   rings at fast_hot, -40 C, with the ring and mirror extracted; the transient stopped at
+   4.39 us, so the high range had no edge and the run was void). Cause: the extracted ring's
+   fast edges at ff and -40 C; failure 10 had met the same node on the schematic. A 10 fF load
+   on en and RANGE did not help, nor did gmin = 1e-10. trtol = 1 and, separately, vntol = 10 uV
+   with abstol = 10 pA both carried the run through (142.1 and 142.4 MHz in the high range,
+   ratio 3.92; hand runs of the signoff deck). Fix: the whole-probe configuration runs with
+   vntol = 1e-5 and abstol = 1e-11.
