@@ -11,7 +11,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/pt_tring.spice
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 RANGE   ?= lo
 
-.PHONY: all netlist typ corners mc test check layout model datasheet sweep pending clean
+.PHONY: all netlist typ corners mc mc-split test check layout model datasheet sweep pending clean
 
 all: netlist
 
@@ -51,6 +51,11 @@ corners: netlist
 # Mismatch: the ring frequencies at 27 C and 1.2 V over the rows' 30 samples.
 mc: netlist
 	signoff sim $(CONFIG) tmc --corner typical --samples 30
+
+# The mismatch split by cell: 16 samples, each rerun with the kit's mismatch on one cell only.
+mc-split: netlist layout
+	signoff sim $(CONFIG) tmc --corner typical --samples 16 --out build/signoff/tmc_split
+	$(PYTHON) -m pertherm.mismatch_split build/signoff/tmc_split --work build/mismatch_split
 
 # The project's own tests: measurement code, the logic's bench and reset test, the own rule
 # script on the drawn core.

@@ -31,7 +31,8 @@ covers the finding; figures are in the README's results table with their runs.
        leg copies the bias PMOS and is drawn interleaved with it; series stacks of short
        segments; threshold against length characterised first.
      - rows sensitivity, tring_mismatch_low and _high, idd_sampling_high; the device record
-       (Device characterisation note)
+       (Device characterisation note). Open: tring_mismatch_low fails on the extracted mirror
+       (failure 24) and stands on signoff/pending.
    * - R2
      - Range ratio below 3.6 at fast-hot.
      - high

@@ -119,3 +119,15 @@ all are schematic simulations (no layout is drawn yet).
    with abstol = 10 pA both carried the run through (142.1 and 142.4 MHz in the high range,
    ratio 3.92; hand runs of the signoff deck). Fix: the whole-probe configuration runs with
    vntol = 1e-5 and abstol = 1e-11.
+24. **The low-range mismatch row failed once the mirror and ring were extracted**: 4.47 % against
+   4 % (bench tmc, 30 samples at typical, CI run on a clean clone; the schematic had given
+   3.68 %, and the high range passed at 3.96 %). Cause: the mirror's matched devices are each
+   one small unit near weak inversion, so the mirror alone spreads the low range by 4.19 % and
+   the high range by 4.46 %, twice its 2 % budget. The split (low / high range, sigma over
+   mean) is: copy MCN 1.90 / 1.25 %, PMOS diode MDP 2.28 / 1.56 %, diode units about 3.0 / 4.0 %
+   by difference (the high range has a single unit), ring 1.10 / 0.68 %, bias cell
+   0.91 / 0.96 %, buffer 0.05 / 0.04 %. It was made with the steps of
+   pertherm/mismatch_split.py (the kit's mm_ok set to 0 outside each group) on samples 1 to 16
+   of that run's decks, as a scratch run before the script was written. Open: the row stands
+   on signoff/pending; the planned attempt gives the diode units, the copy and the PMOS diode
+   four times their area at the same unit current.
