@@ -66,7 +66,11 @@ LVS match. With the ring extracted and the rest schematic, the rings bench at ty
 
 CI wall time on 8 cores is printed by `.ci/run` as its last line. The last CI run on record
 (the commit before the low-range mismatch row went on signoff/pending) took 4104 s and failed
-only on that row.
+only on that row. That is over the 30 minutes aimed at, for three causes named in its report:
+the core configuration's spec check took 1184 s (the sensitivity deck on the extracted core at
+three corners, with the bias cell's 548 fingers as separate devices), the whole-probe
+configuration's spec check 2389 s (the longest benches are the two probe conversions, with a
+0.1 ns maximum step at a 100 MHz clk), and its fault run 504 s.
 
 ## Sign-off
 
