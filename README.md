@@ -53,7 +53,7 @@ figures are those printed by `make check`.
 | tring_high_mhz | 1 to 400 MHz | 9.70 MHz at slow_cold -40 C; 221.7 MHz at fast_hot 125 C | schematic | rings |
 | range_ratio | 3.6 to 4.4 | 3.72 (slow_cold 27 C) to 4.01 (typical 125 C) | schematic | tratio |
 | ratio_bow (project row) | -1 to +1 % | -2.64 % slow_cold, +1.22 % fast_hot, +0.36 % typical: unmet, on signoff/pending | schematic | tratio |
-| tring_mismatch_low / _high | <= 4 % | 4.47 % / 3.96 % (30 samples): the low range is unmet, on signoff/pending (split by cell in doc/failures.md, item 24) | ring and mirror extracted, bias cell schematic; CI run | tmc |
+| tring_mismatch_low / _high | <= 4 % | 4.47 % / 3.96 % (30 samples): the low range is unmet, on signoff/pending (split by cell in doc/failures.md, item 24) | ring and mirror extracted, bias cell schematic; CI run on a clean clone | tmc |
 | tring_mismatch_low / _high | <= 4 % | 3.72 % / 3.68 % (30 samples) | schematic | tmc |
 | function_typical | <= 1.5 LSB | 0.60 LSB (one high-range conversion at 100 MHz) | schematic + pt_ctrl RTL | probe |
 | estimate_*, model_agreement, logic_*, flow_* | | not built (signoff/pending) | | |
@@ -64,13 +64,14 @@ LVS match. With the ring extracted and the rest schematic, the rings bench at ty
 20.8 / 84.7 MHz and a ratio of 4.07 at 27 C (before the PMOS starvers were shortened to
 0.25 um). The corner crossings (outside CI) are in doc/crossings.md.
 
-CI wall time on 8 cores is printed by `.ci/run` as its last line. The last CI run on record
-(the commit before the low-range mismatch row went on signoff/pending) took 4104 s and failed
-only on that row. That is over the 30 minutes aimed at, for three causes named in its report:
-the core configuration's spec check took 1184 s (the sensitivity deck on the extracted core at
-three corners, with the bias cell's 548 fingers as separate devices), the whole-probe
-configuration's spec check 2389 s (the longest benches are the two probe conversions, with a
-0.1 ns maximum step at a 100 MHz clk), and its fault run 504 s.
+CI wall time on 8 cores is printed by `.ci/run` as its last line. The run on a clean
+clone of the commit that put the low-range mismatch row on signoff/pending took 4655 s, with
+scratch simulations sharing two to four cores. That is over the 30 minutes aimed at, for
+three causes named in its report: the core configuration's spec check took 1085 s (the
+sensitivity deck on the extracted core at three corners, with the bias cell's 548 fingers as
+separate devices), the whole-probe configuration's spec check 3049 s (the longest benches are
+the two probe conversions, with a 0.1 ns maximum step at a 100 MHz clk), and its fault run
+498 s. The run before it, on an idle machine, took 4104 s.
 
 ## Sign-off
 
@@ -93,7 +94,7 @@ reason, and every part of the specification not built yet.
   it needs and calls it.
 
 Other targets: `make corners RANGE=lo|hi` (one bias range at the three corners), `make mc` (the
-mismatch bench over 30 samples), `make mc-split` (its spread split by cell, 16 samples), `make netlist`. `make layout` (draws the core
-with Magic and extracts it, capacitance only), `make crossings` (the corner crossings, outside
+mismatch bench over 30 samples), `make mc-split` (its spread split by cell, 16 samples),
+`make netlist`. `make layout` (draws the core with Magic and extracts it, capacitance only), `make crossings` (the corner crossings, outside
 CI). `make model`, `make datasheet` and `make sweep` are not built yet: each fails with a
 one-line message, and its part stands on `signoff/pending`.

@@ -132,4 +132,7 @@ all are schematic simulations (no layout is drawn yet).
    on signoff/pending. Attempt 1 gave every unit device and starver four times its area at the
    same W/L (NMOS 4u/2u in two fingers, PMOS 8u/0.5u), in a scratch copy of the schematics: the
    range ratio rose to 4.15 at typical and to 4.44 and 4.57 at fast_hot 27 and 125 C, over the
-   4.4 limit (bench tratio, schematic), so it was not kept.
+   4.4 limit (bench tratio, schematic), so it was not kept. Its mismatch was 2.47 / 2.57 %
+   (bench tmc, 16 samples, schematic). The NMOS half alone gave 3.98 / 3.51 % with the ratio
+   up to 4.33 at fast_hot, and the PMOS half alone raised the fast_hot ratio to 4.17 (same
+   benches), so both halves must grow and the ratio must be brought back.
