@@ -85,9 +85,12 @@ build/layout/%.mag: layout/%.tcl
 	@test -s $@ || { echo "layout script $< wrote no $@"; tail -20 build/layout/$*.log; exit 1; }
 
 build/layout/pt_tring.mag: build/layout/pt_tcell.mag build/layout/pt_tnand.mag
+build/layout/pt_tcell.mag build/layout/pt_tnand.mag build/layout/pt_tring.mag: layout/pt_ringplan.tcl
 
+# pt_bias's fingers joined for the whole-probe benches (Magic keeps 548 separate devices).
 layout: netlist $(LAYOUT_CELLS:%=build/layout/%.mag)
 	signoff extract $(CORE) $(DRAWN)
+	$(PYTHON) -m pertherm.merge_fingers build/extracted/pt_bias.spice -o build/merged/pt_bias.spice
 model:
 	@echo "make model: not built yet (the model is on signoff/pending)"; exit 1
 datasheet:

@@ -3,10 +3,10 @@
 # ------------------------------------------------------------------------------------------
 
 # ---- Device sizes ----
-set unit_w      2       ;# NMOS diode unit and copy, the ring starver size
-set unit_l      1
-set pdio_w      2       ;# PMOS diode half (two in parallel) and replica
-set pdio_l      0.25
+set unit_w      2.8     ;# NMOS diode unit and copy, the ring starver size
+set unit_l      1.4
+set pdio_w      2.8     ;# PMOS diode half (two in parallel) and replica
+set pdio_l      0.35
 set sw_w        2       ;# range and dummy switches
 set sw_l        0.13
 set casc_w      40      ;# copy cascode, total of all fingers
@@ -15,8 +15,8 @@ set casc_nf     4
 set repc_w      20      ;# replica cascode, total of all fingers
 set repc_l      1
 set repc_nf     2
-set repu_w      1       ;# replica unit diode
-set repu_l      1
+set repu_w      1.4     ;# replica unit diode
+set repu_l      1.4
 set invp_w      0.5
 set invn_w      0.3
 set inv_l       0.13

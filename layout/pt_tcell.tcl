@@ -3,8 +3,8 @@
 # ------------------------------------------------------------------------------------------
 
 # ---- Device sizes (um) ----
-set mps_w 4.0  ;  set mps_l 0.25    ;# PMOS starver, mirror PMOS unit
-set mns_w 2.0  ;  set mns_l 1.0     ;# NMOS starver, mirror NMOS unit
+set mps_w 5.6  ;  set mps_l 0.35    ;# PMOS starver, mirror PMOS diode
+set mns_w 2.8  ;  set mns_l 1.4     ;# NMOS starver, mirror NMOS unit
 set mp1_w 3.1  ;  set mp1_l 0.18
 set mn1_w 2.22 ;  set mn1_l 0.13
 set mp2_w 3.36 ;  set mp2_l 0.13
@@ -12,74 +12,8 @@ set mn2_w 2.05 ;  set mn2_l 0.18
 set mdp_w 0.75 ;  set mdp_l 0.13
 set mdn_w 0.5  ;  set mdn_l 0.13
 
-# ---- Floorplan (um), shared with pt_tnand ----
-# Rails, tie rows and tracks sit at these heights in every ring cell, so that they run
-# straight through the ring by abutment. NMOS gates face up, PMOS gates face down.
-# Signal tracks keep a free track's distance from VBN and VBP. With MID beside VBP, each
-# stage's falling MID kicked the PMOS starver's gate during its own starved edge: the low
-# range ran 2.5 % faster and the range ratio fell to 3.89.
-set rail      0.6     ;# VSS rail 0 to rail, VDD rail height - rail to height
-set height    12.5
-set n_top     3.5     ;# NMOS channel tops
-set p_bottom  7.0     ;# PMOS channel bottoms
-set n_room    2.6     ;# widest device a row holds
-set p_room    4.6
-set y_vbn     3.9     ;# metal2 track centres
-set y_sig     4.8     ;# ring signal: IN from the left edge, OUT to the right edge
-set y_mid     5.3
-set y_vbp     6.3
-set well_y    6.6
-set gap       0.8     ;# diffusion to diffusion between columns
-set margin    0.5     ;# diffusion to cell edge
-
-# ---- Helpers ----
-proc rect {layer x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-
-proc via1 {x y} { rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
-proc via2 {x y} { rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
-
-# Metal1 to metal3 stack on a diffusion strip, with its metal2 landing
-proc stack {x y} {
-    via1 $x $y
-    via2 $x $y
-    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.3}]
-}
-
-proc vline {layer x y0 y1} { rect $layer [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] $y1 }
-proc hline {layer y x0 x1} { rect $layer $x0 [expr {$y - 0.1}] $x1 [expr {$y + 0.1}] }
-
-# One generated device, centred on column x. NMOS: channel top at y, gate contact above.
-# PMOS: channel bottom at y, gate contact below. Flipped devices have their drain on the right.
-proc device {name type w l x y flip} {
-    global n_room p_room
-    if {$type eq "nmos"} {
-        if {$w > $n_room} { error "$name: w $w does not fit the NMOS row ($n_room um)" }
-        set contacts {topc 1 botc 0}
-        set yc [expr {$y - $w / 2.0 + 0.095}]
-    } else {
-        if {$w > $p_room} { error "$name: w $w does not fit the PMOS row ($p_room um)" }
-        set contacts {topc 0 botc 1}
-        set yc [expr {$y + $w / 2.0 - 0.095}]
-    }
-    set cell [magic::gencell_makecell sg13g2::sg13_lv_$type w $w l $l nf 1 guard 0 \
-        conn_gates 1 {*}$contacts viasrc 0 viadrn 0 viagate 0]
-    box 0 0 0 0
-    if {$flip} { getcell $cell h child 0 0 parent ${x}um ${yc}um } \
-    else       { getcell $cell child 0 0 parent ${x}um ${yc}um }
-    identify $name
-}
-
-# Centre of a device's left or right source/drain strip
-proc strip {x l side} { expr {$x + $side * ($l / 2.0 + 0.19)} }
-
-proc port_label {name layer x y index} {
-    box ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-    port make $index
-}
+# ---- Floorplan and drawing procedures ----
+source layout/pt_ringplan.tcl
 
 # ---- Placement ----
 units microns

@@ -7,30 +7,10 @@ set load_pw 0.75 ;  set load_pl 0.13   ;# dummy load, pt_buf's input PMOS
 set load_nw 0.5  ;  set load_nl 0.13   ;# dummy load, pt_buf's input NMOS
 set stages  5
 
-# ---- Floorplan (um), shared with pt_tcell and pt_tnand ----
-set rail      0.6
-set height    12.5
-set n_top     3.5
-set p_bottom  7.0
-set y_vbn     3.9
-set y_sig     4.8
-set y_mid     5.3     ;# EN on the enable stage
-set y_vbp     6.3
-set well_y    6.6
-set margin    0.5
+# ---- Floorplan and drawing procedures ----
+source layout/pt_ringplan.tcl
 
-# ---- Helpers ----
-proc rect {layer x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-
-proc via1 {x y} { rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
-proc via2 {x y} { rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
-proc via3 {x y} { rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
-proc vline {layer x y0 y1} { rect $layer [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] $y1 }
-proc hline {layer y x0 x1} { rect $layer $x0 [expr {$y - 0.1}] $x1 [expr {$y + 0.1}] }
-
+# ---- Assembly ----
 proc place {cell name x {orient ""}} {
     box 0 0 0 0
     getcell $cell {*}$orient child 0 0 parent ${x}um 0um
@@ -39,7 +19,7 @@ proc place {cell name x {orient ""}} {
 
 # Generated device cells already read in with the stages are reused, not drawn again.
 set new_cells {}
-proc device {name type w l x y} {
+proc load_device {name type w l x y} {
     global new_cells
     if {$type eq "nmos"} {
         set params [list w $w l $l nf 1 guard 0 conn_gates 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
@@ -59,16 +39,12 @@ proc device {name type w l x y} {
     identify $name
 }
 
-proc port_label {name layer x y index} {
-    box ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-    port make $index
-}
-
 # ---- Stages ----
 units microns
 drc off
 cd build/layout
+# Magic's load reads a cell already on disk: a rebuild starts from no ring and no load cell.
+file delete -force pt_tring.mag pt_tload.mag
 load pt_tring -force
 place pt_tnand XEN 0
 place pt_tcell XS1 0
@@ -89,8 +65,8 @@ set x_load     [expr {$margin + $half}]
 set load_width [expr {2 * $x_load}]
 set top_rail   [expr {$height - $rail}]
 
-device MDN nmos $load_nw $load_nl $x_load $n_top
-device MDP pmos $load_pw $load_pl $x_load $p_bottom
+load_device MDN nmos $load_nw $load_nl $x_load $n_top
+load_device MDP pmos $load_pw $load_pl $x_load $p_bottom
 
 rect metal1 0 0 $load_width $rail
 rect metal1 0 $top_rail $load_width $height

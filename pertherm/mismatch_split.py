@@ -1,12 +1,7 @@
 # ------------------------------------------------------------------------------------------
 # mismatch_split.py   tmc mismatch split by cell and device
 # ------------------------------------------------------------------------------------------
-"""Split the temperature ring's frequency mismatch between cells and named devices.
-
-Reruns the decks of a `signoff sim ... tmc --samples N` run with the kit's mismatch switch
-(instance parameter mm_ok) set to 0 on every MOS instance outside one group. The draws keep
-their seeds, so each group's spread is its own share of the full run's.
-"""
+"""Temperature ring mismatch split between cells and named devices."""
 from __future__ import annotations
 
 import argparse
@@ -30,6 +25,8 @@ GROUPS = {
 FIGURES = ("ft_lo_mhz", "ft_hi_mhz")
 
 
+# The kit's mismatch switch (instance parameter mm_ok) goes to 0 outside one group. The draws
+# keep their seeds, so each group's spread is its own share of the full run's.
 def switch_off(cells: str, keep_cell: str, keep_names: set[str] | None) -> str:
     lines, cell = [], None
     for line in cells.splitlines(keepends=True):

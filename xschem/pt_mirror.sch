@@ -37,28 +37,28 @@ C {lab_pin.sym} 1320 190 0 0 {name=l57 lab=VBN}
 C {lab_pin.sym} 1280 220 0 0 {name=l58 lab=RB}
 C {lab_pin.sym} 1320 250 0 0 {name=l59 lab=D3}
 C {lab_pin.sym} 1320 220 0 0 {name=l60 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 220 0 0 {name=MU0 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 220 0 0 {name=MU0 l=1.4u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 190 0 0 {name=l61 lab=D0}
 C {lab_pin.sym} 1540 220 0 0 {name=l62 lab=VBN}
 C {lab_pin.sym} 1580 250 0 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 1580 220 0 0 {name=l64 lab=VSS}
-T {Diode unit: the ring NMOS starver device (2u/1u). Low range: 4 units share the leg current (3 uA each); high range: unit 0 alone (12 uA).} 1600 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 220 0 0 {name=MU1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Diode unit: the ring NMOS starver device (2.8u/1.4u, twice the area of the first cut's 2u/1u, which spread the low range by 4 %). Four times the area raised the range ratio to 4.57 at fast_hot. Low range: 4 units share the leg current (3 uA each); high range: unit 0 alone (12 uA).} 1600 260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 220 0 0 {name=MU1 l=1.4u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 190 0 0 {name=l65 lab=D1}
 C {lab_pin.sym} 1800 220 0 0 {name=l66 lab=VBN}
 C {lab_pin.sym} 1840 250 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 1840 220 0 0 {name=l68 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 220 0 0 {name=MU2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 220 0 0 {name=MU2 l=1.4u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2100 190 0 0 {name=l69 lab=D2}
 C {lab_pin.sym} 2060 220 0 0 {name=l70 lab=VBN}
 C {lab_pin.sym} 2100 250 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 2100 220 0 0 {name=l72 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=MU3 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=MU3 l=1.4u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 410 0 0 {name=l73 lab=D3}
 C {lab_pin.sym} -20 440 0 0 {name=l74 lab=VBN}
 C {lab_pin.sym} 20 470 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} 20 440 0 0 {name=l76 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 440 0 0 {name=MRP l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 440 0 0 {name=MRP l=0.35u w=2.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 410 0 0 {name=l77 lab=VDD}
 C {lab_pin.sym} 240 440 0 0 {name=l78 lab=VBP}
 C {lab_pin.sym} 280 470 0 0 {name=l79 lab=T}
@@ -69,7 +69,7 @@ C {lab_pin.sym} 540 410 0 0 {name=l81 lab=T}
 C {lab_pin.sym} 500 440 0 0 {name=l82 lab=T}
 C {lab_pin.sym} 540 470 0 0 {name=l83 lab=R1}
 C {lab_pin.sym} 540 440 0 0 {name=l84 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 440 0 0 {name=MRU l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 440 0 0 {name=MRU l=1.4u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 410 0 0 {name=l85 lab=R1}
 C {lab_pin.sym} 760 440 0 0 {name=l86 lab=R1}
 C {lab_pin.sym} 800 470 0 0 {name=l87 lab=VSS}
@@ -86,18 +86,18 @@ C {lab_pin.sym} 1280 440 0 0 {name=l94 lab=VDD}
 C {lab_pin.sym} 1320 470 0 0 {name=l95 lab=DC}
 C {lab_pin.sym} 1320 440 0 0 {name=l96 lab=VSS}
 T {Dummy switch, as in the unit path.} 1340 480 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 440 0 0 {name=MCN l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 440 0 0 {name=MCN l=1.4u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 410 0 0 {name=l97 lab=DC}
 C {lab_pin.sym} 1540 440 0 0 {name=l98 lab=VBN}
 C {lab_pin.sym} 1580 470 0 0 {name=l99 lab=VSS}
 C {lab_pin.sym} 1580 440 0 0 {name=l100 lab=VSS}
-T {NMOS copy of one unit (2u/1u).} 1600 480 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 440 0 0 {name=MDP l=0.25u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {NMOS copy of one unit (2.8u/1.4u).} 1600 480 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 440 0 0 {name=MDP l=0.35u w=5.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1840 410 0 0 {name=l101 lab=VDD}
 C {lab_pin.sym} 1800 440 0 0 {name=l102 lab=VBP}
 C {lab_pin.sym} 1840 470 0 0 {name=l103 lab=VBP}
 C {lab_pin.sym} 1840 440 0 0 {name=l104 lab=VDD}
-T {PMOS diode: the ring PMOS starver device (4u/0.25u): VBP. L = 0.25 um keeps VBP 0.12 V above VBN at ff, 1.26 V, 125 C in the high range, so the copy cascode keeps its headroom.} 1860 480 0 0 0.15 0.15 {}
+T {PMOS diode: the ring PMOS starver device (5.6u/0.35u, twice the first cut's area at its W/L): VBP. The W/L of 16 keeps VBP 0.14 V above VBN at ff, 1.26 V, 125 C in the high range, so the copy cascode keeps its headroom.} 1860 480 0 0 0.15 0.15 {}
 C {iopin.sym} -300 -300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -280 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -300 -240 0 0 {name=p4 lab=RANGE}

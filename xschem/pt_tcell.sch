@@ -15,13 +15,13 @@ T {Switches 3x the kit inv_1 (N 2.22u, P 3.36u, L 0.13u): R_on x 12 uA well unde
 T {MID carries the same dummy load as every ring stage (pt_buf input devices, S/D tied).} -400 -420 0 0 0.2 0.2 {}
 T {Unstarved devices: 2x inv_1 drive (W/L 17) at L 0.18u. At 3x inv_1 the fast edges stopped fast_hot rings runs (time step too small);} -400 -400 0 0 0.2 0.2 {}
 T {weaker ones hand over to the starver later in the low range than in the high one and raise the ratio (1x: up to 4.45).} -400 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MPS l=0.25u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MPS l=0.35u w=5.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -170 0 0 {name=l1 lab=VP}
 C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=VBP}
 C {lab_pin.sym} 20 -230 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 -200 0 0 {name=l4 lab=VDD}
-T {PMOS starver (OUT rising), same device as the mirror PMOS diode (4u/0.25u)} 60 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MNS l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {PMOS starver (OUT rising), same device as the mirror PMOS diode (5.6u/0.35u)} 60 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MNS l=1.4u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l5 lab=VN}
 C {lab_pin.sym} -20 300 0 0 {name=l6 lab=VBN}
 C {lab_pin.sym} 20 330 0 0 {name=l7 lab=VSS}

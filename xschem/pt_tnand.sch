@@ -12,12 +12,12 @@ T {EN = 0: MPE pulls OUT to VDD and MNE opens the pull-down: the ring stops with
 T {MNE is 2x wide so the two-high stack has about the drive of one pt_tcell NMOS switch.} -400 -480 0 0 0.2 0.2 {}
 T {IN device at VSS, EN device at OUT (the order the sign-off rings runs were made with).} -400 -440 0 0 0.2 0.2 {}
 T {VBN is kept on the port list for the ring's common bias bus; no device here uses it.} -400 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MPS l=0.25u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MPS l=0.35u w=5.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -170 0 0 {name=l1 lab=VP}
 C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=VBP}
 C {lab_pin.sym} 20 -230 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 -200 0 0 {name=l4 lab=VDD}
-T {PMOS starver (OUT rising), same device as the mirror PMOS diode (4u/0.25u)} 60 -220 0 0 0.2 0.2 {}
+T {PMOS starver (OUT rising), same device as the mirror PMOS diode (5.6u/0.35u)} 60 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -60 0 0 {name=MPI l=0.13u w=3.36u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l9 lab=OUT}
 C {lab_pin.sym} 280 -60 0 0 {name=l10 lab=IN}

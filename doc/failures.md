@@ -128,7 +128,8 @@ all are schematic simulations (no layout is drawn yet).
    by difference (the high range has a single unit), ring 1.10 / 0.68 %, bias cell
    0.91 / 0.96 %, buffer 0.05 / 0.04 %. It was made with the steps of
    pertherm/mismatch_split.py (the kit's mm_ok set to 0 outside each group) on samples 1 to 16
-   of that run's decks, as a scratch run before the script was written. Open: the row stands
+   of the decks of a `signoff sim` tmc run at typical that gave the same 4.47 %, as a scratch
+   run before the script was written. Open: the row stands
    on signoff/pending. Attempt 1 gave every unit device and starver four times its area at the
    same W/L (NMOS 4u/2u in two fingers, PMOS 8u/0.5u), in a scratch copy of the schematics: the
    range ratio rose to 4.15 at typical and to 4.44 and 4.57 at fast_hot 27 and 125 C, over the
