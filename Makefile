@@ -11,7 +11,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/pt_tring.spice
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 RANGE   ?= lo
 
-.PHONY: all netlist typ corners mc mc-split test check layout model datasheet sweep pending clean
+.PHONY: all netlist typ corners mc mc-split test check layout layout-png model datasheet sweep pending clean
 
 all: netlist
 
@@ -91,6 +91,12 @@ build/layout/pt_tcell.mag build/layout/pt_tnand.mag build/layout/pt_tring.mag: l
 layout: netlist $(LAYOUT_CELLS:%=build/layout/%.mag)
 	signoff extract $(CORE) $(DRAWN)
 	$(PYTHON) -m pertherm.merge_fingers build/extracted/pt_bias.spice -o build/merged/pt_bias.spice
+# The layout plots in doc/, drawn from the GDS that the extraction writes.
+layout-png: layout
+	for cell in $(DRAWN); do \
+	  $(PYTHON) -m pertherm.layout_png build/extracted/$$cell.gds doc/layout_$$cell.png || exit 1; \
+	done
+
 model:
 	@echo "make model: not built yet (the model is on signoff/pending)"; exit 1
 datasheet:

@@ -129,11 +129,31 @@ all are schematic simulations (no layout is drawn yet).
    0.91 / 0.96 %, buffer 0.05 / 0.04 %. It was made with the steps of
    pertherm/mismatch_split.py (the kit's mm_ok set to 0 outside each group) on samples 1 to 16
    of the decks of a `signoff sim` tmc run at typical that gave the same 4.47 %, as a scratch
-   run before the script was written. Open: the row stands
-   on signoff/pending. Attempt 1 gave every unit device and starver four times its area at the
-   same W/L (NMOS 4u/2u in two fingers, PMOS 8u/0.5u), in a scratch copy of the schematics: the
-   range ratio rose to 4.15 at typical and to 4.44 and 4.57 at fast_hot 27 and 125 C, over the
-   4.4 limit (bench tratio, schematic), so it was not kept. Its mismatch was 2.47 / 2.57 %
-   (bench tmc, 16 samples, schematic). The NMOS half alone gave 3.98 / 3.51 % with the ratio
-   up to 4.33 at fast_hot, and the PMOS half alone raised the fast_hot ratio to 4.17 (same
-   benches), so both halves must grow and the ratio must be brought back.
+   run before the script was written.
+   Attempt 1 gave every unit device and starver four times its area at the same W/L (NMOS
+   4u/2u, PMOS 8u/0.5u), in a scratch copy of the schematics: mismatch 2.47 / 2.57 % (bench
+   tmc, samples 1 to 16, schematic; the first cut gave 4.04 / 4.05 % on the same samples), but
+   the range ratio rose to 4.48 at typical 125 C and to 4.57 at fast_hot 125 C (bench tratio,
+   schematic). Scratch decks at fast_hot 125 C (schematic) showed what moves the ratio: the
+   mirror's DC current ratio at a fixed starver drain stays within 2 % of the first cut's, a
+   1 pF bypass on VBN and VBP lowers the ratio by only 0.04, and the ring starvers alone at four
+   times their area raise it from 3.96 to 4.28. The ratio grows with the devices' width, while
+   a longer L at the same width keeps it (NMOS 2u/2u with PMOS 4u/0.5u: 4.06) but lifts VBN
+   above VBP at ff in the high range, so the copy cascode has no headroom.
+   Fix (attempt 2): every unit device, the copy, the PMOS diode and the starvers at twice their
+   area with the same W/L (NMOS 2.8u/1.4u, PMOS 5.6u/0.35u, the replica at half). Schematic:
+   3.10 / 3.24 % (tmc, samples 1 to 16), range ratio 3.81 to 4.21 (tratio, three corners), VBP
+   0.14 V above VBN at ff 125 C in the high range (DC scratch deck). Extracted (ring and mirror
+   from Magic, bias cell with its fingers joined): 2.97 / 2.34 % (`signoff sim
+   signoff/pertherm.toml tmc --corner typical --samples 30`). The ring's floorplan grew by
+   1.2 um in height to hold the wider starvers.
+25. **A rebuilt ring layout held each device twice** (flat extraction of pt_tring with 29
+   'multiple lengths' warnings and Magic hanging in signoff extract, after `make layout` in a
+   tree that held an earlier build). Cause: Magic's `load` reads a cell that is already on disk,
+   so pt_tring.tcl added its stages to the old ring and load cell. Fix: the script deletes
+   pt_tring.mag and pt_tload.mag before it draws them, as pt_mirror.tcl does.
+26. **The tratio run at fast_hot, -40 C stopped with 'timestep too small' at node en** (0.38 us,
+   `signoff sim signoff/pertherm.toml tratio` with the starvers at twice their area, ring and
+   mirror extracted), the node of failure 23. trtol = 1 and, separately, gmin = 10 pS carried
+   it through (ratio 4.0611 and 4.0608; hand runs of the signoff deck at -40 C alone). A 0.1 ns
+   maximum step did not. Fix: the whole-probe configuration runs with gmin = 1e-11.
