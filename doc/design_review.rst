@@ -29,10 +29,11 @@ covers the finding; figures are in the README's results table with their runs.
      - high
      - Typical overdrive near 0.25 V; NMOS short and wide near weak inversion; the mirror's input
        leg copies the bias PMOS and is drawn interleaved with it; series stacks of short
-       segments; threshold against length characterised first.
+       segments; threshold against length characterised first. The mirror's units, copy and
+       PMOS diode and the ring's starvers at twice the first cut's area, at the same W/L, after
+       the low range spread by 4.47 % on the extracted mirror (failure 24).
      - rows sensitivity, tring_mismatch_low and _high, idd_sampling_high; the device record
-       (Device characterisation note). Open: tring_mismatch_low fails on the extracted mirror
-       (failure 24) and stands on signoff/pending.
+       (Device characterisation note); the mismatch split by cell (make mc-split).
    * - R2
      - Range ratio below 3.6 at fast-hot.
      - high
@@ -93,7 +94,8 @@ covers the finding; figures are in the README's results table with their runs.
      - medium
      - Headroom restored by a PMOS diode and starvers of four times the W/L (range ratio
        attempt 2); the bow that calibration can't remove is a project row.
-     - project row ratio_bow (bench tratio)
+     - project row ratio_bow (bench tratio), unmet at slow_cold and fast_hot and on
+       signoff/pending
    * - R12
      - The frequency benches can't measure the slow end that the rows allow.
      - high

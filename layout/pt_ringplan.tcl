@@ -63,6 +63,19 @@ proc device {name type w l x y flip {nf 1}} {
     identify $name
 }
 
+# Supply rails with their tie rows, and the n-well, across a cell of the given width
+proc rails_and_ties {width} {
+    global height rail well_y
+    set top_rail [expr {$height - $rail}]
+    rect metal1 0 0 $width $rail
+    rect metal1 0 $top_rail $width $height
+    rect psd    0.3 0.12 [expr {$width - 0.3}] 0.48
+    rect psc    0.4 0.22 [expr {$width - 0.4}] 0.38
+    rect nwell  0 $well_y $width [expr {$height + 0.3}]
+    rect nsd    0.3 [expr {$top_rail + 0.12}] [expr {$width - 0.3}] [expr {$height - 0.12}]
+    rect nsc    0.4 [expr {$top_rail + 0.22}] [expr {$width - 0.4}] [expr {$height - 0.22}]
+}
+
 # Centre of a device's left or right source/drain strip
 proc strip {x l side} { expr {$x + $side * ($l / 2.0 + 0.19)} }
 

@@ -40,14 +40,7 @@ device MP2 pmos $mp2_w $mp2_l $x3 $p_bottom 1
 device MDP pmos $mdp_w $mdp_l $x4 $p_bottom 0
 
 # ---- Rails, ties and well ----
-set top_rail [expr {$height - $rail}]
-rect metal1 0 0 $width $rail
-rect metal1 0 $top_rail $width $height
-rect psd    0.3 0.12 [expr {$width - 0.3}] 0.48
-rect psc    0.4 0.22 [expr {$width - 0.4}] 0.38
-rect nwell  0 $well_y $width [expr {$height + 0.3}]
-rect nsd    0.3 [expr {$top_rail + 0.12}] [expr {$width - 0.3}] [expr {$height - 0.12}]
-rect nsc    0.4 [expr {$top_rail + 0.22}] [expr {$width - 0.4}] [expr {$height - 0.22}]
+rails_and_ties $width
 
 # Source strips to the rails
 set n_strip_top [expr {$n_top - 0.1}]

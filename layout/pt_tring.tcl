@@ -68,13 +68,7 @@ set top_rail   [expr {$height - $rail}]
 load_device MDN nmos $load_nw $load_nl $x_load $n_top
 load_device MDP pmos $load_pw $load_pl $x_load $p_bottom
 
-rect metal1 0 0 $load_width $rail
-rect metal1 0 $top_rail $load_width $height
-rect psd    0.3 0.12 [expr {$load_width - 0.3}] 0.48
-rect psc    0.4 0.22 [expr {$load_width - 0.4}] 0.38
-rect nwell  0 $well_y $load_width [expr {$height + 0.3}]
-rect nsd    0.3 [expr {$top_rail + 0.12}] [expr {$load_width - 0.3}] [expr {$height - 0.12}]
-rect nsc    0.4 [expr {$top_rail + 0.22}] [expr {$load_width - 0.4}] [expr {$height - 0.22}]
+rails_and_ties $load_width
 
 foreach side {-1 1} {
     set x [expr {$x_load + $side * ($load_nl / 2.0 + 0.19)}]

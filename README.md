@@ -95,6 +95,8 @@ reason, and every part of the specification not built yet.
 
 Other targets: `make corners RANGE=lo|hi` (one bias range at the three corners), `make mc` (the
 mismatch bench over 30 samples), `make mc-split` (its spread split by cell, 16 samples),
-`make netlist`. `make layout` (draws the core with Magic and extracts it, capacitance only),
-`make crossings` (the corner crossings, outside CI). `make model`, `make datasheet` and `make sweep` are not built yet: each fails with a
-one-line message, and its part stands on `signoff/pending`.
+`make netlist`, `make layout` (draws the core with Magic and extracts it, capacitance only,
+then joins pt_bias's parallel fingers for the whole-probe benches), `make layout-png` (the
+layout plots in doc/, from pertherm/layout_png.py), `make crossings` (the corner crossings,
+outside CI). `make model`, `make datasheet` and `make sweep` are not built yet: each fails
+with a one-line message, and its part stands on `signoff/pending`.
