@@ -9,6 +9,12 @@
 * ---- Supply ----
 vdd    vdd     0  {vdd}
 
+* ---- Operating point ----
+* 1 TOhm from every node to ground (about 1 pA, against the 3 uA starve current): with the bias
+* cell extracted, the operating point at slow_cold went to NaN in every stepping method and in
+* the transient fallback; the shunts let dynamic gmin stepping converge (design failure 27).
+.option rshunt=1e12
+
 * ---- Host clock and reset ----
 * clk at 100 MHz, the rate the logic is timed for: rising edges at 5 ns + k x 10 ns; the host
 * changes its inputs between them.

@@ -157,3 +157,11 @@ all are schematic simulations (no layout is drawn yet).
    mirror extracted), the node of failure 23. trtol = 1 and, separately, gmin = 10 pS carried
    it through (ratio 4.0611 and 4.0608; hand runs of the signoff deck at -40 C alone). A 0.1 ns
    maximum step did not. Fix: the whole-probe configuration runs with gmin = 1e-11.
+27. **The whole probe's operating point failed at slow_cold** (benches probe and restart, `signoff
+   run signoff/pertherm.toml` on a clean clone, with the bias cell extracted and its fingers
+   joined): dynamic and true gmin stepping, source stepping and the transient fallback all
+   ended with every node at NaN, so neither run produced a waveform. The bias cell's schematic,
+   or the same extraction without its junction areas, converged (hand runs of the signoff deck),
+   but not with ngspice's default gmin, a node set of VX, VBN and VBP, or 1000 iterations. Fix:
+   the probe's host deck adds 1 TOhm from every node to ground (rshunt), with which dynamic gmin
+   stepping converges at slow_cold (hand run of the probe deck).
