@@ -37,41 +37,48 @@ crossings, the design review table (doc/design_review.rst) and the design failur
 
 The table gives the worst figure over the three corners (typical tt 1.2 V 27 C; slow_cold ss
 1.14 V -40 C; fast_hot ff 1.26 V 125 C) and, where the row says so, over -40, 27 and 125 C at
-each corner. Every figure names its run (`signoff sim signoff/pertherm.toml BENCH`, session of
-2026-12-24) and its netlist. The figures below were made on the schematic before the bias cell
-and mirror were drawn (ring extracted where said). In CI, signoff/pertherm.toml simulates the
-extracted mirror and ring and the bias cell's schematic (its finger-by-finger extraction made
-CI overrun; signoff/pending), and signoff/pertherm_core.toml the whole extracted core; their
-figures are those printed by `make check`.
+each corner. Unless a row says otherwise, the figures come from `signoff run
+signoff/pertherm.toml` on a clean clone of commit 0fde745 (session of 2026-12-25), where the
+bias cell, mirror and temperature ring are their extracted layouts (Magic, capacitance only,
+the bias cell with its parallel fingers joined by pertherm/merge_fingers.py) and the reference
+ring and buffers are schematic. In that run the probe and restart benches found no operating
+point at slow_cold (design failure 27); the fix came in the next commit, and the slow_cold
+probe figure is from a hand run of that deck with it. CI's own figures are those printed by
+`make check`.
 
 | row | limit | figure | netlist | bench |
 |---|---|---|---|---|
-| sensitivity | >= 0.3 %/K | 0.340 %/K at fast_hot (typical 0.509, slow_cold 0.823); SIGNOFF PASS of the core with zero DRC errors, an LVS match and the layout fault caught | extracted core alone (bias cell, mirror, ring); CI's `signoff run signoff/pertherm_core.toml` on a clean clone | tsense (deck bench/tsense_core.sp) |
-| sensitivity | >= 0.3 %/K | 0.341 %/K at fast_hot (typical 0.503) | schematic | tsense |
-| sensitivity_stretch | >= 0.5 %/K | 0.341 %/K at fast_hot, missed (stretch, gates nothing) | schematic | tsense |
-| tring_low_mhz | 1 to 400 MHz | 2.53 MHz at slow_cold -40 C; 56.0 MHz at fast_hot 125 C | schematic | rings |
-| tring_high_mhz | 1 to 400 MHz | 9.70 MHz at slow_cold -40 C; 221.7 MHz at fast_hot 125 C | schematic | rings |
-| range_ratio | 3.6 to 4.4 | 3.72 (slow_cold 27 C) to 4.01 (typical 125 C) | schematic | tratio |
-| ratio_bow (project row) | -1 to +1 % | -2.64 % slow_cold, +1.22 % fast_hot, +0.36 % typical: unmet, on signoff/pending | schematic | tratio |
-| tring_mismatch_low / _high | <= 4 % | 4.47 % / 3.96 % (30 samples): the low range is unmet, on signoff/pending (split by cell in doc/failures.md, item 24) | ring and mirror extracted, bias cell schematic; CI run on a clean clone | tmc |
-| tring_mismatch_low / _high | <= 4 % | 3.72 % / 3.68 % (30 samples) | schematic | tmc |
-| function_typical | <= 1.5 LSB | 0.60 LSB (one high-range conversion at 100 MHz) | schematic + pt_ctrl RTL | probe |
+| sensitivity | >= 0.3 %/K | 0.330 %/K at fast_hot (typical 0.495, slow_cold 0.804) | extracted | tsense |
+| sensitivity (core) | >= 0.3 %/K | 0.332 %/K at fast_hot (`signoff sim signoff/pertherm_core.toml tsense --corner fast_hot`) | extracted core, bias cell finger by finger | tsense (deck bench/tsense_core.sp) |
+| sensitivity_stretch | >= 0.5 %/K | 0.330 %/K at fast_hot, missed (stretch, gates nothing) | extracted | tsense |
+| tring_low_mhz | 1 to 400 MHz | 2.68 MHz at slow_cold -40 C; 56.1 MHz at fast_hot 125 C | extracted | rings |
+| tring_high_mhz | 1 to 400 MHz | 10.4 MHz at slow_cold -40 C; 236 MHz at fast_hot 125 C | extracted | rings |
+| rring_mhz | 20 to 300 MHz | 52.9 to 123.9 MHz | schematic (reference ring) | rings |
+| range_ratio | 3.6 to 4.4 | 3.83 (slow_cold 27 C) to 4.21 (typical and fast_hot, 125 C) | extracted | rings |
+| ratio_bow (project row) | -1 to +1 % | -2.52 % slow_cold, +1.39 % fast_hot, +0.25 % typical: unmet, on signoff/pending | extracted | tratio |
+| tring_mismatch_low / _high | <= 4 % | 2.96 % / 2.34 % (30 samples) | extracted | tmc |
+| tring_mismatch_low / _high | <= 4 % | 3.10 % / 3.24 % (samples 1 to 16, scratch copy of the schematics) | schematic | tmc |
+| idd_sampling_high | <= 150 uA at typical | 87.2 uA | extracted | supply |
+| startup | <= 10 us | 0.96 us at slow_cold | extracted | startup |
+| function_typical | <= 1.5 LSB | 0.21 LSB (one high-range conversion at 100 MHz) | extracted + pt_ctrl RTL | probe |
+| function_corners | <= 1.5 LSB | 0.89 LSB at fast_hot; 0.45 LSB at slow_cold (hand run of the deck with the node shunts) | extracted + pt_ctrl RTL | probe |
+| restart (project row) | <= 1.5 LSB | 0.42 LSB at fast_hot, 0.27 LSB at typical; slow_cold not run (see above) | extracted + pt_ctrl RTL | restart |
 | estimate_*, model_agreement, logic_*, flow_* | | not built (signoff/pending) | | |
 
-The drawn core: pt_bias 2980.6 um2, pt_mirror 1045.3 um2, pt_tring 675.3 um2 (signoff run
+The drawn core: pt_bias 2980.6 um2, pt_mirror 1189.2 um2, pt_tring 768.0 um2 (signoff run
 signoff/pertherm_core.toml --only drc,lvs), each with zero DRC errors in the kit's deck and an
-LVS match. With the ring extracted and the rest schematic, the rings bench at typical gave
-20.8 / 84.7 MHz and a ratio of 4.07 at 27 C (before the PMOS starvers were shortened to
-0.25 um). The corner crossings (outside CI) are in doc/crossings.md.
+LVS match. Plots of the three cells are in doc/ (layout_pt_bias.png, layout_pt_mirror.png,
+layout_pt_tring.png). The corner crossings (outside CI) are in doc/crossings.md.
 
-CI wall time on 8 cores is printed by `.ci/run` as its last line. The run on a clean
-clone of the commit that put the low-range mismatch row on signoff/pending took 4655 s, with
-scratch simulations sharing two to four cores. That is over the 30 minutes aimed at, for
+CI wall time on 8 cores is printed by `.ci/run` as its last line. The last full run on a clean
+clone before this design change took 4655 s, with scratch simulations sharing two to four
+cores; the run before it, on an idle machine, 4104 s. That is over the 30 minutes aimed at, for
 three causes named in its report: the core configuration's spec check took 1085 s (the
 sensitivity deck on the extracted core at three corners, with the bias cell's 548 fingers as
 separate devices), the whole-probe configuration's spec check 3049 s (the longest benches are
 the two probe conversions, with a 0.1 ns maximum step at a 100 MHz clk), and its fault run
-498 s. The run before it, on an idle machine, took 4104 s.
+498 s. With the bias cell's fingers joined, the whole-probe spec check took 2659 s in the run
+named above, with the corner crossings sharing two cores.
 
 ## Sign-off
 

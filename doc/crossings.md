@@ -2,9 +2,11 @@
 
 Each block's shortest bench was run once, outside CI, at four crossings of the process, supply,
 temperature and passive corners. The crossings are defined in `bench/crossings.toml`, which
-has the cells, layout key and simulator options of `signoff/pertherm.toml` and no rows of its
-own. In every run the temperature ring (pt_tring) is its extracted layout (Magic, capacitance
-only), and the bias cell, mirror, reference ring and buffers are schematic.
+has the cells, layout keys and simulator options of `signoff/pertherm.toml` and no rows of its
+own. In every run the bias cell, mirror and temperature ring are their extracted layouts
+(Magic, capacitance only; the bias cell with its parallel fingers joined), and the reference
+ring and buffers are schematic. The runs were made on the design with the mirror's units and
+the ring's starvers at twice the first cut's area (session of 2026-12-25).
 
 ## 1.1 Crossings
 
@@ -31,33 +33,33 @@ Every figure is given in the table below with the limit of its row in the specif
 
 | Bench | Crossing | Temperature (C) | Figure | Value | Limit | Result |
 |---|---|---|---|---|---|---|
-| rings | fast_hot_lowv | 125 | tring_low_mhz (MHz) | 43.5 | 1 to 400 | met |
-| rings | fast_hot_lowv | 125 | tring_high_mhz (MHz) | 174 | 1 to 400 | met |
+| rings | fast_hot_lowv | 125 | tring_low_mhz (MHz) | 41.8 | 1 to 400 | met |
+| rings | fast_hot_lowv | 125 | tring_high_mhz (MHz) | 177 | 1 to 400 | met |
 | rings | fast_hot_lowv | 125 | rring_mhz (MHz) | 95.1 | 20 to 300 | met |
-| rings | fast_hot_lowv | 125 | range_ratio | 4.01 | 3.6 to 4.4 | met |
-| rings | slow_cold | -40 | tring_low_mhz (MHz) | 2.64 | 1 to 400 | met |
-| rings | slow_cold | -40 | tring_high_mhz (MHz) | 10.0 | 1 to 400 | met |
+| rings | fast_hot_lowv | 125 | range_ratio | 4.24 | 3.6 to 4.4 | met |
+| rings | slow_cold | -40 | tring_low_mhz (MHz) | 2.68 | 1 to 400 | met |
+| rings | slow_cold | -40 | tring_high_mhz (MHz) | 10.4 | 1 to 400 | met |
 | rings | slow_cold | -40 | rring_mhz (MHz) | 54.4 | 20 to 300 | met |
-| rings | slow_cold | -40 | range_ratio | 3.80 | 3.6 to 4.4 | met |
-| rings | slow_bcs | -40 | tring_low_mhz (MHz) | 2.64 | 1 to 400 | met |
-| rings | slow_bcs | -40 | tring_high_mhz (MHz) | 10.0 | 1 to 400 | met |
+| rings | slow_cold | -40 | range_ratio | 3.86 | 3.6 to 4.4 | met |
+| rings | slow_bcs | -40 | tring_low_mhz (MHz) | 2.68 | 1 to 400 | met |
+| rings | slow_bcs | -40 | tring_high_mhz (MHz) | 10.3 | 1 to 400 | met |
 | rings | slow_bcs | -40 | rring_mhz (MHz) | 62.9 | 20 to 300 | met |
-| rings | slow_bcs | -40 | range_ratio | 3.79 | 3.6 to 4.4 | met |
-| rings | fast_wcs | 125 | tring_low_mhz (MHz) | 58.3 | 1 to 400 | met |
-| rings | fast_wcs | 125 | tring_high_mhz (MHz) | 231 | 1 to 400 | met |
+| rings | slow_bcs | -40 | range_ratio | 3.85 | 3.6 to 4.4 | met |
+| rings | fast_wcs | 125 | tring_low_mhz (MHz) | 56.1 | 1 to 400 | met |
+| rings | fast_wcs | 125 | tring_high_mhz (MHz) | 236 | 1 to 400 | met |
 | rings | fast_wcs | 125 | rring_mhz (MHz) | 98.3 | 20 to 300 | met |
-| rings | fast_wcs | 125 | range_ratio | 3.97 | 3.6 to 4.4 | met |
+| rings | fast_wcs | 125 | range_ratio | 4.21 | 3.6 to 4.4 | met |
 | startup | fast_hot_lowv | 125 | settle_us (us) | 0.087 | at most 10 | met |
-| startup | slow_cold | -40 | settle_us (us) | 0.928 | at most 10 | met |
-| startup | slow_bcs | -40 | settle_us (us) | 0.937 | at most 10 | met |
+| startup | slow_cold | -40 | settle_us (us) | 0.960 | at most 10 | met |
+| startup | slow_bcs | -40 | settle_us (us) | 0.959 | at most 10 | met |
 | startup | fast_wcs | 125 | settle_us (us) | 0.087 | at most 10 | met |
-| supply | fast_hot_lowv | 125 | idd_ua (uA) | 184 | 150 at typical only | recorded |
+| supply | fast_hot_lowv | 125 | idd_ua (uA) | 186 | 150 at typical only | recorded |
 | supply | slow_cold | -40 | idd_ua (uA) | 19.7 | 150 at typical only | recorded |
-| supply | slow_bcs | -40 | idd_ua (uA) | 19.6 | 150 at typical only | recorded |
-| supply | fast_wcs | 125 | idd_ua (uA) | 273 | 150 at typical only | recorded |
+| supply | slow_bcs | -40 | idd_ua (uA) | 19.7 | 150 at typical only | recorded |
+| supply | fast_wcs | 125 | idd_ua (uA) | 278 | 150 at typical only | recorded |
 
 Every rings and startup figure meets its limit. The supply current at both fast crossings is
-above 150 uA (184 uA at fast_hot_lowv, 273 uA at fast_wcs). The specification bounds it at the
+above 150 uA (186 uA at fast_hot_lowv, 278 uA at fast_wcs). The specification bounds it at the
 typical corner only, so these figures are recorded and judge nothing.
 
 ## 1.3 Notes

@@ -71,8 +71,9 @@ The target was 0.33 %/K at fast_hot on the schematic before drawing, every other
 |---|---|---|---|---|
 | 0 | as first built | 0.448 | 0.310 | bench tsense, schematic |
 | 1 | bias PMOS segments and the mirror's input leg in 21 fingers of 0.3 um (6.3 um a segment, as before) | 0.503 | 0.335 | bench tsense, schematic |
-| 1, with the PMOS diode and starvers at 0.25 um (range-ratio attempt 2) | as built | 0.503 | 0.341 | bench tsense (fast_hot), schematic |
-| 1, as built | drawn core | 0.509 | 0.340 | bench tsense of signoff/pertherm_core.toml, extracted core, CI run on a clean clone |
+| 1, with the PMOS diode and starvers at 0.25 um (range-ratio attempt 2) | no other change | 0.503 | 0.341 | bench tsense (fast_hot), schematic |
+| 1, first drawn | drawn core | 0.509 | 0.340 | bench tsense of signoff/pertherm_core.toml, extracted core, CI run on a clean clone |
+| 1, as built | units, copy, PMOS diode and starvers at twice their area (mismatch fix) | 0.495 | 0.330 | bench tsense of signoff/pertherm.toml, bias cell, mirror and ring extracted, `signoff run` on a clean clone; 0.332 at fast_hot on the extracted core alone (`signoff sim` of signoff/pertherm_core.toml) |
 
 Bias-point trials first (scratch decks of pt_bias and its input leg, outside CI, unit-current
 slope at ff and 1.2 V): more NMOS segments (12, 16) gave 0.429 to 0.432 %/K against 0.424,
