@@ -42,9 +42,9 @@ signoff/pertherm.toml` on a clean clone of commit 0fde745 (session of 2026-12-25
 bias cell, mirror and temperature ring are their extracted layouts (Magic, capacitance only,
 the bias cell with its parallel fingers joined by pertherm/merge_fingers.py) and the reference
 ring and buffers are schematic. In that run the probe and restart benches found no operating
-point at slow_cold (design failure 27); the fix came in the next commit, and the slow_cold
-probe figure is from a hand run of that deck with it. CI's own figures are those printed by
-`make check`.
+point at slow_cold (design failure 27). The fix came in a later commit (36c6838), and the
+slow_cold probe figure is from a hand run of that deck with it. CI's own figures are those
+printed by `make check`.
 
 | row | limit | figure | netlist | bench |
 |---|---|---|---|---|
