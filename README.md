@@ -43,8 +43,8 @@ bias cell, mirror and temperature ring are their extracted layouts (Magic, capac
 the bias cell with its parallel fingers joined by pertherm/merge_fingers.py) and the reference
 ring and buffers are schematic. In that run the probe and restart benches found no operating
 point at slow_cold (design failure 27). The fix came in a later commit (36c6838), and the
-slow_cold probe figure is from a hand run of that deck with it. CI's own figures are those
-printed by `make check`.
+slow_cold probe and restart figures are from CI's run of commit 73b9a96. CI's own figures are
+those printed by `make check`.
 
 | row | limit | figure | netlist | bench |
 |---|---|---|---|---|
@@ -61,8 +61,8 @@ printed by `make check`.
 | idd_sampling_high | <= 150 uA at typical | 87.2 uA | extracted | supply |
 | startup | <= 10 us | 0.96 us at slow_cold | extracted | startup |
 | function_typical | <= 1.5 LSB | 0.21 LSB (one high-range conversion at 100 MHz) | extracted + pt_ctrl RTL | probe |
-| function_corners | <= 1.5 LSB | 0.89 LSB at fast_hot; 0.45 LSB at slow_cold (hand run of the deck with the node shunts) | extracted + pt_ctrl RTL | probe |
-| restart (project row) | <= 1.5 LSB | 0.42 LSB at fast_hot, 0.27 LSB at typical; slow_cold not run (see above) | extracted + pt_ctrl RTL | restart |
+| function_corners | <= 1.5 LSB | 0.89 LSB at fast_hot; 0.45 LSB at slow_cold (CI run of 73b9a96) | extracted + pt_ctrl RTL | probe |
+| restart (project row) | <= 1.5 LSB | 0.42 LSB at fast_hot, 0.27 LSB at typical; 0.23 LSB at slow_cold (CI run of 73b9a96) | extracted + pt_ctrl RTL | restart |
 | estimate_*, model_agreement, logic_*, flow_* | | not built (signoff/pending) | | |
 
 The drawn core: pt_bias 2980.6 um2, pt_mirror 1189.2 um2, pt_tring 768.0 um2 (signoff run
@@ -70,15 +70,14 @@ signoff/pertherm_core.toml --only drc,lvs), each with zero DRC errors in the kit
 LVS match. Plots of the three cells are in doc/ (layout_pt_bias.png, layout_pt_mirror.png,
 layout_pt_tring.png). The corner crossings (outside CI) are in doc/crossings.md.
 
-CI wall time on 8 cores is printed by `.ci/run` as its last line. The last full run on a clean
-clone before this design change took 4655 s, with scratch simulations sharing two to four
-cores; the run before it, on an idle machine, 4104 s. That is over the 30 minutes aimed at, for
-three causes named in its report: the core configuration's spec check took 1085 s (the
-sensitivity deck on the extracted core at three corners, with the bias cell's 548 fingers as
-separate devices), the whole-probe configuration's spec check 3049 s (the longest benches are
-the two probe conversions, with a 0.1 ns maximum step at a 100 MHz clk), and its fault run
-498 s. With the bias cell's fingers joined, the whole-probe spec check took 2659 s in the run
-named above, with the corner crossings sharing two cores.
+CI wall time on 8 cores is printed by `.ci/run` as its last line. The run on a clean clone of
+commit 73b9a96 took 3892 s, with one hand simulation sharing a core for its first 20 minutes,
+and ended with SIGNOFF PASS for the core and SIGNOFF OPEN for the whole probe. That is over the 30 minutes aimed at, for three
+causes named in its report: the core configuration's spec check took 1115 s (the sensitivity
+deck on the extracted core at three corners, with the bias cell's 548 fingers as separate
+devices), the whole-probe configuration's spec check 2290 s (the longest benches are the two
+probe conversions, with a 0.1 ns maximum step at a 100 MHz clk), and its fault run 460 s. The
+same run gave 0.45 LSB for the probe and 0.23 LSB for the restarted conversion at slow_cold.
 
 ## Sign-off
 
