@@ -73,11 +73,12 @@ layout_pt_tring.png). The corner crossings (outside CI) are in doc/crossings.md.
 CI wall time on 8 cores is printed by `.ci/run` as its last line. The run on a clean clone of
 commit 73b9a96 took 3892 s, with one hand simulation sharing a core for its first 20 minutes,
 and ended with SIGNOFF PASS for the core and SIGNOFF OPEN for the whole probe. That is over
-the 30 minutes aimed at, for three causes named in its report: the core configuration's spec check took 1115 s (the sensitivity
-deck on the extracted core at three corners, with the bias cell's 548 fingers as separate
-devices), the whole-probe configuration's spec check 2290 s (the longest benches are the two
-probe conversions, with a 0.1 ns maximum step at a 100 MHz clk), and its fault run 460 s. The
-same run gave 0.45 LSB for the probe and 0.23 LSB for the restarted conversion at slow_cold.
+the 30 minutes aimed at, for three causes named in its report. The core configuration's spec
+check took 1115 s (the sensitivity deck on the extracted core at three corners, with the bias
+cell's 548 fingers as separate devices). The whole-probe configuration's spec check took
+2290 s (the longest benches are the two probe conversions, with a 0.1 ns maximum step at a
+100 MHz clk), and its fault run 460 s. The same run gave 0.45 LSB for the probe and 0.23 LSB
+for the restarted conversion at slow_cold.
 
 ## Sign-off
 
