@@ -91,6 +91,7 @@ build/layout/pt_tcell.mag build/layout/pt_tnand.mag build/layout/pt_tring.mag: l
 layout: netlist $(LAYOUT_CELLS:%=build/layout/%.mag)
 	signoff extract $(CORE) $(DRAWN)
 	$(PYTHON) -m pertherm.merge_fingers build/extracted/pt_bias.spice -o build/merged/pt_bias.spice
+
 # The layout plots in doc/, drawn from the GDS that the extraction writes.
 layout-png: layout
 	for cell in $(DRAWN); do \

@@ -95,10 +95,8 @@ def merge_netlist(text: str, generator: str) -> str:
         if stripped.lower().startswith(".subckt"):
             subckts += 1
             head.append(line)
-        elif re.match(r"^[Xx]\S*\s", stripped) and any(m in stripped.split()[5:6] for m in MOS_MODELS):
+        elif stripped[:1] in ("X", "x"):
             devices.append(parse_mos(stripped))
-        elif re.match(r"^[Xx]", stripped):
-            raise NetlistError(f"an instance that is not one of the kit's MOS: {stripped!r}")
         elif subckts == 0:
             head.append(line)
         else:
