@@ -1,12 +1,7 @@
 `timescale 1ns/1ps
-// tb_pt_ctrl_reset: after reset, with every input at a defined value, every output of pt_ctrl
-// is known (0 or 1, no x or z). The outputs are looked at:
-//   - 1 ns after rst_n falls, before any clk edge (the reset acts asynchronously);
-//   - during reset with clk running, and after its release with all inputs low;
-//   - through a conversion started with every input high (start, range_hi, win_long, scan_en,
-//     scan_in) and both ring clocks running, and after it.
-// Ends with one line: "logic: reset_unknown_outputs = N", N the number of outputs (of
-// ring_en, range, busy, scan_out) found unknown at any of those times.
+// ------------------------------------------------------------------------------------------
+// tb_pt_ctrl_reset.sv   pt_ctrl's outputs known after reset
+// ------------------------------------------------------------------------------------------
 module tb_pt_ctrl_reset;
   logic clk = 1'b0, rst_n = 1'b1, start = 1'b0, win_long = 1'b0, range_hi = 1'b0;
   logic tclk = 1'b0, rclk = 1'b0, scan_en = 1'b0, scan_in = 1'b0;
@@ -40,6 +35,9 @@ module tb_pt_ctrl_reset;
 
   integer n;
 
+  // The outputs are looked at before any clk edge (the reset acts asynchronously), during and
+  // after reset with the inputs low, and through a conversion with every input high. The
+  // figure is the number of outputs found unknown at any of those times.
   initial begin
     #1 rst_n = 1'b0;
     #1 look("1 ns after rst_n fell, before any clk edge");
