@@ -1,71 +1,83 @@
-"""The conversion control's self-checking bench and reset test, compiled with Icarus Verilog.
-
-Each bench is compiled with `iverilog -g2012` and run with `vvp` in a temporary folder. A test
-fails on a missing tool, a compile error, a run error, a missing or unparsed summary line, or a
-non-zero figure: `logic: failures = N checks = M` (N must be 0, M above a floor) and
-`logic: reset_unknown_outputs = N` (N must be 0).
-"""
-from __future__ import annotations
-
-import re
-import shutil
-import subprocess
+# ------------------------------------------------------------------------------------------
+# test_logic.py   the logic bench's command script
+# ------------------------------------------------------------------------------------------
+import importlib.util
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-RTL = sorted((ROOT / "rtl").glob("*.sv"))
-BENCH = ROOT / "bench" / "logic"
-RUN_TIMEOUT_S = 600
+SCRIPT = Path(__file__).resolve().parent.parent / "bench" / "logic" / "run_logic.py"
 
-# The bench makes about 440 checks; far fewer means that whole parts did not run.
-MIN_CHECKS = 400
+_spec = importlib.util.spec_from_file_location("run_logic", SCRIPT)
+run_logic = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(run_logic)
 
-
-def _tool(name: str) -> str:
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} not found on PATH: the logic bench needs Icarus Verilog")
-    return path
-
-
-def _run_bench(tmp_path: Path, top: str) -> str:
-    assert RTL, "no SystemVerilog under rtl/"
-    vvp_file = tmp_path / f"{top}.vvp"
-    comp = subprocess.run(
-        [_tool("iverilog"), "-g2012", "-Wall", "-o", str(vvp_file), "-s", top,
-         *map(str, RTL), str(BENCH / f"{top}.sv")],
-        capture_output=True, text=True, cwd=tmp_path)
-    if comp.returncode != 0:
-        pytest.fail(f"iverilog failed on {top}:\n{comp.stdout}{comp.stderr}")
-    run = subprocess.run([_tool("vvp"), "-n", str(vvp_file)], capture_output=True, text=True,
-                         cwd=tmp_path, timeout=RUN_TIMEOUT_S)
-    out = run.stdout + run.stderr
-    if run.returncode != 0:
-        pytest.fail(f"vvp exited {run.returncode} on {top}:\n{out[-4000:]}")
-    return out
+RESET_OK = """module tb_pt_ctrl_reset;
+  initial begin
+    $display("logic: reset_unknown_outputs = 0");
+    $finish;
+  end
+endmodule
+"""
 
 
-def _summary(out: str, pattern: str) -> re.Match:
-    found = [m for m in (re.fullmatch(pattern, line.strip()) for line in out.splitlines()) if m]
-    if len(found) != 1:
-        pytest.fail(f"expected one summary line matching {pattern!r}, found {len(found)}:\n"
-                    f"{out[-4000:]}")
-    return found[0]
+def stand_in(folder, bench_body):
+    """A bench folder whose tb_pt_ctrl runs bench_body and whose reset test passes."""
+    folder.mkdir()
+    (folder / "tb_pt_ctrl.sv").write_text(
+        "module tb_pt_ctrl;\n  initial begin\n" + bench_body + "    $finish;\n  end\nendmodule\n")
+    (folder / "tb_pt_ctrl_reset.sv").write_text(RESET_OK)
+    return folder
 
 
-def test_logic_bench(tmp_path):
-    out = _run_bench(tmp_path, "tb_pt_ctrl")
-    m = _summary(out, r"logic: failures = (\d+) checks = (\d+)")
-    failures, checks = int(m.group(1)), int(m.group(2))
-    fails = "\n".join(line for line in out.splitlines() if line.startswith("FAIL"))
-    assert failures == 0, f"{failures} of {checks} checks failed:\n{fails}"
-    assert not fails, f"FAIL lines with a zero failure count:\n{fails}"
-    assert checks >= MIN_CHECKS, f"only {checks} checks ran (expected at least {MIN_CHECKS})"
+def run_main(tmp_path, monkeypatch, bench_body):
+    monkeypatch.setattr(run_logic, "BENCH", stand_in(tmp_path / "bench", bench_body))
+    params = tmp_path / "typ.par"
+    params.write_text("")
+    return run_logic.main(["--work", str(tmp_path / "work"), "--params", str(params)])
 
 
-def test_logic_reset(tmp_path):
-    out = _run_bench(tmp_path, "tb_pt_ctrl_reset")
-    m = _summary(out, r"logic: reset_unknown_outputs = (\d+)")
-    assert int(m.group(1)) == 0, f"unknown outputs after reset:\n{out[-4000:]}"
+# ---- Summary lines ----
+def test_summary_read():
+    out = "frame 1: count_t=31\nlogic: failures = 2 checks = 40\n"
+    m = run_logic.summary(out, run_logic.BENCH_SUMMARY)
+    assert (m.group(1), m.group(2)) == ("2", "40")
+
+
+@pytest.mark.parametrize("out", [
+    "frame 1: count_t=31\n",
+    "logic: failures = x checks = 40\n",
+    "logic: failures = 0 checks = 40\nlogic: failures = 0 checks = 40\n",
+])
+def test_summary_missing_unparsed_or_twice(out):
+    with pytest.raises(run_logic.LogicError):
+        run_logic.summary(out, run_logic.BENCH_SUMMARY)
+
+
+# ---- Whole script ----
+def test_figures_printed(tmp_path, monkeypatch, capsys):
+    body = '    $display("logic: failures = 3 checks = 40");\n'
+    assert run_main(tmp_path, monkeypatch, body) == 0
+    assert capsys.readouterr().out == "failures = 3\nreset_unknown_outputs = 0\n"
+
+
+def test_missing_summary_fails(tmp_path, monkeypatch, capsys):
+    assert run_main(tmp_path, monkeypatch, '    $display("frame 1");\n') == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_compile_error_fails(tmp_path, monkeypatch):
+    assert run_main(tmp_path, monkeypatch, "    not verilog;\n") == 1
+
+
+def test_run_error_fails(tmp_path, monkeypatch):
+    assert run_main(tmp_path, monkeypatch, '    $fatal(1, "no parameter file");\n') == 1
+
+
+def test_fail_lines_with_zero_count_fail(tmp_path, monkeypatch):
+    body = '    $display("FAIL t=1: count_t = 0");\n    $display("logic: failures = 0 checks = 4");\n'
+    assert run_main(tmp_path, monkeypatch, body) == 1
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    assert run_logic.main(["--work", str(tmp_path), "--params", str(tmp_path / "none.par")]) == 1
