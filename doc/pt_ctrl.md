@@ -1,9 +1,9 @@
 # pt_ctrl: conversion control
 
 Synthesisable SystemVerilog for sg13g2_stdcell: `rtl/pt_ctrl.sv` (top), `rtl/pt_ring_counter.sv`
-(one per ring), `rtl/pt_sync.sv` (two-flop synchroniser). Bench: `bench/logic/tb_pt_ctrl.sv`
-(self-checking, behavioural rings) and `bench/logic/tb_pt_ctrl_reset.sv` (reset test), run by
-`tests/test_logic.py`.
+(one per ring), `rtl/pt_sync.sv` (two-flop synchroniser). Benches: `bench/logic/tb_pt_ctrl.sv`
+(self-checking, on the real-number ring model) and `bench/logic/tb_pt_ctrl_reset.sv` (reset
+test), compiled and run by `bench/logic/run_logic.py` as the sign-off bench `logic`.
 
 ## Ports
 
@@ -75,18 +75,64 @@ falling edge, or 5 ns before the rising one): sample n (n = 0 before the first s
 bit 35 - n, for n = 0 to 35; sample 36 + j is the scan_in value taken at shifting edge j + 1.
 The frame is not restored by shifting: read it once, or chain it back through scan_in.
 
+## Bench around the ring model
+
+The self-checking bench drives pt_ctrl from `pt_analog_model`, the real-number model of
+pt_analog. ring_en enables both model rings, range selects the temperature ring's bias range,
+and the model's tclk and rclk clock the counters. Each case sets the model's supply and
+temperature. A ring's expected count is its model frequency at the start of the conversion
+times the window (cycles times the clk period), met within one edge. A count past 65535 must
+read 65535 with the overflow bit set, and a ring that the model gives no edge must read 0 with
+the timeout bit set. Every frame is shifted out with a known pattern behind it on scan_in,
+which must follow the 36 frame bits.
+
+Monitors run through every case: ring_en is low for at least 128 cycles before each rise,
+range, supply and temperature stay steady while busy, ring_en is high only while busy and for
+settle, window and drain (or the full time-out), and no ring domain reports closed with a
+carry still to land (R5).
+
+The cases are listed in the table below. Every case but the overflow runs at a 100 MHz clk,
+the clock that the flow times, and again at 50 MHz.
+
+| case | conditions | shows |
+|---|---|---|
+| back-to-back | start held high over five conversions, both ranges and both windows, 1.2 V, 27 C | range and window taken at each start |
+| start while busy | a second start in mid-conversion | start ignored while busy |
+| operating range | 1.14 and 1.26 V at -40 and 125 C, both ranges; the long window at 1.26 V, 125 C | counts over the model's range |
+| window at a wrap | eight conversions whose model count steps from -0.8 to +0.6 around a multiple of 16 (low stage) and of 1024 (middle stage), each ring | R5: the registered carry lands; coverage that a carry landed after the window closed, both stages, both domains |
+| dead rings | each model ring output held low; a supply at which neither model ring gives an edge | count 0, timeout bit |
+| ring stopping | the temperature ring's output held low in mid-window | timeout bit, next conversion clean |
+| reset in mid-window | reset 1000 cycles into a long window | R4: ring domains cleared at once |
+| overflow | slow clk set from the model's fastest high-range point (1.26 V, 125 C) so that the faster ring counts 65530, then each ring 81920 | saturation and the overflow bit |
+| behavioural ring | tclk from a behavioural source at 1.0, 1.5 and 400 MHz | the floor and the ring domain's top rate, which the model does not reach |
+
+The wrap cases' operating points and the overflow case's clk are solved during the run from
+the model's own equations (the wrap points along the operating range's temperature and supply
+axes and its diagonals), so the cases follow the parameter file. A wrap that the operating
+range can't reach fails a check. The fitted `model/params/typical.par` is the default. Another file can be given with `--params` or the
+environment variable `PT_PARAMS`.
+
+With a hand-made parameter file ahead of the fitted one (about 12 and 48 MHz for the
+temperature ring and 125 MHz for the reference ring at 1.2 V, 27 C),
+`signoff sim signoff/pertherm.toml logic --corner typical` printed `failures = 0` (1696 checks,
+126 conversions, one of them cut by reset at each clk) and `reset_unknown_outputs = 0`, in
+about 8 s. These figures come from the model. The planted fault
+`tests/faults/carry_gated_by_window.patch` lets the window gate the middle stage's carry, and
+the same bench on a patched copy failed 50 checks, all in the wrap cases and in conversions
+that closed on a wrap.
+
 ## Timing assumptions
 
 - start, range_hi, win_long, scan_en and scan_in are synchronous to clk (set on the falling
   edge by the bench). tclk and rclk are asynchronous to clk and to each other.
-- clk: the long window at 400 MHz counts 32768 at 50 MHz and 65536 at 25 MHz, so a 400 MHz ring
-  saturates only for clk at or below 25 MHz (the bench shows 65530 without overflow at
-  25 MHz with 399.963 MHz, and saturation at 20 MHz).
+- clk: the long window at 400 MHz counts 16384 at 100 MHz and 32768 at 50 MHz, so a 400 MHz
+  ring saturates only for clk at or below 25 MHz. The rings of the operating range saturate
+  the long window only at a clk of a few MHz (the bench's overflow case).
 - Ring frequency: a ring must give its report within the time-out, counted from the window's
   close. It sees the window two or three edges after it opens and reports closed at most six
   edges after it shuts (three through the synchroniser and ack, up to two carries, one of
-  margin), so rings above about 0.3 MHz (at 50 MHz clk) never time out; the locked floor is
-  1 MHz and the bench runs 1.0 and 1.5 MHz cleanly.
+  margin), so rings above about 0.3 MHz (at 50 MHz clk) never time out. The locked floor is
+  1 MHz, and the bench runs 1.0 and 1.5 MHz cleanly at 100 and 50 MHz clk.
 - Ring domain: 2.5 ns (400 MHz) at the kit's slow Liberty with a 5 % derate. A pre-layout
   check in scratch (Yosys and ABC onto sg13g2_stdcell_slow_1p08V_125C, OpenSTA with ideal
   clocks, no wires, `set_timing_derate -late 1.05`) gave 1.0 ns of setup slack on both ring
