@@ -98,8 +98,15 @@ layout-png: layout
 	  $(PYTHON) -m pertherm.layout_png build/extracted/$$cell.gds doc/layout_$$cell.png || exit 1; \
 	done
 
-model:
-	@echo "make model: not built yet (the model is on signoff/pending)"; exit 1
+# The model's shape coefficients at each corner, from ring points over temperature and supply;
+# the parameter files in model/params/ are generated here and committed.
+MODEL_CORNERS := typical slow_cold fast_hot
+
+model: netlist layout
+	signoff sim $(CONFIG) model_shape -j 3 --out build/signoff/model_shape
+	for corner in $(MODEL_CORNERS); do \
+	  cp build/signoff/model_shape/spec/model_shape/$$corner/pt_model.par model/params/$$corner.par || exit 1; \
+	done
 datasheet:
 	@echo "make datasheet: not built yet (the datasheet is on signoff/pending)"; exit 1
 sweep:

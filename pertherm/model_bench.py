@@ -21,7 +21,7 @@ import numpy as np
 
 from pertherm import estimator
 from pertherm.model_fit import (CHECK_POINTS, FIT_POINT, PARAM_KEYS, ROOT, SHAPE_POINTS,
-                                FitError, fit_block_runs, fit_shape, fit_starve, model_error_pct,
+                                START, FitError, fit_block_runs, fit_shape, fit_starve, model_error_pct,
                                 read_params, ref_ring, run_dc, run_rings, signoff_paths,
                                 temp_ring, write_params)
 
@@ -147,12 +147,13 @@ def main(argv=None) -> int:
         corner = os.environ.get("SIGNOFF_CORNER", "")
         seed_text = os.environ.get("SIGNOFF_SEED", "")
         shape_file = ROOT / "model" / "params" / f"{corner}.par"
+        if args.shape:
+            start = read_params(shape_file) if shape_file.is_file() else dict(START)
+            shape_run(work, header, netlist, start, corner)
+            return 0
         if not shape_file.is_file():
             raise FitError(f"no shape file for corner {corner!r}: {shape_file} (make model)")
         shape = read_params(shape_file)
-        if args.shape:
-            shape_run(work, header, netlist, shape, corner)
-            return 0
 
         p, _, _ = fit_block_runs(work, header, netlist, shape)
         params_file = work / "pt_model.par"

@@ -37,6 +37,14 @@ PARAM_KEYS = (
 # corner from ring points; a bench run refits the rest from its own simulations.
 SHAPE_KEYS = ("vx0_v", "vx_tc_v_k", "t0_s", "r_mu", "r_alpha", "vtr0_v", "vtr_tc_v_k")
 
+# A fit's start where no parameter file exists yet: round figures of the typical corner.
+START = {
+    "is0_a": 5e-7, "is_tc": 1.5, "n_slope": 1.3, "vsum0_v": 0.75, "vsum_tc_v_k": -1.3e-3,
+    "vsum_tc2_v_k2": 0.0, "ratio0": 4.0, "ratio_tc_k": 0.0, "ratio_tc2_k2": 0.0,
+    "ratio_v": 0.0, "c_eff_f": 5e-14, "vx0_v": 0.45, "vx_tc_v_k": -7.5e-4, "t0_s": 3e-11,
+    "r_k": 2e8, "r_mu": 1.4, "r_alpha": 1.3, "vtr0_v": 0.38, "vtr_tc_v_k": -8e-4,
+}
+
 # ---- Grids ----
 DC_SUPPLY = (1.14, 1.26, 0.03)
 DC_TEMP = (-40.0, 125.0, 15.0)
@@ -47,6 +55,7 @@ CHECK_POINTS = ((-40.0, 1.14), (-40.0, 1.26), (27.0, 1.14), (27.0, 1.26),
                 (125.0, 1.14), (125.0, 1.26))
 
 NGSPICE_TIMEOUT_S = 900
+STEP_SHARE = 1.0 / 300          # a ring point's largest time step, in periods
 
 
 class FitError(RuntimeError):
@@ -244,11 +253,11 @@ def ring_deck_points(points, guess: dict | None) -> str:
             f_hi = float(temp_ring(guess, vdd, temp, True))
         else:
             f_lo, f_hi = 5e6, 20e6
-        f_lo, f_hi = 0.7 * f_lo, 0.7 * f_hi       # room for a model that reads fast
+        f_lo, f_hi = 0.8 * f_lo, 0.8 * f_hi       # room for a model that reads fast
         blocks.append(fill(template, {
             "TAG": f"p{index}", "TEMP": f"{temp:g}", "VDD": f"{vdd:g}", "VMID": f"{vdd / 2:g}",
-            "STEP_LO": f"{min(0.1e-9, 1 / (300 * f_lo)):.3e}", "STOP_LO": f"{5e-9 + 6.0 / f_lo:.3e}",
-            "STEP_HI": f"{min(0.1e-9, 1 / (300 * f_hi)):.3e}", "STOP_HI": f"{5e-9 + 6.0 / f_hi:.3e}"}))
+            "STEP_LO": f"{STEP_SHARE / f_lo:.3e}", "STOP_LO": f"{5e-9 + 6.0 / f_lo:.3e}",
+            "STEP_HI": f"{STEP_SHARE / f_hi:.3e}", "STOP_HI": f"{5e-9 + 6.0 / f_hi:.3e}"}))
     return "\n".join(blocks)
 
 
