@@ -11,7 +11,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/pt_tring.spice
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 RANGE   ?= lo
 
-.PHONY: all netlist typ corners mc mc-split test check layout layout-png model datasheet sweep pending clean
+.PHONY: all netlist typ corners mc mc-split test check flow layout layout-png model datasheet sweep pending clean
 
 all: netlist
 
@@ -71,6 +71,10 @@ check: test
 pending:
 	@echo "== signoff/pending: open items (each stays until it is built and met) =="
 	@cat signoff/pending
+
+# pt_ctrl through the kit's stock OpenROAD flow at the slow and fast corners, in build/flow.
+flow:
+	flow/run.tcl
 
 # ---- Layout: one Magic Tcl script a drawn cell, then Magic's extraction (capacitance only) ----
 LAYOUT_CELLS := pt_bias pt_mirror pt_tcell pt_tnand pt_tring
