@@ -23,13 +23,13 @@ module pt_ring_model #(
 
   // ---- Fitted parameters ----
   // stack current in the low range, EKV form
-  real is0_a, is_tc, n_slope, vsum0_v, vsum_tc_v_k, vsum_tc2_v_k2;
+  real is0_a, is_tc, n_slope, vsum0_v, vsum_tc_v_k, vsum_tc2_v_k2, starve_v;
   // range ratio of the mirror
-  real ratio0, ratio_tc_k, ratio_tc2_k2, ratio_v;
+  real ratio0, ratio_tc_k, ratio_tc2_k2, ratio_v, ratio_v2;
   // starved edge: charge per volt of swing, the opposing threshold, the unstarved part
-  real c_eff_f, vx0_v, vx_tc_v_k, t0_s;
+  real c_eff_f, vx0_v, vx_tc_v_k, vx_tc2_v_k2, t0_s;
   // reference ring, alpha-power inverters into a fixed MIM load
-  real r_k, r_mu, r_alpha, vtr0_v, vtr_tc_v_k;
+  real r_k, r_mu, r_alpha, vtr0_v, vtr_tc_v_k, r_tc2_k2;
 
   bit loaded = 1'b0;
 
@@ -53,25 +53,29 @@ module pt_ring_model #(
           "vsum0_v":       vsum0_v       = value;
           "vsum_tc_v_k":   vsum_tc_v_k   = value;
           "vsum_tc2_v_k2": vsum_tc2_v_k2 = value;
+          "starve_v":      starve_v      = value;
           "ratio0":        ratio0        = value;
           "ratio_tc_k":    ratio_tc_k    = value;
           "ratio_tc2_k2":  ratio_tc2_k2  = value;
           "ratio_v":       ratio_v       = value;
+          "ratio_v2":      ratio_v2      = value;
           "c_eff_f":       c_eff_f       = value;
           "vx0_v":         vx0_v         = value;
           "vx_tc_v_k":     vx_tc_v_k     = value;
+          "vx_tc2_v_k2":   vx_tc2_v_k2   = value;
           "t0_s":          t0_s          = value;
           "r_k":           r_k           = value;
           "r_mu":          r_mu          = value;
           "r_alpha":       r_alpha       = value;
           "vtr0_v":        vtr0_v        = value;
           "vtr_tc_v_k":    vtr_tc_v_k    = value;
+          "r_tc2_k2":      r_tc2_k2      = value;
           default: $fatal(1, "pt_ring_model: unknown key %0s in %0s", key, path);
         endcase
       end
     end
     $fclose(fd);
-    if (n_keys != 19) $fatal(1, "pt_ring_model: %0d of 19 keys in %0s", n_keys, path);
+    if (n_keys != 23) $fatal(1, "pt_ring_model: %0d of 23 keys in %0s", n_keys, path);
   endtask
 
   initial begin
@@ -82,13 +86,14 @@ module pt_ring_model #(
   end
 
   // ---- Equations ----
-  // Reference ring: f_r = K (T/T0)^-mu (V - V_tr(T))^alpha / V
+  // Reference ring: f_r = K (T/T0)^-mu (V - V_tr(T))^alpha / V (1 + c2 (T - T0)^2)
   function automatic real ref_ring(input real v, input real t);
     real tk, vtr;
     tk  = t + 273.15;
     vtr = vtr0_v + vtr_tc_v_k * (t - 27.0);
     if (v <= vtr) return 0.0;
-    return r_k * (tk / T0_K) ** (-r_mu) * (v - vtr) ** r_alpha / v;
+    return r_k * (tk / T0_K) ** (-r_mu) * (v - vtr) ** r_alpha / v
+           * (1.0 + r_tc2_k2 * (t - 27.0) ** 2);
   endfunction
 
   // Low-range starve current: I = I_S(T) ln^2(1 + exp((V - V_sum(T)) / (2 n U_T)))
@@ -104,16 +109,17 @@ module pt_ring_model #(
   // Range ratio k(T, V) of the mirror
   function automatic real range_ratio(input real v, input real t);
     return ratio0 * (1.0 + ratio_tc_k * (t - 27.0) + ratio_tc2_k2 * (t - 27.0) ** 2
-                     + ratio_v * (v - V0));
+                     + ratio_v * (v - V0) + ratio_v2 * (v - V0) ** 2);
   endfunction
 
-  // Temperature ring: f_t = 1 / (N (C (V - V_x(T)) / (k I) + t0 f_r0 / f_r))
-  // Each starved edge swings until the opposing unstarved device lets go at V_x(T); the
+  // Temperature ring: f_t = 1 / (N (C (V - V_x(T)) / (k I (1 + s (V - V0))) + t0 f_r0 / f_r))
+  // Each starved edge swings until the opposing unstarved device lets go at V_x(T); the ring's
+  // starvers see a drain voltage that moves with the supply unlike the fit's probes (s); the
   // unstarved part is gate delay, so it scales like the reference ring's inverters.
   function automatic real temp_ring(input real v, input real t, input logic hi);
     real current, swing, t_unstarved, fr;
-    current = stack_current(v, t) * (hi ? range_ratio(v, t) : 1.0);
-    swing   = v - (vx0_v + vx_tc_v_k * (t - 27.0));
+    current = stack_current(v, t) * (1.0 + starve_v * (v - V0)) * (hi ? range_ratio(v, t) : 1.0);
+    swing   = v - (vx0_v + vx_tc_v_k * (t - 27.0) + vx_tc2_v_k2 * (t - 27.0) ** 2);
     fr      = ref_ring(v, t);
     if (current <= 0.0 || swing <= 0.0 || fr <= 0.0) return 0.0;
     t_unstarved = t0_s * ref_ring(V0, 27.0) / fr;

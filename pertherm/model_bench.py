@@ -21,7 +21,7 @@ import numpy as np
 
 from pertherm import estimator
 from pertherm.model_fit import (CHECK_POINTS, FIT_POINT, PARAM_KEYS, ROOT, SHAPE_POINTS,
-                                START, FitError, fit_block_runs, fit_shape, fit_starve, model_error_pct,
+                                START, FitError, fit_block_runs, fit_levels, fit_ref_dc, fit_shape, fit_starve, model_error_pct,
                                 read_params, ref_ring, run_dc, run_rings, signoff_paths,
                                 temp_ring, write_params)
 
@@ -124,8 +124,14 @@ def shape_run(work: Path, header: str, netlist: str, start: dict, corner: str) -
     dc = run_dc(work, header, netlist)
     p = dict(start)
     p.update(fit_starve(dc, start))
-    rings = run_rings(work, header, netlist, SHAPE_POINTS, p, name="model_ring_shape")
-    point27 = rings[[tuple(r[:2]) for r in rings].index(FIT_POINT)]
+    p.update(fit_ref_dc(dc, p))
+    point27 = run_rings(work, header, netlist, [FIT_POINT], None, name="model_ring_fit")[0]
+    p.update(fit_levels(p, point27))
+    others = [point for point in SHAPE_POINTS if point != FIT_POINT]
+    rings = np.vstack([point27, run_rings(work, header, netlist, others, p,
+                                          name="model_ring_shape")])
+    np.savetxt(work / "shape_points.csv", rings, delimiter=",", fmt="%.9g",
+               header="temp_c,vdd,f_t_low_hz,f_t_high_hz,f_r_hz")
     p = fit_shape(p, rings, point27)
     err = model_error_pct(p, rings)
     write_params(work / "pt_model.par", p, [

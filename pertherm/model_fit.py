@@ -16,6 +16,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+import scipy.optimize
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -27,35 +28,48 @@ V0 = 1.2
 N_INV = 11.0
 
 PARAM_KEYS = (
-    "is0_a", "is_tc", "n_slope", "vsum0_v", "vsum_tc_v_k", "vsum_tc2_v_k2",
-    "ratio0", "ratio_tc_k", "ratio_tc2_k2", "ratio_v",
-    "c_eff_f", "vx0_v", "vx_tc_v_k", "t0_s",
-    "r_k", "r_mu", "r_alpha", "vtr0_v", "vtr_tc_v_k",
+    "is0_a", "is_tc", "n_slope", "vsum0_v", "vsum_tc_v_k", "vsum_tc2_v_k2", "starve_v",
+    "ratio0", "ratio_tc_k", "ratio_tc2_k2", "ratio_v", "ratio_v2",
+    "c_eff_f", "vx0_v", "vx_tc_v_k", "vx_tc2_v_k2", "t0_s",
+    "r_k", "r_mu", "r_alpha", "vtr0_v", "vtr_tc_v_k", "r_tc2_k2",
 )
 
 # The starved edge's shape and the reference ring's shape, fitted by `make model` at each
 # corner from ring points; a bench run refits the rest from its own simulations.
-SHAPE_KEYS = ("vx0_v", "vx_tc_v_k", "t0_s", "r_mu", "r_alpha", "vtr0_v", "vtr_tc_v_k")
+SHAPE_KEYS = ("starve_v", "vx0_v", "vx_tc_v_k", "vx_tc2_v_k2", "t0_s", "ratio_tc_k",
+              "ratio_tc2_k2", "ratio_v", "ratio_v2", "r_mu", "r_alpha", "vtr0_v", "vtr_tc_v_k",
+              "r_tc2_k2")
+SHAPE_BOUNDS = {
+    "starve_v": (-3.0, 3.0), "vx0_v": (-0.5, 1.1), "vx_tc_v_k": (-5e-3, 5e-3),
+    "vx_tc2_v_k2": (-1e-4, 1e-4), "t0_s": (0.0, 1e-9), "ratio_tc_k": (-1e-2, 1e-2),
+    "ratio_tc2_k2": (-1e-4, 1e-4), "ratio_v": (-3.0, 3.0), "ratio_v2": (-50.0, 50.0),
+    "r_mu": (-3.0, 5.0), "r_alpha": (0.5, 3.0), "vtr0_v": (-0.5, 0.95),
+    "vtr_tc_v_k": (-5e-3, 5e-3), "r_tc2_k2": (-1e-4, 1e-4),
+}
 
 # A fit's start where no parameter file exists yet: round figures of the typical corner.
 START = {
     "is0_a": 5e-7, "is_tc": 1.5, "n_slope": 1.3, "vsum0_v": 0.75, "vsum_tc_v_k": -1.3e-3,
     "vsum_tc2_v_k2": 0.0, "ratio0": 4.0, "ratio_tc_k": 0.0, "ratio_tc2_k2": 0.0,
-    "ratio_v": 0.0, "c_eff_f": 5e-14, "vx0_v": 0.45, "vx_tc_v_k": -7.5e-4, "t0_s": 3e-11,
-    "r_k": 2e8, "r_mu": 1.4, "r_alpha": 1.3, "vtr0_v": 0.38, "vtr_tc_v_k": -8e-4,
+    "ratio_v": 0.0, "ratio_v2": 0.0, "c_eff_f": 5e-14, "vx0_v": 0.45, "vx_tc_v_k": -7.5e-4,
+    "vx_tc2_v_k2": 0.0, "t0_s": 3e-11, "starve_v": 0.0, "r_k": 2e8, "r_mu": 1.0,
+    "r_alpha": 1.3, "vtr0_v": 0.4, "vtr_tc_v_k": -1e-3, "r_tc2_k2": 0.0,
 }
 
 # ---- Grids ----
 DC_SUPPLY = (1.14, 1.26, 0.03)
 DC_TEMP = (-40.0, 125.0, 15.0)
 FIT_POINT = (27.0, 1.2)
-SHAPE_POINTS = ((-40.0, 1.2), (0.0, 1.2), (27.0, 1.2), (60.0, 1.2), (125.0, 1.2),
-                (-15.0, 1.23), (80.0, 1.17))
+SHAPE_POINTS = ((27.0, 1.2), (-40.0, 1.2), (0.0, 1.2), (60.0, 1.2), (125.0, 1.2),
+                (-15.0, 1.23), (80.0, 1.17), (-20.0, 1.14), (10.0, 1.26), (70.0, 1.14),
+                (100.0, 1.26))
 CHECK_POINTS = ((-40.0, 1.14), (-40.0, 1.26), (27.0, 1.14), (27.0, 1.26),
                 (125.0, 1.14), (125.0, 1.26))
 
-NGSPICE_TIMEOUT_S = 900
-STEP_SHARE = 1.0 / 300          # a ring point's largest time step, in periods
+NGSPICE_TIMEOUT_S = 1800
+STEP_SHARE = 1.0 / 400          # a ring point's largest time step, in periods
+BLIND_STEP_S = 0.05e-9          # the same where no model guesses the period yet
+STEADY_TOLERANCE = 3e-3         # two successive periods of a ring point, relative
 
 
 class FitError(RuntimeError):
@@ -109,8 +123,9 @@ def stack_current(p: dict, v, t):
 
 def range_ratio(p: dict, v, t):
     dt = np.asarray(t, float) - 27.0
+    dv = np.asarray(v, float) - V0
     return p["ratio0"] * (1.0 + p["ratio_tc_k"] * dt + p["ratio_tc2_k2"] * dt ** 2
-                          + p["ratio_v"] * (np.asarray(v, float) - V0))
+                          + p["ratio_v"] * dv + p["ratio_v2"] * dv ** 2)
 
 
 def ref_ring(p: dict, v, t):
@@ -118,48 +133,32 @@ def ref_ring(p: dict, v, t):
     v = np.asarray(v, float)
     vtr = p["vtr0_v"] + p["vtr_tc_v_k"] * (np.asarray(t, float) - 27.0)
     over = np.maximum(v - vtr, 1e-9)
-    return p["r_k"] * (tk / T0_K) ** (-p["r_mu"]) * over ** p["r_alpha"] / v
+    dt = np.asarray(t, float) - 27.0
+    return (p["r_k"] * (tk / T0_K) ** (-p["r_mu"]) * over ** p["r_alpha"] / v
+            * (1.0 + p["r_tc2_k2"] * dt ** 2))
 
 
 def temp_ring(p: dict, v, t, hi):
-    current = stack_current(p, v, t) * np.where(hi, range_ratio(p, v, t), 1.0)
-    swing = np.asarray(v, float) - (p["vx0_v"] + p["vx_tc_v_k"] * (np.asarray(t, float) - 27.0))
+    dt, dv = np.asarray(t, float) - 27.0, np.asarray(v, float) - V0
+    current = (stack_current(p, v, t) * (1.0 + p["starve_v"] * dv)
+               * np.where(hi, range_ratio(p, v, t), 1.0))
+    swing = np.asarray(v, float) - (p["vx0_v"] + p["vx_tc_v_k"] * dt + p["vx_tc2_v_k2"] * dt ** 2)
     unstarved = p["t0_s"] * ref_ring(p, V0, 27.0) / ref_ring(p, v, t)
     return 1.0 / (N_INV * (p["c_eff_f"] * swing / current + unstarved))
 
 
 # ---- Least squares ----
 
-def least_squares(residual, x0, scale, iterations: int = 60) -> np.ndarray:
-    """Levenberg-Marquardt on residual(x) with a numerical Jacobian; x is scaled by `scale`."""
-    scale = np.asarray(scale, float)
-    z = np.asarray(x0, float) / scale
-    f = lambda zz: np.asarray(residual(zz * scale), float)
-    r = f(z)
-    if not np.all(np.isfinite(r)):
+def least_squares(residual, x0, scale) -> np.ndarray:
+    """Trust-region least squares on residual(x), x scaled by `scale`; fails unless it converges."""
+    r0 = np.asarray(residual(np.asarray(x0, float)), float)
+    if not np.all(np.isfinite(r0)):
         raise FitError("the fit's start gives a residual that is not finite")
-    damping = 1e-3
-    for _ in range(iterations):
-        jac = np.empty((r.size, z.size))
-        for k in range(z.size):
-            dz = np.zeros_like(z)
-            dz[k] = 1e-6 * max(1.0, abs(z[k]))
-            jac[:, k] = (f(z + dz) - r) / dz[k]
-        grad = jac.T @ r
-        hess = jac.T @ jac
-        improved = False
-        for _ in range(20):
-            step = np.linalg.solve(hess + damping * np.diag(np.diag(hess) + 1e-12), -grad)
-            r_new = f(z + step)
-            if np.all(np.isfinite(r_new)) and r_new @ r_new < r @ r:
-                z, r = z + step, r_new
-                damping = max(damping / 3.0, 1e-9)
-                improved = True
-                break
-            damping *= 4.0
-        if not improved or np.max(np.abs(step)) < 1e-10:
-            break
-    return z * scale
+    fit = scipy.optimize.least_squares(residual, x0, x_scale=np.asarray(scale, float),
+                                       max_nfev=20000)
+    if not fit.success or not np.all(np.isfinite(fit.fun)):
+        raise FitError(f"fit did not converge: {fit.message}")
+    return fit.x
 
 
 # ---- Decks ----
@@ -200,11 +199,10 @@ def grid(start: float, stop: float, step: float) -> np.ndarray:
 
 @dataclass
 class DcData:
-    v: np.ndarray        # supply, V
-    t: np.ndarray        # temperature, C
-    starve_lo: np.ndarray
-    starve_hi: np.ndarray
-    inverter: np.ndarray
+    v: np.ndarray         # supply, V
+    t: np.ndarray         # temperature, C
+    starve: np.ndarray    # low-range starve current, harmonic mean of NMOS and PMOS, A
+    inverter: np.ndarray  # reference inverter drive current, the same mean, A
 
 
 def read_wrdata(path: Path, columns: int) -> np.ndarray:
@@ -230,72 +228,96 @@ def run_dc(work: Path, header: str, netlist: str) -> DcData:
     run_ngspice(deck, work / "model_dc.log")
     supplies, temps = grid(*DC_SUPPLY), grid(*DC_TEMP)
     v, t = np.meshgrid(supplies, temps)
-    data = {}
-    for name in ("lo", "hi"):
-        table = read_wrdata(work / f"dc_{name}.txt", 4)
-        if len(table) != v.size or not np.allclose(table[:, 0], v.ravel(), atol=1e-6):
-            raise FitError(f"dc_{name}.txt: {len(table)} rows, not the grid of {v.size}")
-        i_n, i_p, i_rn, i_rp = (np.abs(table[:, k]) for k in (1, 2, 3, 4))
-        if np.any(np.minimum(i_n, i_p) <= 0):
-            raise FitError(f"dc_{name}.txt: a starve current is zero")
-        data[name] = 2.0 / (1.0 / i_n + 1.0 / i_p)
-        data["inverter"] = 2.0 / (1.0 / i_rn + 1.0 / i_rp)
-    return DcData(v.ravel(), t.ravel(), data["lo"], data["hi"], data["inverter"])
+    table = read_wrdata(work / "dc_lo.txt", 4)
+    if len(table) != v.size or not np.allclose(table[:, 0], v.ravel(), atol=1e-6):
+        raise FitError(f"dc_lo.txt: {len(table)} rows, not the grid of {v.size}")
+    i_n, i_p, i_rn, i_rp = (np.abs(table[:, k]) for k in (1, 2, 3, 4))
+    if np.any(np.minimum.reduce([i_n, i_p, i_rn, i_rp]) <= 0):
+        raise FitError("dc_lo.txt: a probe current is zero")
+    harmonic = lambda a, b: 2.0 / (1.0 / a + 1.0 / b)
+    return DcData(v.ravel(), t.ravel(), harmonic(i_n, i_p), harmonic(i_rn, i_rp))
 
 
-def ring_deck_points(points, guess: dict | None) -> str:
-    """The control lines for each ring point, with steps and stops from a guess of the model."""
-    template = (ROOT / "bench/model/ring_point.sp").read_text()
-    blocks = []
-    for index, (temp, vdd) in enumerate(points):
-        if guess is not None:
-            f_lo = float(temp_ring(guess, vdd, temp, False))
-            f_hi = float(temp_ring(guess, vdd, temp, True))
-        else:
-            f_lo, f_hi = 5e6, 20e6
+def ring_point_guess(point, guess: dict | None) -> tuple[float, float, float, float]:
+    """(step, stop) of the low and the high range's transient at one point, from a guess."""
+    temp, vdd = point
+    if guess is None:
+        f_lo, f_hi = 5e6, 20e6
+        step_lo = step_hi = BLIND_STEP_S
+    else:
+        f_lo = float(temp_ring(guess, vdd, temp, False))
+        f_hi = float(temp_ring(guess, vdd, temp, True))
+        step_lo, step_hi = STEP_SHARE / f_lo, STEP_SHARE / f_hi
         f_lo, f_hi = 0.8 * f_lo, 0.8 * f_hi       # room for a model that reads fast
-        blocks.append(fill(template, {
-            "TAG": f"p{index}", "TEMP": f"{temp:g}", "VDD": f"{vdd:g}", "VMID": f"{vdd / 2:g}",
-            "STEP_LO": f"{STEP_SHARE / f_lo:.3e}", "STOP_LO": f"{5e-9 + 6.0 / f_lo:.3e}",
-            "STEP_HI": f"{STEP_SHARE / f_hi:.3e}", "STOP_HI": f"{5e-9 + 6.0 / f_hi:.3e}"}))
-    return "\n".join(blocks)
+    return step_lo, 5e-9 + 7.0 / f_lo, step_hi, 5e-9 + 7.0 / f_hi
+
+
+def parse_ring_lines(out: str, what: str) -> dict[str, dict[str, list[float]]]:
+    rows: dict[str, dict[str, list[float]]] = {}
+    for line in out.splitlines():
+        fields = line.split()
+        if fields[:1] in (["ring_lo"], ["ring_hi"]):
+            if len(fields) != (7 if fields[0] == "ring_lo" else 6):
+                raise FitError(f"{what}: unparsed ring line {line!r}")
+            try:
+                values = [float(x) for x in fields[2:]]
+            except ValueError:
+                raise FitError(f"{what}: unparsed ring line {line!r}") from None
+            rows.setdefault(fields[1], {})[fields[0]] = values
+    return rows
+
+
+def run_ring_point(work: Path, header: str, netlist: str, point, guess: dict | None,
+                   name: str) -> list[float]:
+    """(temp, vdd, f_t low, f_t high, f_r) at one point, in Hz.
+
+    ngspice now and then stops a ring with 'timestep too small' at a point that runs with a
+    slightly other step; such a point is run once more with its steps at 0.6 times.
+    """
+    temp, vdd = point
+    step_lo, stop_lo, step_hi, stop_hi = ring_point_guess(point, guess)
+    template = (ROOT / "bench/model/ring_point.sp").read_text()
+    for attempt, shrink in enumerate((1.0, 0.6)):
+        control = fill(template, {
+            "TAG": "p", "TEMP": f"{temp:g}", "VDD": f"{vdd:g}", "VMID": f"{vdd / 2:g}",
+            "STEP_LO": f"{shrink * step_lo:.3e}", "STOP_LO": f"{stop_lo:.3e}",
+            "STEP_HI": f"{shrink * step_hi:.3e}", "STOP_HI": f"{stop_hi:.3e}"})
+        deck = work / f"{name}{'_retry' if attempt else ''}.sp"
+        deck.write_text(fill((ROOT / "bench/model/model_ring.sp").read_text(), {
+            "HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "RINGS": control}))
+        try:
+            out = run_ngspice(deck, deck.with_suffix(".log"))
+            break
+        except FitError as failure:
+            if attempt or "timestep too small" not in deck.with_suffix(".log").read_text().lower():
+                raise failure
+    got = parse_ring_lines(out, name).get("p", {})
+    if set(got) != {"ring_lo", "ring_hi"}:
+        raise FitError(f"{name}: no ring lines for ({temp} C, {vdd} V)")
+    low, high = got["ring_lo"], got["ring_hi"]
+    if low[:2] != high[:2] or abs(low[0] - temp) > 1e-6 or abs(low[1] - vdd) > 1e-6:
+        raise FitError(f"{name}: the point reads {low[:2]}, not ({temp}, {vdd})")
+    row = [temp, vdd, low[2], high[2], low[3]]
+    if not all(math.isfinite(x) and x > 0 for x in row[2:]):
+        raise FitError(f"{name}: no frequency at ({temp} C, {vdd} V): {row[2:]}")
+    for what, step in (("low", low[4]), ("high", high[3])):
+        if not abs(step - 1.0) < STEADY_TOLERANCE:
+            raise FitError(f"{name}: the {what} range is not steady at ({temp} C, {vdd} V): "
+                           f"one period over the last is {step:.5f}")
+    return row
 
 
 def run_rings(work: Path, header: str, netlist: str, points, guess: dict | None,
               name: str = "model_ring") -> np.ndarray:
     """Rows of (temp, vdd, f_t low, f_t high, f_r) in Hz, one a point, in order."""
-    deck = work / f"{name}.sp"
-    deck.write_text(fill((ROOT / "bench/model/model_ring.sp").read_text(), {
-        "HEADER": header, "NETLIST": netlist, "ROOT": ROOT,
-        "RINGS": ring_deck_points(points, guess)}))
-    out = run_ngspice(deck, work / f"{name}.log")
-    rows = {}
-    for line in out.splitlines():
-        fields = line.split()
-        if fields[:1] == ["ring"]:
-            if len(fields) != 7:
-                raise FitError(f"{name}: unparsed ring line {line!r}")
-            try:
-                rows[fields[1]] = [float(x) for x in fields[2:]]
-            except ValueError:
-                raise FitError(f"{name}: unparsed ring line {line!r}") from None
-    table = []
-    for index, (temp, vdd) in enumerate(points):
-        row = rows.get(f"p{index}")
-        if row is None:
-            raise FitError(f"{name}: no ring line for point {index} ({temp} C, {vdd} V)")
-        if abs(row[0] - temp) > 1e-6 or abs(row[1] - vdd) > 1e-6:
-            raise FitError(f"{name}: point {index} reads {row[:2]}, not ({temp}, {vdd})")
-        if not all(math.isfinite(x) and x > 0 for x in row[2:]):
-            raise FitError(f"{name}: point {index} has no frequency: {row[2:]}")
-        table.append(row)
-    return np.array(table)
+    return np.array([run_ring_point(work, header, netlist, point, guess, f"{name}_p{index}")
+                     for index, point in enumerate(points)])
 
 
 # ---- Fits ----
 
 def fit_starve(dc: DcData, start: dict) -> dict:
-    """EKV stack current to the low-range starve current, and the range ratio's shape."""
+    """EKV stack current to the low-range starve current."""
     keys = ("is0_a", "is_tc", "n_slope", "vsum0_v", "vsum_tc_v_k", "vsum_tc2_v_k2")
     x0 = [start[k] for k in keys]
     scale = [abs(x) if x else 1e-6 for x in x0]
@@ -303,61 +325,69 @@ def fit_starve(dc: DcData, start: dict) -> dict:
 
     def residual(x):
         p = dict(zip(keys, x))
-        return np.log(stack_current(p, dc.v, dc.t) / dc.starve_lo)
+        return np.log(stack_current(p, dc.v, dc.t) / dc.starve)
 
     fitted = dict(zip(keys, least_squares(residual, x0, scale)))
-    ratio = dc.starve_hi / dc.starve_lo
-    dt, dv = dc.t - 27.0, dc.v - V0
-    basis = np.column_stack([np.ones_like(dt), dt, dt ** 2, dv])
-    coef, *_ = np.linalg.lstsq(basis, ratio, rcond=None)
-    fitted.update(ratio_tc_k=coef[1] / coef[0], ratio_tc2_k2=coef[2] / coef[0],
-                  ratio_v=coef[3] / coef[0])
     return fitted
 
 
+def fit_ref_dc(dc: DcData, start: dict) -> dict:
+    """Reference ring's shape from its inverters' drive current: f_r follows I / V."""
+    keys = ("r_mu", "r_alpha", "vtr0_v", "vtr_tc_v_k")
+
+    def residual(x):
+        q = dict(start, **dict(zip(keys, x)), r_k=1.0)
+        ratio = np.log(ref_ring(q, dc.v, dc.t) * dc.v / dc.inverter)
+        return ratio - np.mean(ratio)
+
+    return dict(zip(keys, least_squares(residual, [start[k] for k in keys],
+                                        [1.0, 1.0, 0.3, 1e-3])))
+
+
 def fit_levels(p: dict, point: np.ndarray) -> dict:
-    """c_eff, ratio0 and r_k from one ring point at 27 C and 1.2 V (rows of run_rings)."""
+    """c_eff, ratio0 and r_k from one ring point (a row of run_rings)."""
     temp, vdd, f_lo, f_hi, f_r = point
-    p = dict(p, r_k=1.0, ratio0=1.0)
+    p = dict(p, r_k=1.0)
     r_k = f_r / float(ref_ring(p, vdd, temp))
     p["r_k"] = r_k
+    # with c_eff = 1 F and no unstarved part, 1 / (N f) is the swing over the current
+    bare = dict(p, c_eff_f=1.0, t0_s=0.0, ratio0=1.0)
+    swing_per_current_lo = 1.0 / (N_INV * float(temp_ring(bare, vdd, temp, False)))
+    swing_per_current_hi = 1.0 / (N_INV * float(temp_ring(bare, vdd, temp, True)))
     unstarved = p["t0_s"] * float(ref_ring(p, V0, 27.0) / ref_ring(p, vdd, temp))
-    current = float(stack_current(p, vdd, temp))
-    swing = vdd - (p["vx0_v"] + p["vx_tc_v_k"] * (temp - 27.0))
     starved_lo = 1.0 / (N_INV * f_lo) - unstarved
     starved_hi = 1.0 / (N_INV * f_hi) - unstarved
-    if starved_lo <= 0 or starved_hi <= 0 or swing <= 0:
-        raise FitError(f"ring point at 27 C leaves no starved part (t0 {p['t0_s']:.3g} s)")
-    c_eff = starved_lo * current / swing
-    ratio_shape = float(range_ratio(dict(p, ratio0=1.0), vdd, temp))
-    return {"c_eff_f": c_eff, "ratio0": starved_lo / starved_hi / ratio_shape, "r_k": r_k}
+    if starved_lo <= 0 or starved_hi <= 0 or swing_per_current_lo <= 0:
+        raise FitError(f"ring point at {temp:g} C leaves no starved part (t0 {p['t0_s']:.3g} s)")
+    c_eff = starved_lo / swing_per_current_lo
+    ratio0 = c_eff * swing_per_current_hi / starved_hi
+    return {"c_eff_f": c_eff, "ratio0": ratio0, "r_k": r_k}
 
 
 def fit_shape(p: dict, rings: np.ndarray, point27: np.ndarray) -> dict:
-    """The starved edge's and the reference ring's shape from ring points over T and V."""
+    """The starved edge's, the range ratio's and the reference ring's shape from ring points
+    over temperature and supply; the levels follow the point at 27 C and 1.2 V."""
     temp, vdd = rings[:, 0], rings[:, 1]
+    low = np.array([SHAPE_BOUNDS[k][0] for k in SHAPE_KEYS])
+    high = np.array([SHAPE_BOUNDS[k][1] for k in SHAPE_KEYS])
+    scale = (high - low) / 100.0
 
-    ref_keys = ("r_mu", "r_alpha", "vtr0_v", "vtr_tc_v_k")
-
-    def ref_residual(x):
-        q = dict(p, **dict(zip(ref_keys, x)), r_k=1.0)
-        model = ref_ring(q, vdd, temp)
-        return np.log(model / rings[:, 4]) - np.mean(np.log(model / rings[:, 4]))
-
-    x_ref = least_squares(ref_residual, [p[k] for k in ref_keys], [1.0, 1.0, 0.3, 1e-3])
-    p = dict(p, **dict(zip(ref_keys, x_ref)))
-
-    edge_keys = ("vx0_v", "vx_tc_v_k", "t0_s")
-
-    def edge_residual(x):
-        q = dict(p, **dict(zip(edge_keys, x)))
-        q.update(fit_levels(q, point27))
+    def residual(x):
+        q = dict(p, **dict(zip(SHAPE_KEYS, x)))
+        try:
+            q.update(fit_levels(q, point27))
+        except FitError:
+            return np.full(3 * len(rings), 1.0)
         return np.concatenate([np.log(temp_ring(q, vdd, temp, False) / rings[:, 2]),
                                np.log(temp_ring(q, vdd, temp, True) / rings[:, 3]),
                                np.log(ref_ring(q, vdd, temp) / rings[:, 4])])
 
-    x_edge = least_squares(edge_residual, [p[k] for k in edge_keys], [0.3, 1e-3, 1e-11])
-    p = dict(p, **dict(zip(edge_keys, x_edge)))
+    start = np.clip([p[k] for k in SHAPE_KEYS], low, high)
+    fit = scipy.optimize.least_squares(residual, start, bounds=(low, high), x_scale=scale,
+                                       max_nfev=20000)
+    if not fit.success:
+        raise FitError(f"shape fit did not converge: {fit.message}")
+    p = dict(p, **dict(zip(SHAPE_KEYS, fit.x)))
     p.update(fit_levels(p, point27))
     return p
 

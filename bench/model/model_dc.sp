@@ -1,6 +1,6 @@
-* model dc: starve and reference inverter currents over supply and temperature
+* model dc: low-range starve current and reference inverter current over supply and temperature
 * ------------------------------------------------------------------------------------------
-* model_dc.sp   starve currents and inverter currents, both ranges
+* model_dc.sp   starve and inverter currents for the model fit
 * ------------------------------------------------------------------------------------------
 * pertherm/model_fit.py fills in the fields between at signs and runs this deck in the run folder. The bias
 * cell and the mirror come first and in the order of model_ring.sp, so that a mismatch sample
@@ -9,11 +9,9 @@
 .include @NETLIST@
 .option rshunt=1e12
 
-* ---- Supply and range select ----
+* ---- Supply, low range ----
 vdd   vdd   0  {vdd}
-vsel  sel   0  0
-brg   rg_s  0  v = v(sel) * v(vdd)
-rrg   rg_s  rg 2k
+vrg   rg    0  0
 
 * ---- Bias cell and mirror ----
 xbias vdd 0 vx vbn pt_bias
@@ -45,13 +43,7 @@ set wr_vecnames
 option numdgt=7
 
 * low range
-alter vsel dc=0
 dc vdd @VSTART@ @VSTOP@ @VSTEP@ temp @TSTART@ @TSTOP@ @TSTEP@
 wrdata dc_lo.txt i(vpn) i(vpp) i(vrn) i(vrp)
-
-* high range
-alter vsel dc=1
-dc vdd @VSTART@ @VSTOP@ @VSTEP@ temp @TSTART@ @TSTOP@ @TSTEP@
-wrdata dc_hi.txt i(vpn) i(vpp) i(vrn) i(vrp)
 .endc
 .end

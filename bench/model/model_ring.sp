@@ -1,21 +1,25 @@
-* model rings: both rings started from EN at chosen supplies and temperatures
+* model ring point: both rings started from EN at one supply and temperature
 * ------------------------------------------------------------------------------------------
 * model_ring.sp   ring periods for the model fit and its check
 * ------------------------------------------------------------------------------------------
-* pertherm/model_fit.py fills in the fields between at signs and runs this deck in the run folder. Every point
-* starts from its own operating point with EN low, so the mirror has settled in the range.
+* pertherm/model_fit.py fills in the fields between at signs and runs this deck in the run
+* folder. Each range starts from its own operating point with EN low, so the mirror has settled.
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/pt_rring.spice
 .option rshunt=1e12
 
 * ---- Supply, range select and enable ----
+* EN rises 5 ns after each operating point, at the supply of the point; both control nets carry
+* a wire load, as pt_ctrl's outputs do.
 vdd   vdd   0  {vdd}
-vsel  sel   0  0
-brg   rg_s  0  v = v(sel) * v(vdd)
+vrg   rg_s  0  0
 rrg   rg_s  rg 2k
-ben   en_s  0  v = v(vdd) * min(max((time - 5n) / 0.2n, 0), 1)
+xcrg  rg    0  cparasitic c=5f
+vent  ent   0  pwl(0 0 5n 0 5.2n 1)
+ben   en_s  0  v = v(ent) * v(vdd)
 ren   en_s  en 2k
+xcen  en    0  cparasitic c=5f
 
 * ---- pt_analog's blocks, in its order ----
 xbias vdd 0 vx vbn pt_bias
