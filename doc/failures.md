@@ -165,3 +165,20 @@ all are schematic simulations (no layout is drawn yet).
    but not with ngspice's default gmin, a node set of VX, VBN and VBP, or 1000 iterations. Fix:
    the probe's host deck adds 1 TOhm from every node to ground (rshunt), with which dynamic gmin
    stepping converges at slow_cold (hand run of the probe deck).
+28. **Ring periods for the model wandered by 1 % from lap to lap** (the model fit's ring points,
+   bench/model/model_ring.sp, typical, -40 C, 1.2 V, low range, hand runs with fifteen rising
+   edges). At ngspice's reltol of 1e-3 and a largest step of 1/400 of a period, successive
+   periods ran 71.6 to 73.0 ns and their mean read 0.8 % short. Fits to two periods after the
+   start missed their own points by up to 3 %. A 36 ps step gave 72.9 to 73.1 ns, and reltol
+   1e-4 gave 72.96 to 72.98 ns. Fix: the model's ring deck runs at reltol 1e-4 and takes four
+   periods from the third rising edge, and a point whose last period differs from its first by
+   more than 0.2 % fails.
+29. **The first laps of a ring point are not its period** (model fit, slow_cold, 0 C and -40 C,
+   1.2 V, low range). With the ring stopped, each starving node holds a charge that the first
+   edges after EN give up, so the first periods ran fast, and at 0 C one period was three
+   times the one before it. A fit taken from the first two periods read 50 % off at two check
+   points. Fix: periods from the third rising edge on, with the steadiness check of failure 28.
+30. **A ring point stopped with 'timestep too small' at node rg** (model fit at slow_cold, 80 C,
+   1.17 V, in a deck of eleven points). The same point ran with a 50 fF load on rg, without
+   rshunt, or with trtol 1, and the failure moved with the step. Fix: each point runs in its own
+   deck, and a point that stops so runs once more with its largest step at 0.6 times.
