@@ -111,10 +111,18 @@ model: netlist layout
 	for corner in $(MODEL_CORNERS); do \
 	  cp build/signoff/model_shape/spec/model_shape/$$corner/pt_model.par model/params/$$corner.par || exit 1; \
 	done
+
 datasheet:
 	@echo "make datasheet: not built yet (the datasheet is on signoff/pending)"; exit 1
-sweep:
-	@echo "make sweep: not built yet (the supply and temperature surface is on signoff/pending)"; exit 1
+
+# The model's surface over supply and temperature at every corner, with the model bench's
+# transistor points beside it (about 3 minutes on 3 cores): doc/sweep.csv, doc/sweep_points.csv
+# and doc/sweep.md.
+SWEEP_RUN := signoff sim $(CONFIG) model -j 3 --samples 0 --out build/signoff/sweep
+
+sweep: netlist layout
+	$(SWEEP_RUN)
+	$(PYTHON) -m pertherm.sweep --transistor build/signoff/sweep --run "$(SWEEP_RUN)"
 
 clean:
 	rm -rf build
