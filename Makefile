@@ -112,8 +112,13 @@ model: netlist layout
 	  cp build/signoff/model_shape/spec/model_shape/$$corner/pt_model.par model/params/$$corner.par || exit 1; \
 	done
 
-datasheet:
-	@echo "make datasheet: not built yet (the datasheet is on signoff/pending)"; exit 1
+# The datasheet from doc/datasheet.md.in: the noise bench at the three corners (seconds), the
+# model's figures and plots from model/params, the transistor figures from the README.
+NOISE_RUN := signoff sim $(CONFIG) noise -j 3 --out build/signoff/noise
+
+datasheet: netlist layout
+	$(NOISE_RUN)
+	$(PYTHON) -m pertherm.datasheet --noise build/signoff/noise --noise-run "$(NOISE_RUN)"
 
 # The model's surface over supply and temperature at every corner, with the model bench's
 # transistor points beside it (about 3 minutes on 3 cores): doc/sweep.csv, doc/sweep_points.csv

@@ -1,0 +1,191 @@
+# ------------------------------------------------------------------------------------------
+# test_datasheet.py   noise conversion and the datasheet's sources
+# ------------------------------------------------------------------------------------------
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from pertherm import datasheet, noise, sweep
+from pertherm.datasheet import DatasheetError
+from pertherm.model_fit import read_params, temp_ring
+from pertherm.noise import NoiseError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+SHAPE = read_params(CASES / "model_params.par")
+# No unstarved part: the starve current sets the whole period.
+STARVED = dict(SHAPE, t0_s=0.0)
+
+
+# ---- Noise: known answers ----
+
+def test_noise_figures_are_read_from_the_log():
+    figures = noise.read_figures(CASES / "noise_run.log")
+    assert figures["inoise_lo_ppm"] == 500
+    assert figures["istarve_hi_ua"] == 12.0
+    assert figures["band_hi_hz"] == pytest.approx(1 / (2 * 81.92e-6), rel=1e-5)
+
+
+def test_a_fully_starved_ring_carries_the_whole_current_noise():
+    assert noise.current_share(STARVED, 1.2, 27.0, False) == pytest.approx(1.0, abs=1e-6)
+    out = noise.conversion_noise(STARVED, 1.2, 27.0, False, 500e-6)
+    count = float(temp_ring(STARVED, 1.2, 27.0, False)) * 4096 * 20e-9
+    assert out["count"] == pytest.approx(count, rel=1e-12)
+    assert out["count_noise_lsb"] == pytest.approx(count * 500e-6, rel=1e-6)
+
+
+def test_temperature_noise_at_a_held_supply_is_the_noise_over_the_rings_slope():
+    slope = (math.log(temp_ring(STARVED, 1.2, 28.0, False))
+             - math.log(temp_ring(STARVED, 1.2, 26.0, False))) / 2.0
+    out = noise.conversion_noise(STARVED, 1.2, 27.0, False, 500e-6)
+    assert out["temp_noise_held_vdd_c"] == pytest.approx(500e-6 / slope, rel=1e-3)
+
+
+def test_an_unstarved_part_lowers_the_share_and_the_noise():
+    share = noise.current_share(SHAPE, 1.2, 27.0, True)
+    assert 0.5 < share < 1.0
+    out = noise.conversion_noise(SHAPE, 1.2, 27.0, True, 500e-6)
+    assert out["count_noise_lsb"] == pytest.approx(out["count"] * share * 500e-6, rel=1e-9)
+
+
+def test_bench_noise_gives_both_ranges():
+    out = noise.bench_noise(noise.read_figures(CASES / "noise_run.log"), STARVED, 1.2, 27.0)
+    assert set(out) == set(noise.POST_FIGURES)
+    assert out["count_noise_hi_lsb"] == pytest.approx(out["count_hi"] * 250e-6, rel=1e-5)
+
+
+# ---- Noise: missing or garbled inputs fail ----
+
+def test_garbled_noise_figure_fails():
+    with pytest.raises(NoiseError, match="inoise_hi_na is not a number"):
+        noise.read_figures(CASES / "noise_run_garbled.log")
+
+
+def test_missing_noise_figure_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("".join(line for line in (CASES / "noise_run.log").read_text()
+                           .splitlines(True) if not line.startswith("istarve_lo_ua")))
+    with pytest.raises(NoiseError, match="istarve_lo_ua printed 0 times"):
+        noise.read_figures(log)
+
+
+def test_noise_figure_printed_twice_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text((CASES / "noise_run.log").read_text() + "inoise_lo_ppm = 480\n")
+    with pytest.raises(NoiseError, match="printed 2 times"):
+        noise.read_figures(log)
+
+
+def test_missing_noise_log_fails(tmp_path):
+    with pytest.raises(NoiseError, match="no such log"):
+        noise.read_figures(tmp_path / "run.log")
+
+
+def test_post_fails_without_the_corners_parameters(tmp_path, capsys):
+    rc = noise.main([str(CASES / "noise_run.log"), "--corner", "typical", "--vdd", "1.2",
+                     "--temp", "27", "--params-dir", str(tmp_path)])
+    assert rc == 1
+    assert "no parameter file" in capsys.readouterr().err
+
+
+def test_post_prints_its_figures(tmp_path, capsys):
+    shutil.copy(CASES / "model_params.par", tmp_path / "typical.par")
+    rc = noise.main([str(CASES / "noise_run.log"), "--corner", "typical", "--vdd", "1.2",
+                     "--temp", "27", "--params-dir", str(tmp_path)])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert rc == 0
+    assert set(printed) == set(noise.POST_FIGURES)
+
+
+# ---- The datasheet's sources ----
+
+def test_the_readme_results_table_is_read_with_its_run():
+    prose, header, rows = datasheet.transistor_results((ROOT / "README.md").read_text())
+    assert header == ["row", "limit", "figure", "netlist", "bench"]
+    assert "signoff run" in prose
+    assert any(row[0] == "sensitivity" for row in rows)
+    assert not any(row[2].startswith("not built") for row in rows)
+
+
+def test_the_layout_areas_are_read_with_their_run():
+    areas, run = datasheet.layout_areas((ROOT / "README.md").read_text())
+    assert [cell for cell, _ in areas] == ["pt_bias", "pt_mirror", "pt_tring"]
+    assert "pertherm_core.toml" in run
+
+
+def test_the_pin_tables_hold_every_port():
+    ports = (datasheet.analog_ports((ROOT / "spice/pt_analog.spice").read_text())
+             + datasheet.ctrl_ports((ROOT / "rtl/pt_ctrl.sv").read_text()))
+    assert "TCLK" in ports and "scan_in" in ports
+    datasheet.check_pins((ROOT / "doc/datasheet.md.in").read_text(), ports)
+
+
+def test_conversion_time_of_the_long_window():
+    text = datasheet.conversion_times({"RING_OFF_MIN": 128, "SETTLE_CYCLES": 256,
+                                       "WIN_SHORT": 256, "WIN_LONG": 4096})
+    # 130 + 1 + 256 + 4096 + (5 to 10) + 2 cycles
+    assert "| long (4096 cycles) | 4490 to 4495 | 89.80 to 89.90 | 44.90 to 44.95 |" in text
+
+
+def test_agreement_reads_the_sweeps_points(tmp_path):
+    run = tmp_path / "run"
+    for corner in sweep.CORNERS:
+        (run / "spec" / "model" / corner).mkdir(parents=True)
+        shutil.copy(CASES / "sweep_model_command.log", run / "spec" / "model" / corner /
+                    "command.log")
+    points = tmp_path / "sweep_points.csv"
+    sweep.write_csv(points, "Generated by pertherm/sweep.py (make sweep) from the model bench's "
+                    "unseeded runs, a run folder of the tests: model minus transistor",
+                    sweep.POINT_COLUMNS, sweep.point_rows(sweep.transistor_points(run)))
+    source, text = datasheet.agreement(points)
+    assert source == "the model bench's unseeded runs, a run folder of the tests"
+    assert "| typical | -3.250 | low | 125 C, 1.14 V |" in text
+
+
+# ---- The datasheet's sources: missing or garbled inputs fail ----
+
+def test_missing_port_in_the_pin_tables_fails():
+    text = (ROOT / "doc/datasheet.md.in").read_text().replace("| scan_in |", "| scan_inp |")
+    ports = (datasheet.analog_ports((ROOT / "spice/pt_analog.spice").read_text())
+             + datasheet.ctrl_ports((ROOT / "rtl/pt_ctrl.sv").read_text()))
+    with pytest.raises(DatasheetError, match="scan_in"):
+        datasheet.check_pins(text, ports)
+
+
+def test_garbled_results_table_fails():
+    readme = (ROOT / "README.md").read_text().replace("| 87.2 uA | extracted | supply |",
+                                                      "| 87.2 uA | extracted |")
+    with pytest.raises(DatasheetError, match="table row of 4 cells"):
+        datasheet.transistor_results(readme)
+
+
+def test_missing_results_section_fails():
+    readme = (ROOT / "README.md").read_text().replace("## Results", "## Figures")
+    with pytest.raises(DatasheetError, match="no section 'Results'"):
+        datasheet.transistor_results(readme)
+
+
+def test_unfilled_template_field_fails():
+    with pytest.raises(DatasheetError, match="NOISE_TABLE"):
+        datasheet.fill("@A@ and @NOISE_TABLE@", {"A": "a"})
+
+
+def test_missing_sweep_points_fail(tmp_path):
+    with pytest.raises(DatasheetError, match="make sweep"):
+        datasheet.agreement(tmp_path / "sweep_points.csv")
+
+
+def test_garbled_sweep_points_fail(tmp_path):
+    path = tmp_path / "sweep_points.csv"
+    path.write_text("# Generated by pertherm/sweep.py (make sweep) from the model bench's "
+                    "unseeded runs, a run: model minus transistor\n"
+                    + ",".join(sweep.POINT_COLUMNS) + "\ntypical,27,1.20,+0.1,x,+0.2\n")
+    with pytest.raises(DatasheetError, match="unparsed row"):
+        datasheet.agreement(path)
+
+
+def test_missing_noise_run_fails(tmp_path):
+    with pytest.raises(NoiseError):
+        datasheet.noise_figures(tmp_path)
