@@ -105,5 +105,11 @@ mismatch bench over 30 samples), `make mc-split` (its spread split by cell, 16 s
 `make netlist`, `make layout` (draws the core with Magic and extracts it, capacitance only,
 then joins pt_bias's parallel fingers for the whole-probe benches), `make layout-png` (the
 layout plots in doc/, from pertherm/layout_png.py), `make crossings` (the corner crossings,
-outside CI). `make model`, `make datasheet` and `make sweep` are not built yet: each fails
-with a one-line message, and its part stands on `signoff/pending`.
+outside CI). `make model` is not built yet: it fails with a one-line message, and its part
+stands on `signoff/pending`. `make datasheet` writes the datasheet from `doc/datasheet.md.in`,
+with the noise bench run at the three corners (seconds) and the model's figures and plots
+computed from `model/params`. `make sweep` writes the model's surface over supply and
+temperature at every corner (`doc/sweep.csv`), the model bench's transistor points beside it
+(`doc/sweep_points.csv`, about 3 minutes on 3 cores) and their summary (`doc/sweep.md`).
+
+The datasheet is `doc/datasheet.md`.
