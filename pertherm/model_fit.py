@@ -69,7 +69,7 @@ CHECK_POINTS = ((-40.0, 1.14), (-40.0, 1.26), (27.0, 1.14), (27.0, 1.26),
 NGSPICE_TIMEOUT_S = 1800
 STEP_SHARE = 1.0 / 400          # a ring point's largest time step, in periods
 BLIND_STEP_S = 0.05e-9          # the same where no model guesses the period yet
-STEADY_TOLERANCE = 3e-3         # two successive periods of a ring point, relative
+STEADY_TOLERANCE = 2e-3         # the last period of a ring point over its first, relative
 
 
 class FitError(RuntimeError):
@@ -249,7 +249,7 @@ def ring_point_guess(point, guess: dict | None) -> tuple[float, float, float, fl
         f_hi = float(temp_ring(guess, vdd, temp, True))
         step_lo, step_hi = STEP_SHARE / f_lo, STEP_SHARE / f_hi
         f_lo, f_hi = 0.8 * f_lo, 0.8 * f_hi       # room for a model that reads fast
-    return step_lo, 5e-9 + 7.0 / f_lo, step_hi, 5e-9 + 7.0 / f_hi
+    return step_lo, 5e-9 + 8.0 / f_lo, step_hi, 5e-9 + 8.0 / f_hi
 
 
 def parse_ring_lines(out: str, what: str) -> dict[str, dict[str, list[float]]]:

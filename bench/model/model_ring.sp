@@ -7,7 +7,9 @@
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/pt_rring.spice
-.option rshunt=1e12
+* reltol 1e-4: at ngspice's 1e-3 a ring's period wanders by 1 % from one lap to the next and
+* reads 0.8 % short on average (design failure 28).
+.option rshunt=1e12 reltol=1e-4
 
 * ---- Supply, range select and enable ----
 * EN rises 5 ns after each operating point, at the supply of the point; both control nets carry
