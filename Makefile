@@ -109,7 +109,7 @@ MODEL_CORNERS := typical slow_cold fast_hot
 model: netlist layout
 	signoff sim $(CONFIG) model_shape -j 3 --out build/signoff/model_shape
 	for corner in $(MODEL_CORNERS); do \
-	  cp build/signoff/model_shape/spec/model_shape/$$corner/pt_model.par model/params/$$corner.par || exit 1; \
+	  cp build/signoff/model_shape/spec/model_shape/$$corner/$$corner.par model/params/$$corner.par || exit 1; \
 	done
 
 # The datasheet from doc/datasheet.md.in: the noise bench at the three corners (seconds), the
