@@ -109,14 +109,12 @@ the clock that the flow times, and again at 50 MHz.
 The wrap cases' operating points and the overflow case's clk are solved during the run from
 the model's own equations (the wrap points along the operating range's temperature and supply
 axes and its diagonals), so the cases follow the parameter file. A wrap that the operating
-range can't reach fails a check. The fitted `model/params/typical.par` is the default. Another file can be given with `--params` or the
-environment variable `PT_PARAMS`.
+range can't reach fails a check. The fitted `model/params/typical.par` is the default.
+Another file can be given with `--params` or the environment variable `PT_PARAMS`.
 
-With a hand-made parameter file ahead of the fitted one (about 12 and 48 MHz for the
-temperature ring and 125 MHz for the reference ring at 1.2 V, 27 C),
-`signoff sim signoff/pertherm.toml logic --corner typical` printed `failures = 0` (1696 checks,
-126 conversions, one of them cut by reset at each clk) and `reset_unknown_outputs = 0`, in
-about 8 s. These figures come from the model. The planted fault
+With the fitted `model/params/typical.par` of commit 50a19c1 (`make model`),
+`python3 bench/logic/run_logic.py` printed `failures = 0` (1696 checks) and
+`reset_unknown_outputs = 0` in about 6 s. These figures come from the model. The planted fault
 `tests/faults/carry_gated_by_window.patch` lets the window gate the middle stage's carry, and
 the same bench on a patched copy failed 50 checks, all in the wrap cases and in conversions
 that closed on a wrap.
