@@ -57,8 +57,8 @@ mc-split: netlist layout
 	signoff sim $(CONFIG) tmc --corner typical --samples 16 --out build/signoff/tmc_split
 	$(PYTHON) -m pertherm.mismatch_split build/signoff/tmc_split --work build/mismatch_split
 
-# The project's own tests: measurement code, the logic's bench and reset test, the own rule
-# script on the drawn core.
+# The project's own tests: measurement code, the model's equations and the estimator, the
+# logic bench's command script, the own rule script on the drawn core.
 test: netlist layout
 	$(PYTHON) -m pytest -q tests
 

@@ -67,27 +67,34 @@ covers the finding; figures are in the README's results table with their runs.
    * - R7
      - Calibration in one range, estimate judged in both.
      - high
-     - Calibration counts in both ranges, each range's level set per part.
-     - not built yet: rows estimate_1v2 and estimate_supply (signoff/pending)
+     - Calibration counts in both ranges at 25 C and 100 C, 1.2 V; each range sets its own
+       level, threshold-sum offset, reference level and reference mobility exponent
+       (pertherm/estimator.py).
+     - rows estimate_1v2 and estimate_supply (bench model, 10 samples at each corner, both
+       ranges)
    * - R8
      - The reference ring's supply slope is not known well enough for 10 C at ff.
      - high
-     - Reference inverters of the bias pair's device types and lengths; the estimator ties
-       their threshold to the stack's calibrated offset.
-     - circuit built (pt_rcell); estimator not built yet: row estimate_supply
+     - Reference inverters of the bias pair's device types and lengths; the estimator moves
+       their threshold by half the stack's calibrated offset.
+     - row estimate_supply at slow_cold and fast_hot (bench model); planted fault
+       rcell_nmos_length (the reference inverters at another length, row model_agreement)
    * - R9
      - CI time of the model bench.
      - low
-     - Sampled model runs fit from .dc sweeps; unfitted ring points only in unseeded runs.
-     - CI wall time in the README
+     - Sampled model runs fit from one .dc sweep and one ring point at 27 C; the six unfitted
+       ring points only in unseeded runs.
+     - CI wall time in the README, with the model bench's run times
    * - R10
      - The ring's sensitivity sits about 0.13 %/K below the starve current's own; fast_hot had
        0.310 %/K against 0.3.
      - high
      - Loss measured with an ideal-bias ring (Stage note, section 4); the bias PMOS segments and
        the input leg drawn in 0.3 um fingers raise the starve current's own slope (sensitivity
-       attempt 1). The model's edge swing against the opposing threshold is not built yet.
-     - row sensitivity on the schematic and on the extracted core (signoff/pertherm_core.toml)
+       attempt 1). The model writes each starved edge's swing against an opposing threshold
+       V_x(T), quadratic in T (Model note, section 1).
+     - row sensitivity on the schematic and on the extracted core (signoff/pertherm_core.toml);
+       row model_agreement
    * - R11
      - The range ratio moves with temperature; at fast_hot the copy's cascode runs out of
        headroom.
@@ -111,8 +118,9 @@ covers the finding; figures are in the README's results table with their runs.
    * - R14
      - An estimator fitted as a surface at typical can't follow a part to the other corners.
      - high
-     - The estimator's form is the model's physics (not built yet).
-     - not built yet: rows estimate_1v2 and estimate_supply
+     - The estimator inverts the model's own equations with typical's shape coefficients; a
+       part's calibration sets levels and the threshold-sum offset (Model note, section 4).
+     - rows estimate_1v2 and estimate_supply at slow_cold and fast_hot over 10 samples
    * - R15
      - pt_ctrl's waits were sized at 50 MHz while the logic is timed for 100 MHz.
      - medium
@@ -123,9 +131,10 @@ covers the finding; figures are in the README's results table with their runs.
      - The estimate rows can't see model-form error, since the estimator inverts the model's own
        equations.
      - high
-     - Unseeded model runs add the transistor-minus-model residual to the model's frequencies
-       before counting (not built yet).
-     - not built yet: row model_agreement
+     - Unseeded model runs add the transistor-minus-model residual at six unfitted ring
+       points, interpolated over temperature and supply, to the model's frequencies before
+       counting; the estimator is unchanged.
+     - row model_agreement; the unseeded model runs' estimate figures
    * - S2
      - A back-to-back start re-enables a slow ring with old edges still travelling.
      - high

@@ -29,7 +29,7 @@ module pt_ring_model #(
   // starved edge: charge per volt of swing, the opposing threshold, the unstarved part
   real c_eff_f, vx0_v, vx_tc_v_k, vx_tc2_v_k2, t0_s;
   // reference ring, alpha-power inverters into a fixed MIM load
-  real r_k, r_mu, r_alpha, vtr0_v, vtr_tc_v_k, r_tc2_k2;
+  real r_k, r_mu, r_alpha, vtr0_v, vtr_tc_v_k, r_tc2_k2, r_tv_k_v;
 
   bit loaded = 1'b0;
 
@@ -70,12 +70,13 @@ module pt_ring_model #(
           "vtr0_v":        vtr0_v        = value;
           "vtr_tc_v_k":    vtr_tc_v_k    = value;
           "r_tc2_k2":      r_tc2_k2      = value;
+          "r_tv_k_v":      r_tv_k_v      = value;
           default: $fatal(1, "pt_ring_model: unknown key %0s in %0s", key, path);
         endcase
       end
     end
     $fclose(fd);
-    if (n_keys != 23) $fatal(1, "pt_ring_model: %0d of 23 keys in %0s", n_keys, path);
+    if (n_keys != 24) $fatal(1, "pt_ring_model: %0d of 24 keys in %0s", n_keys, path);
   endtask
 
   initial begin
@@ -86,14 +87,15 @@ module pt_ring_model #(
   end
 
   // ---- Equations ----
-  // Reference ring: f_r = K (T/T0)^-mu (V - V_tr(T))^alpha / V (1 + c2 (T - T0)^2)
+  // Reference ring: f_r = K (T/T0)^-mu (V - V_tr(T))^alpha / V
+  //                      x (1 + c2 (T - T0)^2 + c_tv (T - T0) (V - V0))
   function automatic real ref_ring(input real v, input real t);
     real tk, vtr;
     tk  = t + 273.15;
     vtr = vtr0_v + vtr_tc_v_k * (t - 27.0);
     if (v <= vtr) return 0.0;
     return r_k * (tk / T0_K) ** (-r_mu) * (v - vtr) ** r_alpha / v
-           * (1.0 + r_tc2_k2 * (t - 27.0) ** 2);
+           * (1.0 + r_tc2_k2 * (t - 27.0) ** 2 + r_tv_k_v * (t - 27.0) * (v - V0));
   endfunction
 
   // Low-range starve current: I = I_S(T) ln^2(1 + exp((V - V_sum(T)) / (2 n U_T)))

@@ -31,20 +31,20 @@ PARAM_KEYS = (
     "is0_a", "is_tc", "n_slope", "vsum0_v", "vsum_tc_v_k", "vsum_tc2_v_k2", "starve_v",
     "ratio0", "ratio_tc_k", "ratio_tc2_k2", "ratio_v", "ratio_v2",
     "c_eff_f", "vx0_v", "vx_tc_v_k", "vx_tc2_v_k2", "t0_s",
-    "r_k", "r_mu", "r_alpha", "vtr0_v", "vtr_tc_v_k", "r_tc2_k2",
+    "r_k", "r_mu", "r_alpha", "vtr0_v", "vtr_tc_v_k", "r_tc2_k2", "r_tv_k_v",
 )
 
 # The starved edge's shape and the reference ring's shape, fitted by `make model` at each
 # corner from ring points; a bench run refits the rest from its own simulations.
 SHAPE_KEYS = ("starve_v", "vx0_v", "vx_tc_v_k", "vx_tc2_v_k2", "t0_s", "ratio_tc_k",
               "ratio_tc2_k2", "ratio_v", "ratio_v2", "r_mu", "r_alpha", "vtr0_v", "vtr_tc_v_k",
-              "r_tc2_k2")
+              "r_tc2_k2", "r_tv_k_v")
 SHAPE_BOUNDS = {
     "starve_v": (-3.0, 3.0), "vx0_v": (-0.5, 1.1), "vx_tc_v_k": (-5e-3, 5e-3),
     "vx_tc2_v_k2": (-1e-4, 1e-4), "t0_s": (0.0, 1e-9), "ratio_tc_k": (-1e-2, 1e-2),
     "ratio_tc2_k2": (-1e-4, 1e-4), "ratio_v": (-3.0, 3.0), "ratio_v2": (-50.0, 50.0),
     "r_mu": (-3.0, 5.0), "r_alpha": (0.5, 3.0), "vtr0_v": (-0.5, 0.95),
-    "vtr_tc_v_k": (-5e-3, 5e-3), "r_tc2_k2": (-1e-4, 1e-4),
+    "vtr_tc_v_k": (-5e-3, 5e-3), "r_tc2_k2": (-1e-4, 1e-4), "r_tv_k_v": (-0.1, 0.1),
 }
 
 # A fit's start where no parameter file exists yet: round figures of the typical corner.
@@ -53,7 +53,7 @@ START = {
     "vsum_tc2_v_k2": 0.0, "ratio0": 4.0, "ratio_tc_k": 0.0, "ratio_tc2_k2": 0.0,
     "ratio_v": 0.0, "ratio_v2": 0.0, "c_eff_f": 5e-14, "vx0_v": 0.45, "vx_tc_v_k": -7.5e-4,
     "vx_tc2_v_k2": 0.0, "t0_s": 3e-11, "starve_v": 0.0, "r_k": 2e8, "r_mu": 1.0,
-    "r_alpha": 1.3, "vtr0_v": 0.4, "vtr_tc_v_k": -1e-3, "r_tc2_k2": 0.0,
+    "r_alpha": 1.3, "vtr0_v": 0.4, "vtr_tc_v_k": -1e-3, "r_tc2_k2": 0.0, "r_tv_k_v": 0.0,
 }
 
 # ---- Grids ----
@@ -62,7 +62,7 @@ DC_TEMP = (-40.0, 125.0, 15.0)
 FIT_POINT = (27.0, 1.2)
 SHAPE_POINTS = ((27.0, 1.2), (-40.0, 1.2), (0.0, 1.2), (60.0, 1.2), (125.0, 1.2),
                 (-15.0, 1.23), (80.0, 1.17), (-20.0, 1.14), (10.0, 1.26), (70.0, 1.14),
-                (100.0, 1.26))
+                (100.0, 1.26), (-40.0, 1.17), (-40.0, 1.23), (125.0, 1.17), (125.0, 1.23))
 CHECK_POINTS = ((-40.0, 1.14), (-40.0, 1.26), (27.0, 1.14), (27.0, 1.26),
                 (125.0, 1.14), (125.0, 1.26))
 
@@ -135,7 +135,7 @@ def ref_ring(p: dict, v, t):
     over = np.maximum(v - vtr, 1e-9)
     dt = np.asarray(t, float) - 27.0
     return (p["r_k"] * (tk / T0_K) ** (-p["r_mu"]) * over ** p["r_alpha"] / v
-            * (1.0 + p["r_tc2_k2"] * dt ** 2))
+            * (1.0 + p["r_tc2_k2"] * dt ** 2 + p["r_tv_k_v"] * dt * (v - V0)))
 
 
 def temp_ring(p: dict, v, t, hi):

@@ -56,7 +56,7 @@ def test_systemverilog_model_stops_on_a_missing_key(tmp_path):
                            if not line.startswith("t0_s")))
     run, rows = sv_points(tmp_path, cut)
     assert rows == []
-    assert "22 of 23 keys" in run.stdout + run.stderr
+    assert "23 of 24 keys" in run.stdout + run.stderr
 
 
 # ---- Parameter files ----

@@ -7,8 +7,9 @@ overdrive after both thresholds, which magnifies their drift with temperature; a
 that current, at 1x or 4x by pin, into a current-starved ring whose frequency then carries the
 temperature. A ring of plain inverters loaded with the kit's MIM capacitors carries the supply.
 The conversion control counts both rings over one window and shifts the counts out; an
-estimator calibrated per part at 25 C and 100 C turns the two counts into a temperature (the
-model and the estimator are not built yet).
+estimator calibrated per part at 25 C and 100 C turns the two counts into a temperature and a
+supply. A real-number SystemVerilog model of both rings, fitted per corner to block
+simulations, carries the records that are too long for transistors.
 
 ```
  VDD ─┬──────────────┬───────────────────────────────┬──────────────────┐
@@ -95,7 +96,8 @@ reason, and every part of the specification not built yet.
 - `make typ`: the whole probe at typical (pt_analog in transistors, pt_ctrl in Icarus through
   d_cosim; one high-range conversion at a 100 MHz clk, its frame decoded from scan_out).
 - `make check`: the test command. It builds the netlists and the logic, runs the project's own
-  tests (pytest: the measurement scripts, the logic's self-checking bench and reset test), runs
+  tests (pytest: the measurement scripts, the model's equations, the estimator, the logic
+  bench's command script and the own rule script), runs
   `signoff run signoff/pertherm_core.toml` (the drawn core) and `signoff run
   signoff/pertherm.toml` whole, and prints `signoff/pending`. `.ci/run` installs what
   it needs and calls it.
@@ -105,8 +107,11 @@ mismatch bench over 30 samples), `make mc-split` (its spread split by cell, 16 s
 `make netlist`, `make layout` (draws the core with Magic and extracts it, capacitance only,
 then joins pt_bias's parallel fingers for the whole-probe benches), `make layout-png` (the
 layout plots in doc/, from pertherm/layout_png.py), `make crossings` (the corner crossings,
-outside CI). `make model` is not built yet: it fails with a one-line message, and its part
-stands on `signoff/pending`. `make datasheet` writes the datasheet from `doc/datasheet.md.in`,
+outside CI). `make model` fits the ring model's parameters at the three corners
+(`model/params/*.par`, generated and committed; bench `model_shape`, about 15 minutes on 3
+cores): a dc sweep of the starve current and fifteen ring points over temperature and supply
+at each corner (the Model note, doc/model.md). `make flow` runs pt_ctrl through the kit's
+OpenROAD flow (doc/flow.md). `make datasheet` writes the datasheet from `doc/datasheet.md.in`,
 with the noise bench run at the three corners (seconds) and the model's figures and plots
 computed from `model/params`. `make sweep` writes the model's surface over supply and
 temperature at every corner (`doc/sweep.csv`), the model bench's transistor points beside it
