@@ -38,7 +38,9 @@ crossings, the design review table (doc/design_review.rst) and the design failur
 
 The table gives the worst figure over the three corners (typical tt 1.2 V 27 C; slow_cold ss
 1.14 V -40 C; fast_hot ff 1.26 V 125 C) and, where the row says so, over -40, 27 and 125 C at
-each corner. Unless a row says otherwise, the figures come from `signoff run
+each corner. The model rows come from `signoff sim signoff/pertherm.toml model --samples 10` at
+commit e18ac94 (the model's parameter files of `make model` at that commit). Unless a row says
+otherwise, the other figures come from `signoff run
 signoff/pertherm.toml` on a clean clone of commit 0fde745 (session of 2026-12-25), where the
 bias cell, mirror and temperature ring are their extracted layouts (Magic, capacitance only,
 the bias cell with its parallel fingers joined by pertherm/merge_fingers.py) and the reference
@@ -64,7 +66,16 @@ those printed by `make check`.
 | function_typical | <= 1.5 LSB | 0.21 LSB (one high-range conversion at 100 MHz) | extracted + pt_ctrl RTL | probe |
 | function_corners | <= 1.5 LSB | 0.89 LSB at fast_hot; 0.45 LSB at slow_cold (CI run of 73b9a96) | extracted + pt_ctrl RTL | probe |
 | restart (project row) | <= 1.5 LSB | 0.42 LSB at fast_hot, 0.27 LSB at typical; 0.23 LSB at slow_cold (CI run of 73b9a96) | extracted + pt_ctrl RTL | restart |
-| estimate_*, model_agreement, logic_*, flow_* | | not built (signoff/pending) | | |
+| estimate_1v2 | <= 5 C | 4.62 C at fast_hot (sample 4); slow_cold 2.63, typical 0.28 (10 samples each) | model, fitted to block runs (bias cell, mirror, ring extracted; reference ring schematic) | model |
+| estimate_supply | <= 10 C | 7.29 C at slow_cold (sample 5); fast_hot 5.06, typical 0.86 | model, as above | model |
+| estimate_1v2_stretch | <= 3 C | 4.62 C at fast_hot, missed (stretch, gates nothing) | model | model |
+| model_agreement | <= 2 % | 1.76 % at slow_cold (high range, -40 C, 1.26 V); fast_hot 0.68, typical 0.62 | model against extracted rings at six unfitted points | model (unseeded) |
+| estimate_1v2_transistor (project row) | <= 5 C | 7.57 C at fast_hot (high range, -40 C): unmet, on signoff/pending; slow_cold 3.96, typical 2.73 | model with the transistor residual added | model (unseeded) |
+| estimate_supply_transistor (project row) | <= 10 C | 7.57 C at fast_hot; slow_cold 7.22, typical 3.82 | model with the transistor residual added | model (unseeded) |
+| logic_bench / logic_reset | 0 / 0 | 0 failures of 1696 checks / 0 unknown outputs (`python3 bench/logic/run_logic.py`, commit 50a19c1) | pt_ctrl RTL around the model | logic |
+| flow_routed | 0 | 0 violations (router check and antennas of the final design) | pt_ctrl through the kit's OpenROAD flow | flow |
+| flow_setup_slack / flow_hold_slack | >= 0 ns | 0.9998 ns (slow) / 0.1155 ns (fast), 5 % derate | as above (`signoff sim signoff/pertherm.toml flow`, commit 8af91b5) | flow |
+| flow_ring_clock / flow_derate | <= 2.5 ns / >= 5 % | 2.5 ns / 5 % | read back from the flow's timer | flow |
 
 The drawn core: pt_bias 2980.6 um2, pt_mirror 1189.2 um2, pt_tring 768.0 um2 (signoff run
 signoff/pertherm_core.toml --only drc,lvs), each with zero DRC errors in the kit's deck and an

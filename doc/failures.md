@@ -182,3 +182,11 @@ all are schematic simulations (no layout is drawn yet).
    1.17 V, in a deck of eleven points). The same point ran with a 50 fF load on rg, without
    rshunt, or with trtol 1, and the failure moved with the step. Fix: each point runs in its own
    deck, and a point that stops so runs once more with its largest step at 0.6 times.
+31. **The estimate over supply missed 10 C at slow_cold** (10.0 to 10.9 C over ten samples,
+   `signoff sim signoff/pertherm.toml model --samples 10`, with the first fitted form: the
+   reference ring as alpha-power inverters with a quadratic temperature term, shape fitted to
+   eleven ring points). The reference ring's fit left 0.8 % at the corners of the supply and
+   temperature box, and that corner's part read its supply from it. Fix: a cross term of
+   temperature and supply in the reference ring and four more shape points at -40 C and
+   125 C (1.17 and 1.23 V); the same run then gave 6.7 to 7.3 C at slow_cold and the nominal
+   part's check points stayed within 1.76 %.
