@@ -20,10 +20,10 @@ from pathlib import Path
 import numpy as np
 
 from pertherm import estimator
-from pertherm.model_fit import (CHECK_POINTS, FIT_POINT, PARAM_KEYS, ROOT, SHAPE_POINTS,
-                                START, FitError, fit_block_runs, fit_levels, fit_ref_dc, fit_shape, fit_starve, model_error_pct,
-                                read_params, ref_ring, run_dc, run_rings, signoff_paths,
-                                temp_ring, write_params)
+from pertherm.model_fit import (CHECK_POINTS, FIT_POINT, ROOT, SHAPE_POINTS, START, FitError,
+                                fit_block_runs, fit_levels, fit_ref_dc, fit_shape, fit_starve,
+                                model_error_pct, read_params, run_dc, run_rings, signoff_paths,
+                                write_params)
 
 WINDOW_S = 4096 * 20e-9          # the long window at the 50 MHz clk
 SWEEP_TEMPS = np.arange(-40.0, 125.0 + 1e-9, 5.0)

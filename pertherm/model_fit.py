@@ -4,7 +4,7 @@
 """The ring model's equations, its parameter files, and its fit to ngspice block runs.
 
 The equations are those of model/pt_ring_model.sv, written again here for the fit and the
-estimator; tests/test_model_fit.py holds the two to the same numbers.
+estimator; tests/test_model.py holds the two to the same numbers.
 """
 from __future__ import annotations
 
@@ -400,7 +400,8 @@ def model_error_pct(p: dict, rings: np.ndarray) -> np.ndarray:
     return 100.0 * (model / rings[:, 2:5] - 1.0)
 
 
-def fit_block_runs(work: Path, header: str, netlist: str, shape: dict) -> tuple[dict, DcData, np.ndarray]:
+def fit_block_runs(work: Path, header: str, netlist: str,
+                   shape: dict) -> tuple[dict, DcData, np.ndarray]:
     """One bench run's fit: dc sweeps and the 27 C ring point, on the corner's shape."""
     dc = run_dc(work, header, netlist)
     p = dict(shape)

@@ -226,10 +226,9 @@ def summary(points: list[Point], checks: dict[str, list], params_text: str,
              "the point where each occurs.", "",
              "| corner | range | worst at 1.2 V (C) | at | worst over the supply (C) | at |",
              "|---|---|---|---|---|---|"]
-    for corner in CORNERS:
-        mine = [p for p in points if p.corner == corner]
-        if not mine:
-            continue
+    by_corner = {corner: [p for p in points if p.corner == corner] for corner in CORNERS}
+    by_corner = {corner: mine for corner, mine in by_corner.items() if mine}
+    for corner, mine in by_corner.items():
         for hi, name in enumerate(("low", "high")):
             at_nominal, anywhere = worst(mine, hi, 1.2), worst(mine, hi)
             lines.append(f"| {corner} | {name} | {at_nominal.error[hi]:+.3f} | "
@@ -238,10 +237,7 @@ def summary(points: list[Point], checks: dict[str, list], params_text: str,
     lines += ["", "The ring frequencies of the surface span the ranges below.", "",
               "| corner | low range (MHz) | high range (MHz) | reference ring (MHz) |",
               "|---|---|---|---|"]
-    for corner in CORNERS:
-        mine = [p for p in points if p.corner == corner]
-        if not mine:
-            continue
+    for corner, mine in by_corner.items():
         span = lambda values: f"{min(values) / 1e6:.2f} to {max(values) / 1e6:.2f}"
         lines.append(f"| {corner} | {span([p.ft_lo for p in mine])} | "
                      f"{span([p.ft_hi for p in mine])} | {span([p.fr for p in mine])} |")

@@ -2,9 +2,9 @@
 * ------------------------------------------------------------------------------------------
 * model_dc.sp   starve and inverter currents for the model fit
 * ------------------------------------------------------------------------------------------
-* pertherm/model_fit.py fills in the fields between at signs and runs this deck in the run folder. The bias
-* cell and the mirror come first and in the order of model_ring.sp, so that a mismatch sample
-* draws the same devices in both decks; the probes' own draws come after them.
+* pertherm/model_fit.py fills in the fields between at signs and runs this deck in the run
+* folder. The bias cell and the mirror come first and in the order of model_ring.sp, so that a
+* mismatch sample draws the same devices in both decks; the probes' own draws come after them.
 .include @HEADER@
 .include @NETLIST@
 .option rshunt=1e12

@@ -82,6 +82,14 @@ signoff/pertherm_core.toml --only drc,lvs), each with zero DRC errors in the kit
 LVS match. Plots of the three cells are in doc/ (layout_pt_bias.png, layout_pt_mirror.png,
 layout_pt_tring.png). The corner crossings (outside CI) are in doc/crossings.md.
 
+Four planted faults, each a patch in tests/faults/ applied to a copy, are [[fault]] entries of
+the two configurations. A range switch's gate on VDD must fail range_ratio, a starver drawn at
+1.3 um must fail the drawn core's sign-off, the window gating the ring counter's middle carry
+must fail logic_bench, and the reference inverters' NMOS stack at twice its length must fail
+model_agreement. The last gave 8.0 % against the 2 % limit at typical in a hand run of the
+model bench on a patched copy (`signoff sim signoff/pertherm.toml model --corner typical
+--samples 0`).
+
 CI wall time on 8 cores is printed by `.ci/run` as its last line. The run on a clean clone of
 commit 73b9a96 took 3892 s, with one hand simulation sharing a core for its first 20 minutes,
 and ended with SIGNOFF PASS for the core and SIGNOFF OPEN for the whole probe. That is over
