@@ -32,12 +32,11 @@ The ring frequencies of the surface span the ranges below.
 ## Transistor points
 
 The transistor points come from the model bench's unseeded run at each corner (`signoff sim
-signoff/pertherm.toml model -j 3 --samples 0 --out build/signoff/sweep` on commit e18ac94 with
-changes not committed). Each is the model minus the transistor rings, over the transistor rings,
-at a point that the bench's own fit did not use. The bench's model is fitted in the same run on
-the corner's shape, so it is close to, and not the same as, the parameter file of the surface.
-The bias cell, mirror and temperature ring are their extracted layouts, and the reference ring
-and buffers are schematic.
+signoff/pertherm.toml model -j 3 --samples 0 --out build/signoff/sweep` on commit 0fd8bd5). Each
+is the model minus the transistor rings, over the transistor rings, at a point that the bench's
+own fit did not use. The bench's model is fitted in the same run on the corner's shape, so it is
+close to, and not the same as, the parameter file of the surface. The bias cell, mirror and
+temperature ring are their extracted layouts, and the reference ring and buffers are schematic.
 
 | corner | worst (%) | ring | at |
 |---|---|---|---|
