@@ -63,9 +63,15 @@ test: netlist layout
 	$(PYTHON) -m pytest -q tests
 
 # The test command: build, own tests, sign-off whole, the pending list.
+# The two sign-offs run side by side, so that the drawn core's hour of CPU overlaps the whole
+# probe's long benches; the core's report follows the whole probe's, and either failing fails.
 check: test
-	signoff run $(CORE)
-	signoff run $(CONFIG)
+	@mkdir -p build
+	signoff run $(CORE) > build/check_core.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG); whole=$$?; \
+	wait $$core; core_rc=$$?; \
+	echo "== signoff run $(CORE) (exit $$core_rc) =="; cat build/check_core.log; \
+	test $$whole -eq 0 -a $$core_rc -eq 0
 	@$(MAKE) --no-print-directory pending
 
 pending:

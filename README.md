@@ -118,7 +118,8 @@ reason, and every part of the specification not built yet.
   tests (pytest: the measurement scripts, the model's equations, the estimator, the logic
   bench's command script and the own rule script), runs
   `signoff run signoff/pertherm_core.toml` (the drawn core) and `signoff run
-  signoff/pertherm.toml` whole, and prints `signoff/pending`. `.ci/run` installs what
+  signoff/pertherm.toml` whole side by side (the core's report is printed after the whole
+  probe's), and prints `signoff/pending`. `.ci/run` installs what
   it needs and calls it.
 
 Other targets: `make corners RANGE=lo|hi` (one bias range at the three corners), `make mc` (the
