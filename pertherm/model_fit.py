@@ -239,17 +239,22 @@ def run_dc(work: Path, header: str, netlist: str) -> DcData:
 
 
 def ring_point_guess(point, guess: dict | None) -> tuple[float, float, float, float]:
-    """(step, stop) of the low and the high range's transient at one point, from a guess."""
+    """(step, stop) of the low and the high range's transient at one point, from a guess.
+
+    The low range's transient also holds the reference ring's measure, so it lasts for the
+    slower of eight temperature-ring periods and twenty reference-ring periods.
+    """
     temp, vdd = point
     if guess is None:
-        f_lo, f_hi = 5e6, 20e6
+        f_lo, f_hi, f_r = 5e6, 20e6, 20e6
         step_lo = step_hi = BLIND_STEP_S
     else:
         f_lo = float(temp_ring(guess, vdd, temp, False))
         f_hi = float(temp_ring(guess, vdd, temp, True))
+        f_r = float(ref_ring(guess, vdd, temp))
         step_lo, step_hi = STEP_SHARE / f_lo, STEP_SHARE / f_hi
-        f_lo, f_hi = 0.8 * f_lo, 0.8 * f_hi       # room for a model that reads fast
-    return step_lo, 5e-9 + 8.0 / f_lo, step_hi, 5e-9 + 8.0 / f_hi
+        f_lo, f_hi, f_r = 0.8 * f_lo, 0.8 * f_hi, 0.8 * f_r   # room for a model that reads fast
+    return step_lo, 5e-9 + max(8.0 / f_lo, 20.0 / f_r), step_hi, 5e-9 + 8.0 / f_hi
 
 
 def parse_ring_lines(out: str, what: str) -> dict[str, dict[str, list[float]]]:

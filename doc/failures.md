@@ -190,3 +190,12 @@ all are schematic simulations (no layout is drawn yet).
    temperature and supply in the reference ring and four more shape points at -40 C and
    125 C (1.17 and 1.23 V); the same run then gave 6.7 to 7.3 C at slow_cold and the nominal
    part's check points stayed within 1.76 %.
+32. **The reference-ring fault was not judged at fast_hot** (CI on a clean clone of 4d834d4:
+   the planted fault rcell_nmos_length gave 8.0 % and 7.3 % at typical and slow_cold, but at
+   fast_hot the model bench stopped with 'measure p_r2 out of interval' at 125 C, 1.26 V, so the
+   fault check found no value there and failed). Cause: a ring point's low-range transient
+   lasted eight temperature-ring periods only, while the reference ring's measure needs
+   nineteen of its own rising edges; with the slower reference ring of the fault, nineteen
+   edges outlasted the run, and even the unpatched reference ring at that point left under
+   10 % to spare. Fix: the low range's transient lasts for the slower of eight
+   temperature-ring periods and twenty reference-ring periods, both from the fit's guess.
