@@ -91,16 +91,16 @@ model bench on a patched copy (`signoff sim signoff/pertherm.toml model --corner
 --samples 0`).
 
 CI wall time on 8 cores is printed by `.ci/run` as its last line. The run on a clean clone of
-commit 4d834d4 took about 61 minutes (07:44 to 08:45) and ended with SIGNOFF PASS for the core
-and SIGNOFF FAIL for the whole probe, because the planted reference-ring fault found no value at
-fast_hot (design failure 32, mended in the next commit). That is twice the 30 minutes aimed at.
-The two configurations ran side by side: the core's spec check took 1202 s (the sensitivity
-deck on the extracted core at three corners, with the bias cell's 548 fingers as separate
-devices), the whole probe's spec check 2551 s (the longest benches are the two probe
-conversions, with a 0.1 ns maximum step at a 100 MHz clk, then the range ratio over
-temperature and the model bench's 33 runs), and its fault run 985 s (four rebuilt copies, the
-mirror's fault rerunning the rings at every corner). The same run met every row of the
-specification and held the two open project rows at their figures on signoff/pending.
+commit 8d4a88d took 4263 s and ended with SIGNOFF PASS for the core and SIGNOFF OPEN for the
+whole probe (25 of 27 spec items, both misses on signoff/pending; all three of its planted
+faults caught). That is more than twice the 30 minutes aimed at. The two configurations ran
+side by side: the core's spec check took 1340 s (the sensitivity deck on the extracted core at
+three corners, with the bias cell's 548 fingers as separate devices), the whole probe's spec
+check 3029 s (the longest benches are the two probe conversions, with a 0.1 ns maximum step at
+a 100 MHz clk, then the range ratio over temperature and the model bench's 33 runs), and its
+fault run 1215 s (the mirror's fault reruns the rings at every corner, the reference-ring fault
+the unseeded model runs). The run before it, on 4d834d4, took about 61 minutes and failed its
+fault check on design failure 32.
 
 ## Sign-off
 
