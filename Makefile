@@ -40,16 +40,16 @@ build/netlist/pt_tring.spice: spice/pt_tring.spice build/netlist/pt_tcell.spice 
 	  done; cat spice/pt_tring.spice; } > $@
 
 # The whole probe at typical: pt_analog in transistors, pt_ctrl through d_cosim.
-typ: netlist
+typ: netlist layout
 	signoff sim $(CONFIG) probe --corner typical
 
 # One bias range at every corner: RANGE=lo or RANGE=hi.
-corners: netlist
+corners: netlist layout
 	@case "$(RANGE)" in lo) r=0;; hi) r=1;; *) echo "RANGE must be lo or hi"; exit 1;; esac; \
 	signoff sim $(CONFIG) corners --at range=$$r
 
 # Mismatch: the ring frequencies at 27 C and 1.2 V over the rows' 30 samples.
-mc: netlist
+mc: netlist layout
 	signoff sim $(CONFIG) tmc --corner typical --samples 30
 
 # The mismatch split by cell: 16 samples, each rerun with the kit's mismatch on one cell only.
