@@ -10,9 +10,11 @@
 vdd    vdd     0  {vdd}
 
 * ---- Operating point ----
-* 1 TOhm from every node to ground (about 1 pA, against the 3 uA starve current): with the bias
-* cell extracted, the operating point at slow_cold went to NaN in every stepping method and in
-* the transient fallback; the shunts let dynamic gmin stepping converge (design failure 27).
+* 1 TOhm from every node to ground (about 1 pA, against the 3 uA starve current). With both
+* rings stopped, the enable stages hold nodes that carry no current: the starved NAND's PMOS
+* starving node, between its starver and an off switch, and the reference NAND's series stack
+* below its EN devices, held only by leakage at slow_cold. Without the shunts the operating
+* point went to NaN in every stepping method and in the transient fallback (design failure 27).
 .option rshunt=1e12
 
 * ---- Host clock and reset ----

@@ -7,7 +7,6 @@
 * mismatch sample draws the same devices in both decks; the probes' own draws come after them.
 .include @HEADER@
 .include @NETLIST@
-.option rshunt=1e12
 
 * ---- Supply, low range ----
 vdd   vdd   0  {vdd}

@@ -9,6 +9,9 @@
 .include @ROOT@/spice/pt_rring.spice
 * reltol 1e-4: at ngspice's 1e-3 a ring's period wanders by 1 % from one lap to the next and
 * reads 0.8 % short on average (design failure 28).
+* rshunt 1 TOhm: with EN low, the reference ring's enable stack (four NMOS in series, gate EN)
+* holds three nodes between off devices, whose only DC path at slow_cold is femtoamperes of
+* leakage; without the shunts the high range's operating point went to NaN (design failure 27).
 .option rshunt=1e12 reltol=1e-4
 
 * ---- Supply, range select and enable ----

@@ -199,3 +199,21 @@ all are schematic simulations (no layout is drawn yet).
    edges outlasted the run, and even the unpatched reference ring at that point left under
    10 % to spare. Fix: the low range's transient lasts for the slower of eight
    temperature-ring periods and twenty reference-ring periods, both from the fit's guess.
+33. **The operating point at slow_cold needs the shunts of failure 27, and why** (hand runs of
+   the decks that `signoff sim` wrote for the probe bench at slow_cold and for the model bench's
+   ring point at ss, 27 C, 1.14 V, each reduced to its operating point, commit ba6928a's
+   circuits). Without rshunt, the probe's operating point converged with EN driven by an ideal
+   0 V source but not from the standard-cell buffer that drives it, and converged again with
+   one 1 TOhm shunt on a single node, the starved NAND's PMOS starving node (between its starver
+   and the off IN switch, at zero current once OUT is held high). Shunts on every internal node
+   of the mirror did not help. In the model's ring deck the high range's operating point still
+   failed with that node set, and converged with shunts on the reference ring's enable NAND
+   alone, whose stack of four NMOS segments gated by EN holds three nodes between off devices.
+   Cause: with both rings stopped, the enable stages leave nodes that only leakage holds, which
+   at slow_cold is femtoamperes. The shunts are what those nodes need, so the probe and ring
+   decks keep them, with the cause beside the option. A circuit mend (a keeper on each such
+   node) would change both enable stages, whose delays the model fits, and is not made. The dc
+   deck of the model fit holds no stopped ring: its option was dropped, and its sweeps converged
+   at every corner and mismatch sample without it (`signoff sim signoff/pertherm.toml model
+   --corner typical,slow_cold,fast_hot --samples 2`, where the ring point of slow_cold's
+   unseeded run then stopped at the high range's operating point).
