@@ -52,6 +52,46 @@ def test_a_hotter_part_reads_hotter(cal):
     assert hot - cold == pytest.approx(2.0, abs=0.05)
 
 
+# ---- Joint calibration of both ranges ----
+
+# One part: one offset, one t0 scale and one reference ring for both ranges.
+JOINT_PART = {0: RangeCal(1.04, 0.015, 0.97, 0.05, 1.3), 1: RangeCal(0.98, 0.015, 0.97, 0.05, 1.3)}
+
+
+@pytest.fixture(scope="module")
+def joint_cal():
+    return estimator.calibrate(SHAPE, calibration_counts(JOINT_PART), WINDOW, joint=True)
+
+
+def test_joint_calibration_recovers_the_t0_scale_and_offset(joint_cal):
+    for hi in (0, 1):
+        assert joint_cal[hi].t0_scale == pytest.approx(1.3, abs=0.01)
+        assert joint_cal[hi].offset_v == pytest.approx(0.015, abs=2e-5)
+        assert joint_cal[hi].level == pytest.approx(JOINT_PART[hi].level, rel=1e-4)
+        assert joint_cal[hi].ref_mu == pytest.approx(0.05, abs=1e-3)
+
+
+@pytest.mark.parametrize("hi, temp, vdd", [(0, -40.0, 1.14), (1, 125.0, 1.26), (1, -40.0, 1.2)])
+def test_joint_calibration_estimates_the_part(joint_cal, hi, temp, vdd):
+    temp_est, _ = estimator.estimate(SHAPE, joint_cal, hi, *counts(hi, temp, vdd, JOINT_PART),
+                                     WINDOW)
+    assert temp_est == pytest.approx(temp, abs=0.05)
+
+
+def test_per_range_calibration_misses_a_scaled_t0(cal):
+    per_range = estimator.calibrate(SHAPE, calibration_counts(JOINT_PART), WINDOW)
+    temp_est, _ = estimator.estimate(SHAPE, per_range, 1, *counts(1, -40.0, 1.2, JOINT_PART),
+                                     WINDOW)
+    assert abs(temp_est + 40.0) > 0.1
+
+
+def test_joint_calibration_with_a_missing_point_fails():
+    cal_counts = calibration_counts(JOINT_PART)
+    del cal_counts[(0, 100.0)]
+    with pytest.raises(EstimatorError):
+        estimator.calibrate(SHAPE, cal_counts, WINDOW, joint=True)
+
+
 # ---- Wrong inputs fail ----
 
 @pytest.mark.parametrize("hi", [2, -1, "1", 1.0, True])
