@@ -1,4 +1,7 @@
-* devchar: constant-current threshold of sg13_lv_nmos and sg13_lv_pmos against length.
+* devchar: constant-current threshold of sg13_lv MOS against length
+* ------------------------------------------------------------------------------------------
+* devchar.sp   device characterisation, threshold against length
+* ------------------------------------------------------------------------------------------
 * Each device is diode-connected (VDS = VGS), W = 1 um, forced by I = 100 nA x W/L (the
 * constant-current threshold definition, near weak inversion); VT_cc = |VGS| at that current.
 * A second diode of the same size held at |VGS| = |VDS| = 0.6 V gives the drain current per

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------------------
+# raw.py   ngspice raw file reader
+# ------------------------------------------------------------------------------------------
 """Read an ngspice raw file (binary or ASCII, real data) into named numpy arrays.
 
 Only what the benches write: one real transient plot. Anything else is an error, never a guess.

@@ -1,6 +1,7 @@
+// ------------------------------------------------------------------------------------------
+// pt_ring_counter.sv   16-bit ring counter with pipelined carry
+// ------------------------------------------------------------------------------------------
 `timescale 1ns/1ps
-// pt_ring_counter: 16-bit count of one ring's rising edges over the window, clocked by the ring.
-//
 // The ring runs up to 400 MHz (2.5 ns at the kit's slow Liberty, 5 % derate), so the carry is
 // pipelined in three stages: a 4-bit low stage counts while the synchronised window is high;
 // its wrap is registered (cy0) and lands in a 6-bit middle stage on the next ring edge, whose

@@ -1,5 +1,7 @@
+// ------------------------------------------------------------------------------------------
+// pt_sync.sv   two-flop synchroniser with asynchronous clear
+// ------------------------------------------------------------------------------------------
 `timescale 1ns/1ps
-// pt_sync: two-flop synchroniser into the domain of clk, cleared asynchronously to 0.
 // Used for the window into each ring domain, for each ring's report back into clk, and (with
 // d tied high) as the reset synchroniser of the clk domain.
 module pt_sync (

@@ -1,11 +1,6 @@
-* pt_analog: the five analog blocks of Pertherm, wired as architecture.md draws them.
-* Hand-written SPICE level above the xschem leaves (pt_bias, pt_mirror, pt_tcell, pt_tnand,
-* pt_rcell, pt_buf) and the SPICE rings (pt_tring, pt_rring).
-*   VDD VSS  supply
-*   RANGE    1 = high range (4x starve current), from pt_ctrl
-*   EN       1 = both rings run, from pt_ctrl
-*   TCLK     temperature ring clock to pt_ctrl's counter
-*   RCLK     reference ring clock to pt_ctrl's counter
+* ------------------------------------------------------------------------------------------
+* pt_analog.spice   the five analog blocks of the probe
+* ------------------------------------------------------------------------------------------
 .subckt pt_analog VDD VSS RANGE EN TCLK RCLK
 * bias cell: diode PMOS on diode NMOS, always on; VX carries both thresholds' drift. Its
 * mirror input leg (a copy of the bias PMOS, drawn interleaved with it) sources into VBN.

@@ -1,11 +1,7 @@
-* pt_rring: reference ring oscillator of Pertherm.
-* Four pt_rcell stages (MIM-loaded inverters of the bias pair device types and segment length)
-* and one NAND2 of the same devices for enable: 5 inversions, about 80 MHz and 16 uA at typical.
-* EN = 0 holds N0 high and OUT high; EN = 1 runs the ring.
-* OUT drives pt_buf (about 5 fF of gate); N0 to N3 carry an equal dummy MIM load.
-*   VDD VSS supply
-*   EN      1 = run (from pt_ctrl)
-*   OUT     ring output to pt_buf
+* ------------------------------------------------------------------------------------------
+* pt_rring.spice   reference ring, MIM-loaded inverters and NAND
+* ------------------------------------------------------------------------------------------
+* EN low holds N0 and OUT high. N0 to N3 carry a dummy MIM load equal to OUT's buffer gate.
 .subckt pt_rring VDD VSS EN OUT
 * NAND2 for enable: two parallel pull-up stacks as in pt_rcell (4 x 0.6u/0.13u) and two series
 * pull-down stacks of double width (4 x 0.6u/0.13u each: two stacks in series give the drive of

@@ -1,6 +1,7 @@
-* pt_tring: temperature ring of Pertherm.
-* Five pt_tcell (two starved inverters each, one starving pair shared) and one pt_tnand:
-* 11 inversions. EN = 1 runs the ring; EN = 0 stops it with OUT high.
+* ------------------------------------------------------------------------------------------
+* pt_tring.spice   temperature ring, five cells and a starved NAND
+* ------------------------------------------------------------------------------------------
+* Eleven inversions. EN high runs the ring and EN low stops it with OUT high.
 * Each pt_tcell starves its rising input edge twice (MID falls through the NMOS starver, OUT
 * rises through the PMOS starver) and passes the falling one unstarved; pt_tnand starves its
 * rising output. The edge that leaves OUT rising thus runs 11 starved inversions; the other

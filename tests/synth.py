@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------------------
+# synth.py   synthetic probe transients for the tests
+# ------------------------------------------------------------------------------------------
 """Synthetic probe transients with known answers, written as ngspice binary raw files."""
 from __future__ import annotations
 

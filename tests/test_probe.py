@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------------------
+# test_probe.py   probe bench measurement against known answers
+# ------------------------------------------------------------------------------------------
 """Known-answer tests of the probe bench's measurement (pertherm.probe, pertherm.raw)."""
 import numpy as np
 import pytest
