@@ -6,7 +6,8 @@ of the model in Icarus over the long window, calibrate the part and print its es
 
 An unseeded run also simulates the transistor rings at points that the fit did not use, prints
 the model's worst error there, and adds that transistor-minus-model residual to the model's
-frequencies before counting. With --shape the run fits the corner's shape coefficients from
+frequencies before counting; its estimate errors are printed as err_1v2_residual_c and
+err_supply_residual_c. With --shape the run fits the corner's shape coefficients from
 ring points over temperature and supply instead, for `make model`.
 """
 from __future__ import annotations
@@ -176,8 +177,11 @@ def main(argv=None) -> int:
             grid = residual_grid(check, err)
         counts = model_counts(work, params_file, grid, 1 + int(seed_text or 0))
         err_1v2, err_supply = estimate_errors(counts, work)
-        print(f"err_1v2_c = {err_1v2:.4f}")
-        print(f"err_supply_c = {err_supply:.4f}")
+        # The unseeded reading adds the transistor residual: its own names keep it apart from
+        # the samples' figures, which the locked rows read.
+        suffix = "_residual" if grid is not None else ""
+        print(f"err_1v2{suffix}_c = {err_1v2:.4f}")
+        print(f"err_supply{suffix}_c = {err_supply:.4f}")
     except (FitError, estimator.EstimatorError) as failure:
         print(f"model bench: {failure}", file=sys.stderr)
         return 1

@@ -158,7 +158,7 @@ def read_check_lines(log: str | Path) -> list[tuple[float, float, float, float, 
     for line in log.read_text(errors="replace").splitlines():
         if line.startswith("model bench:"):
             raise SweepError(f"{log}: the model bench failed: {line}")
-        finished |= line.startswith("err_supply_c = ")
+        finished |= line.startswith("err_supply_residual_c = ")
         if not line.startswith("check "):
             continue
         match = CHECK_LINE.fullmatch(line.strip())
@@ -170,7 +170,8 @@ def read_check_lines(log: str | Path) -> list[tuple[float, float, float, float, 
             raise SweepError(f"{log}: point {temp:g} C, {vdd:g} V given twice")
         rows[key] = (temp, vdd, low, high, ref)
     if not finished:
-        raise SweepError(f"{log}: the model bench's run did not finish (no err_supply_c)")
+        raise SweepError(f"{log}: the model bench's run did not finish "
+                         "(no err_supply_residual_c)")
     wanted = {(round(t, 3), round(v, 4)) for t, v in CHECK_POINTS}
     if set(rows) != wanted:
         missing = sorted(wanted - set(rows))

@@ -53,13 +53,16 @@ The `model` bench runs the fit, then the model in Icarus (bench/model/tb_model_c
 -40 to 125 C in 5 C steps at 1.14 to 1.26 V in 30 mV steps, in both ranges. Each point counts
 both rings over the long window (4096 cycles of a 50 MHz clk) from a seeded random phase. The
 part is calibrated from its own counts at 25 C and 100 C and 1.2 V, and every point is
-estimated. The bench prints err_1v2_c (the worst estimate error at 1.2 V) and err_supply_c (the
-worst over the supply range), both over both ranges.
+estimated. A mismatch sample's run prints err_1v2_c (the worst estimate error at 1.2 V) and
+err_supply_c (the worst over the supply range), both over both ranges, which the locked estimate
+rows read.
 
 Runs without a mismatch sample also simulate six transistor ring points that no fit used
 (-40, 27 and 125 C at 1.14 and 1.26 V), print the model's worst error there as ring_err_pct, and
 add that transistor-minus-model residual, interpolated over T and V, to the model's frequencies
-before counting.
+before counting. Their estimate errors are printed as err_1v2_residual_c and
+err_supply_residual_c, which no row reads. The transistor rows read the accuracy bench, which
+estimates from the transistor rings' own counts (Estimate accuracy on transistors).
 
 ## 4. The estimator
 
