@@ -11,7 +11,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/pt_tring.spice
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 RANGE   ?= lo
 
-.PHONY: all netlist typ corners mc mc-split test check flow layout layout-png model datasheet sweep pending clean
+.PHONY: all netlist typ corners mc mc-split test check flow layout layout-png model datasheet sweep accuracy pending clean
 
 all: netlist
 
@@ -119,7 +119,8 @@ model: netlist layout
 	done
 
 # The datasheet from doc/datasheet.md.in: the noise bench at the three corners (seconds), the
-# model's figures and plots from model/params, the transistor figures from the README.
+# model's figures and plots from model/params, the transistor figures from the README, the estimate
+# on transistors from the accuracy record (make accuracy).
 NOISE_RUN := signoff sim $(CONFIG) noise -j 3 --out build/signoff/noise
 
 datasheet: netlist layout
@@ -136,6 +137,25 @@ SWEEP_RUN := signoff sim $(CONFIG) model -j 3 --samples 0 --out build/signoff/sw
 sweep: netlist layout
 	$(SWEEP_RUN) || echo "make sweep: signoff sim reported a missed row or a failed run"
 	$(PYTHON) -m pertherm.sweep --transistor build/signoff/sweep --run "$(SWEEP_RUN)"
+
+# The estimate on transistors over the points of the accuracy record (pertherm/accuracy.py): each
+# corner's 44 points split over ACCURACY_SHARES runs, three mismatch samples at fast_hot split over
+# ACCURACY_SAMPLE_SHARES, one ngspice thread a run. The record (doc/accuracy.md, its points and
+# its plot) is written from the runs' points; failed points are listed in it, and fail the target.
+ACCURACY_JOBS          ?= 8
+ACCURACY_SHARES        := 8
+ACCURACY_SAMPLE_SHARES := 3
+ACCURACY_SAMPLES       := 3
+shares_list = $(shell seq -s, 1 $(1))
+ACCURACY_RUN := signoff sim $(CONFIG) accuracy_record -j $(ACCURACY_JOBS) --corner typical,slow_cold,fast_hot -D shares=$(ACCURACY_SHARES) --at share=$(call shares_list,$(ACCURACY_SHARES)) --out build/signoff/accuracy
+ACCURACY_SAMPLE_RUN := signoff sim $(CONFIG) accuracy_record -j $(ACCURACY_JOBS) --corner fast_hot --samples $(ACCURACY_SAMPLES) -D shares=$(ACCURACY_SAMPLE_SHARES) --at share=$(call shares_list,$(ACCURACY_SAMPLE_SHARES)) --out build/signoff/accuracy_samples
+
+accuracy: netlist layout
+	$(ACCURACY_RUN) || echo "make accuracy: signoff sim reported a failed run (its points say which)"
+	$(ACCURACY_SAMPLE_RUN) || echo "make accuracy: signoff sim reported a failed run (its points say which)"
+	$(PYTHON) -m pertherm.accuracy --collect build/signoff/accuracy $(ACCURACY_SHARES) \
+	  --collect build/signoff/accuracy_samples $(ACCURACY_SAMPLE_SHARES) \
+	  --run "$(ACCURACY_RUN)" --run "$(ACCURACY_SAMPLE_RUN)"
 
 clean:
 	rm -rf build

@@ -412,12 +412,13 @@ def bench(set_name: str, shares: int) -> int:
 
 # ---- Collecting the shares of `make accuracy` ----
 
-def collect(run_dirs: list[Path], shares: int, bench_name: str = "accuracy_record"
+def collect(runs: list[tuple[Path, int]], bench_name: str = "accuracy_record"
             ) -> tuple[list[Point], list[str]]:
-    """Every planned point of every run folder; a share that wrote no points fails its points."""
+    """Every planned point of the runs (folder, shares); a run that wrote no points fails its
+    points."""
     points: dict[tuple, Point] = {}
     sources: list[str] = []
-    for run_dir in run_dirs:
+    for run_dir, shares in runs:
         spec = Path(run_dir) / "spec" / bench_name
         if not spec.is_dir():
             raise AccuracyError(f"{spec}: no runs of bench {bench_name}")
@@ -456,7 +457,10 @@ def collect(run_dirs: list[Path], shares: int, bench_name: str = "accuracy_recor
 # ---- Record ----
 
 def signed(value: float | None, digits: int = 2) -> str:
-    return "" if value is None else f"{value:+.{digits}f}"
+    if value is None:
+        return ""
+    text = f"{value:+.{digits}f}"
+    return text[1:] if float(text) == 0.0 else text
 
 
 def range_name(hi: int) -> str:
@@ -571,7 +575,7 @@ def record_text(points: list[Point], results: dict, runs_text: str, writer: str,
     section = 3
     for corner in corners:
         _, estimates = results[(corner, NOMINAL)]
-        lines += ["", f"## {section}. {corner}", ""]
+        lines += ["", f"## {section}. Points at {corner}", ""]
         for hi in estimator.RANGES:
             lines += [fill(f"The errors T_est - T (C) of the {range_name(hi)} range at "
                            f"{corner} are given below for every simulated point."), ""]
@@ -600,7 +604,7 @@ def record_text(points: list[Point], results: dict, runs_text: str, writer: str,
     else:
         lines += [fill(f"No point failed: all {len(points)} points were simulated and "
                        "estimated in both ranges.")]
-    return "\n".join(lines) + "\n"
+    return re.sub(r"\n{3,}", "\n\n", "\n".join(lines)) + "\n"
 
 
 def plot_errors(results: dict, path: Path, runs_text: str) -> None:
@@ -644,6 +648,7 @@ def evaluate(points: list[Point], shape: dict | None = None) -> dict:
 def write_record(points: list[Point], runs_text: str, writer: str, folder: Path,
                  points_file: Path | None) -> dict:
     results = evaluate(points)
+    folder.mkdir(parents=True, exist_ok=True)
     if points_file is not None:
         write_points(points_file, points, f"ring points of {runs_text}")
     source = tree_source()
@@ -665,8 +670,8 @@ def main(argv=None) -> int:
                         help="the bench's points: CI's, or those of make accuracy")
     parser.add_argument("--shares", type=int, default=1,
                         help="runs that split a corner's points (each gets --at share=K)")
-    parser.add_argument("--collect", nargs="+", type=Path,
-                        help="run folders of make accuracy, to write the record from")
+    parser.add_argument("--collect", nargs=2, action="append", metavar=("FOLDER", "SHARES"),
+                        help="a run folder of make accuracy and its shares, for the record")
     parser.add_argument("--run", action="append", default=[],
                         help="a command that made the run folders, as the record names it")
     parser.add_argument("--from", dest="from_file", type=Path,
@@ -677,7 +682,12 @@ def main(argv=None) -> int:
         if args.collect:
             if not args.run:
                 raise AccuracyError("--collect needs the commands that made the runs (--run)")
-            points, sources = collect(args.collect, args.shares)
+            runs = []
+            for folder, shares in args.collect:
+                if not re.fullmatch(r"[1-9]\d*", shares):
+                    raise AccuracyError(f"--collect {folder}: shares {shares!r} is no count")
+                runs.append((Path(folder), int(shares)))
+            points, sources = collect(runs)
             runs_text = runs_sentence(args.run, sources)
             results = write_record(points, runs_text, "make accuracy", args.out,
                                    args.out / RECORD_POINTS.name)
