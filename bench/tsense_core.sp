@@ -26,21 +26,61 @@ xln   0   tosc 0   0   sg13_lv_nmos w=0.5u  l=0.13u ng=1 m=1
 .control
 save v(tosc) v(mid)
 
-* The window from 0.6 to 2.8 us holds two periods of a ring at the 1 MHz floor; fewer than
-* two rising edges inside it fail the measure and the run.
+* The window opens 0.5 us after EN and may last 2.2 us, two periods of a ring at the 1 MHz
+* floor. It holds up to 16 periods, counted from the ring's own first period inside it. The
+* transient pauses every 0.2 us until the window has its first two edges, then runs to half a
+* period past the last edge that it needs. A ring that slows after its first period, or gives
+* fewer than two edges by 2.8 us, fails its measure and the run with it.
 let win_start = 0.6u
 let win_end   = 2.8u
+let t_first   = win_start + 0.2u
+let n_max     = 16
 
 * one run a temperature; each frequency kept in a list, since every tran opens a new plot
 set f_list = ( )
 foreach temp_c -40 27 125
   option temp=$temp_c
-  tran 0.1n 2.8u
+
+  * run until the window holds its periods
+  stop when time > $&t_first
+  tran 0.1n $&win_end
+  let k_need  = n_max + 1
+  let t_check = t_first
+  while t_check < win_end
+    let n_pts   = length(time)
+    let late    = time[1,n_pts-1] gt win_start
+    let up      = v(tosc) gt v(mid)
+    let n_up    = floor(mean((up[1,n_pts-1] gt up[0,n_pts-2])*late)*(n_pts-1) + 0.5)
+    let t_now   = time[n_pts-1]
+    let t_check = t_now + 0.2u
+    if n_up >= 2
+      meas tran ta when v(tosc)=v(mid) rise=1 from=$&win_start
+      meas tran tb when v(tosc)=v(mid) rise=2 from=$&win_start
+      let n_fit = floor((win_end - ta)/(tb - ta))
+      if n_fit < n_max
+        let k_need = n_fit + 1
+      end
+      let t_check = ta + (k_need - 0.5)*(tb - ta)
+      if t_check < t_now + 0.5*(tb - ta)
+        let t_check = t_now + 0.5*(tb - ta)
+      end
+    end
+    if n_up >= k_need
+      break
+    end
+    delete all
+    if t_check < win_end
+      stop when time > $&t_check
+    end
+    resume
+  end
+  delete all
+
   meas tran t1 when v(tosc)=v(mid) rise=1 from=$&win_start to=$&win_end
   meas tran t2 when v(tosc)=v(mid) rise=2 from=$&win_start to=$&win_end
   let n = floor((win_end - t1)/(t2 - t1))
-  if n > 16
-    let n = 16
+  if n > n_max
+    let n = n_max
   end
   let k = n + 1
   meas tran tn when v(tosc)=v(mid) rise=$&k from=$&win_start to=$&win_end
