@@ -2,9 +2,10 @@
 * ------------------------------------------------------------------------------------------
 * probe.sp   whole probe, one conversion
 * ------------------------------------------------------------------------------------------
-* pt_analog in transistors, pt_ctrl in Icarus through d_cosim (build/rtl/pt_ctrl.vvp). The
-* short window (256 clk cycles, 2.56 us) opens 256 cycles after ring_en rises; busy falls by
-* about 7 us at every corner, and the frame is shifted out from 7.3 us.
+* pt_analog in transistors, pt_ctrl in Icarus through d_cosim (build/rtl/pt_ctrl.vvp). ring_en
+* rises 128 clk cycles after reset's release, at about 1.4 us. The short window (256 clk
+* cycles, 2.56 us) opens 128 cycles after ring_en rises; busy falls by about 5.9 us at every
+* corner, and the frame is shifted out from 6.2 us.
 .include bench/probe_host.spice
 
 * ---- Host requests ----
@@ -12,13 +13,13 @@ vstart start_s 0  pwl(0 0 200n 0 200.2n {vdd} 400n {vdd} 400.2n 0)
 rstart start_s start 1k
 vrh    rh_s    0  pwl(0 0 100n 0 100.2n {vdd})
 rrh    rh_s    range_hi 1k
-vsen   sen_s   0  pwl(0 0 7.3u 0 7.3002u {vdd} 7.8u {vdd} 7.8002u 0)
+vsen   sen_s   0  pwl(0 0 6.2u 0 6.2002u {vdd} 6.7u {vdd} 6.7002u 0)
 rsen   sen_s   scan_en 1k
 
 .control
 set filetype=binary
 save v(clk) v(tclk) v(rclk) v(ring_en) v(scan_en) v(scan_out) v(busy)
-tran 0.1n 7.9u 0 0.1n
+tran 0.1n 6.8u 0 0.1n
 write probe.raw v(clk) v(tclk) v(rclk) v(ring_en) v(scan_en) v(scan_out) v(busy)
 .endc
 .end

@@ -7,7 +7,8 @@
 //      act: review R4);
 //   2. once ring_en has been low for RING_OFF_MIN clk cycles, release the clear, and raise
 //      ring_en one cycle later (a slow ring then has no edge still travelling when re-enabled);
-//   3. wait SETTLE_CYCLES for the mirror to settle after a range change;
+//   3. wait SETTLE_CYCLES for the ring's first lap and the mirror's settling after a range
+//      change;
 //   4. hold the window open for WIN_SHORT or WIN_LONG cycles;
 //   5. wait until each ring domain has reported the window closed and its last carry landed,
 //      or until TIMEOUT_CYCLES have passed (a dead ring: the timeout bit is set);
@@ -34,7 +35,7 @@ module pt_ctrl (
   input  logic scan_en,   // shift the frame on each clk edge
   input  logic scan_in    // enters behind the frame (chained path)
 );
-  localparam int unsigned SETTLE_CYCLES  = 256;   // 2.56 us at 100 MHz: mirror settling at slow_cold
+  localparam int unsigned SETTLE_CYCLES  = 128;   // 1.28 us at 100 MHz: one lap of a 1 MHz ring
   localparam int unsigned WIN_SHORT      = 256;   // 2.56 us at 100 MHz, 5.12 us at 50 MHz
   localparam int unsigned WIN_LONG       = 4096;  // 40.96 us at 100 MHz, 81.92 us at 50 MHz
   localparam int unsigned RING_OFF_MIN   = 128;   // 1.28 us at 100 MHz: one lap of a 1 MHz ring

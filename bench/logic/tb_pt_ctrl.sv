@@ -7,7 +7,7 @@ module tb_pt_ctrl #(
 );
   // ---- Constants ----
   localparam int  RING_OFF_MIN = 128;     // review case S2: ring_en low before each rise
-  localparam int  SETTLE       = 256;
+  localparam int  SETTLE       = 128;     // review R15: a lap of a 1 MHz ring at 100 MHz
   localparam int  WIN_SHORT    = 256;
   localparam int  WIN_LONG     = 4096;
   localparam int  TIMEOUT      = 1024;
@@ -606,6 +606,7 @@ module tb_pt_ctrl #(
       $dumpvars(0, tb_pt_ctrl);
     end
     check(dut.RING_OFF_MIN == RING_OFF_MIN, "pt_ctrl's RING_OFF_MIN is not 128");
+    check(dut.SETTLE_CYCLES == SETTLE, "pt_ctrl's SETTLE_CYCLES is not 128");
 
     // reset, then all outputs known
     repeat (5) @(negedge clk);

@@ -33,8 +33,12 @@ test), compiled and run by `bench/logic/run_logic.py` as the sign-off bench `log
    least 128 cycles before every rise, the first after reset and back-to-back starts included
    (by construction 130). A ring at the 1 MHz floor laps in about 1 us; 128 cycles are 1.28 us
    at 100 MHz, the fastest clk the logic is timed for, and 2.56 us at 50 MHz.
-3. `SETTLE_CYCLES` = 256 cycles (2.56 us at 100 MHz) for the mirror to settle after a range
-   change at slow_cold.
+3. `SETTLE_CYCLES` = 128 cycles (1.28 us at 100 MHz, 2.56 us at 50 MHz) with the rings
+   running and the window shut. A start long after the last conversion finds ring_en's low
+   time already counted, so range changes and ring_en rises about three cycles apart, and this
+   wait alone must hold the mirror's settling after a range change and the ring's first laps.
+   It is sized for one lap of a ring at the 1 MHz floor (1 us), with margin; the mirror at
+   slow_cold settles well inside it (section "Settle wait" below).
 4. The window is open for exactly 256 or 4096 cycles (a clk-domain flop).
 5. Drain: each ring domain reports (ack) from the time it sees the window open until it has
    seen it closed and its last registered carry has landed; pt_ctrl waits, through a two-flop
@@ -45,10 +49,30 @@ test), compiled and run by `bench/logic/run_logic.py` as the sign-off bench `log
 7. ring_en and busy drop together on the next edge. With start still high, the next conversion
    is accepted on the edge after and goes on with step 1.
 
-Short-window conversion at 100 MHz with live rings: about 130 + 1 + 256 + 256 + 5 to 10 + 2
-cycles, about 6.5 us from start to the end of busy, with 128 more cycles of ring_en low before
+Short-window conversion at 100 MHz with live rings: about 130 + 1 + 128 + 256 + 5 to 10 + 2
+cycles, about 5.2 us from start to the end of busy, with 128 more cycles of ring_en low before
 the next rise. start is ignored while busy; range and win_long changes while busy wait for the
 next start.
+
+## Settle wait
+
+The settle wait must hold at least one lap of a ring at the 1 MHz floor (about 1 us) and the
+mirror's settling after a range change at slow_cold, at the 100 MHz clk that the logic is
+timed for. The mirror's settling was measured by the bench `settle` (bench/settle.sp, `signoff
+sim signoff/pertherm.toml settle --corner slow_cold`), on the extracted bias cell (fingers
+joined), mirror and ring with the schematic buffers and reference ring. RANGE changes with EN
+low and EN rises 30 ns later, as pt_ctrl sequences a start long after the last conversion.
+Each lap of the temperature ring is held against the mean of its last four laps before 8 us,
+and each lap's mean of VBN against the same laps' mean. The results are given below.
+
+| range change | ring laps within 0.5 % | VBN lap means within 1 % of the step | first lap | final frequency |
+|---|---|---|---|---|
+| low to high | 0.115 us after EN | from the first lap (0.019 us) | -0.58 % | 10.34 MHz |
+| high to low | from the first lap (0.049 us) | from the first lap (0.049 us) | -0.45 % | 2.684 MHz |
+
+At a 0.1 ns step, successive laps of the same ring differ by up to 0.4 %, which sets the 0.5 %
+band. The mirror thus settles within about 0.12 us of EN, so one lap of a 1 MHz ring sets the
+wait. 128 cycles (1.28 us at 100 MHz) hold that lap with 28 % to spare.
 
 ## Counters
 
@@ -112,12 +136,11 @@ axes and its diagonals), so the cases follow the parameter file. A wrap that the
 range can't reach fails a check. The fitted `model/params/typical.par` is the default.
 Another file can be given with `--params` or the environment variable `PT_PARAMS`.
 
-With the fitted `model/params/typical.par` of commit 50a19c1 (`make model`),
-`python3 bench/logic/run_logic.py` printed `failures = 0` (1696 checks) and
+With the fitted `model/params/typical.par` of commit 50a19c1 (`make model`) and the settle
+wait at 128 cycles, `python3 bench/logic/run_logic.py` printed `failures = 0` (1697 checks) and
 `reset_unknown_outputs = 0` in about 6 s. These figures come from the model. The planted fault
 `tests/faults/carry_gated_by_window.patch` lets the window gate the middle stage's carry, and
-the same bench on a patched copy failed 50 checks, all in the wrap cases and in conversions
-that closed on a wrap.
+the same bench on a patched copy failed 38 checks.
 
 ## Timing assumptions
 
