@@ -97,9 +97,10 @@ build/layout/%.mag: layout/%.tcl
 build/layout/pt_tring.mag: build/layout/pt_tcell.mag build/layout/pt_tnand.mag
 build/layout/pt_tcell.mag build/layout/pt_tnand.mag build/layout/pt_tring.mag: layout/pt_ringplan.tcl
 
-# pt_bias's fingers joined for the whole-probe benches (Magic keeps 548 separate devices).
+# pt_bias's fingers joined for both sign-offs' benches (Magic keeps 548 separate devices). The
+# core's configuration simulates the joined netlist, so Magic's is extracted without it.
 layout: netlist $(LAYOUT_CELLS:%=build/layout/%.mag)
-	signoff extract $(CORE) $(DRAWN)
+	signoff extract $(CORE) -D bias_netlist= $(DRAWN)
 	$(PYTHON) -m pertherm.merge_fingers build/extracted/pt_bias.spice -o build/merged/pt_bias.spice
 
 # The layout plots in doc/, drawn from the GDS that the extraction writes.
