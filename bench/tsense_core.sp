@@ -26,14 +26,19 @@ xln   0   tosc 0   0   sg13_lv_nmos w=0.5u  l=0.13u ng=1 m=1
 .control
 save v(tosc) v(mid)
 
-* The window opens 0.5 us after EN and may last 2.2 us, two periods of a ring at the 1 MHz
-* floor. It holds up to 16 periods, counted from the ring's own first period inside it. The
-* transient pauses every 0.2 us until the window has its first two edges, then runs to half a
-* period past the last edge that it needs. A ring that slows after its first period, or gives
-* fewer than two edges by 2.8 us, fails its measure and the run with it.
-let win_start = 0.6u
+* The window opens halfway between the ring's third and fourth rising edges after EN, three
+* laps clear of its start, or 0.5 us after EN where that comes first. The ring is timed over as
+* many whole periods of its own as fit in 1 us, at least one and at most 16, and the last
+* edge may fall as late as 2.8 us, so a ring at the 1 MHz floor still gives its figure. The
+* transient pauses every 0.1 us until the window has its first two edges, then runs to half a
+* period past the last edge that it needs, so it lasts as long as the corner's own ring
+* requires. A ring that slows after its first period, or gives fewer than two edges by 2.8 us,
+* fails its measure and the run with it; no edge is ever taken from outside its window.
+let t_en      = 0.1u
+let win_late  = 0.6u
 let win_end   = 2.8u
-let t_first   = win_start + 0.2u
+let win_span  = 1u
+let t_first   = t_en + 0.1u
 let n_max     = 16
 
 * one run a temperature; each frequency kept in a list, since every tran opens a new plot
@@ -44,29 +49,54 @@ foreach temp_c -40 27 125
   * run until the window holds its periods
   stop when time > $&t_first
   tran 0.1n $&win_end
-  let k_need  = n_max + 1
-  let t_check = t_first
+  let k_need    = n_max + 1
+  let win_start = win_late
+  let opened    = 0
+  let t_check   = t_first
   while t_check < win_end
-    let n_pts   = length(time)
-    let late    = time[1,n_pts-1] gt win_start
-    let up      = v(tosc) gt v(mid)
-    let n_up    = floor(mean((up[1,n_pts-1] gt up[0,n_pts-2])*late)*(n_pts-1) + 0.5)
-    let t_now   = time[n_pts-1]
-    let t_check = t_now + 0.2u
-    if n_up >= 2
-      meas tran ta when v(tosc)=v(mid) rise=1 from=$&win_start
-      meas tran tb when v(tosc)=v(mid) rise=2 from=$&win_start
-      let n_fit = floor((win_end - ta)/(tb - ta))
-      if n_fit < n_max
-        let k_need = n_fit + 1
+    let n_pts = length(time)
+    let t_now = time[n_pts-1]
+    let up    = v(tosc) gt v(mid)
+    let rises = up[1,n_pts-1] gt up[0,n_pts-2]
+    if opened eq 0
+      let n_en = floor(mean(rises*(time[1,n_pts-1] gt t_en))*(n_pts-1) + 0.5)
+      if n_en >= 4
+        meas tran t_lap3 when v(tosc)=v(mid) rise=3 from=$&t_en
+        meas tran t_lap4 when v(tosc)=v(mid) rise=4 from=$&t_en
+        if t_lap4 < win_late
+          let win_start = (t_lap3 + t_lap4)/2
+        end
+        let opened = 1
       end
-      let t_check = ta + (k_need - 0.5)*(tb - ta)
-      if t_check < t_now + 0.5*(tb - ta)
-        let t_check = t_now + 0.5*(tb - ta)
+      if t_now >= win_late
+        let opened = 1
       end
     end
-    if n_up >= k_need
-      break
+    let t_check = t_now + 0.1u
+    if opened eq 1
+      let late = time[1,n_pts-1] gt win_start
+      let n_up = floor(mean(rises*late)*(n_pts-1) + 0.5)
+      if n_up >= 2
+        meas tran ta when v(tosc)=v(mid) rise=1 from=$&win_start
+        meas tran tb when v(tosc)=v(mid) rise=2 from=$&win_start
+        let n_fit = floor(win_span/(tb - ta))
+        if n_fit < 1
+          let n_fit = 1
+        end
+        if n_fit > floor((win_end - ta)/(tb - ta))
+          let n_fit = floor((win_end - ta)/(tb - ta))
+        end
+        if n_fit < n_max
+          let k_need = n_fit + 1
+        end
+        let t_check = ta + (k_need - 0.5)*(tb - ta)
+        if t_check < t_now + 0.5*(tb - ta)
+          let t_check = t_now + 0.5*(tb - ta)
+        end
+      end
+      if n_up >= k_need
+        break
+      end
     end
     delete all
     if t_check < win_end
@@ -78,7 +108,13 @@ foreach temp_c -40 27 125
 
   meas tran t1 when v(tosc)=v(mid) rise=1 from=$&win_start to=$&win_end
   meas tran t2 when v(tosc)=v(mid) rise=2 from=$&win_start to=$&win_end
-  let n = floor((win_end - t1)/(t2 - t1))
+  let n = floor(win_span/(t2 - t1))
+  if n < 1
+    let n = 1
+  end
+  if n > floor((win_end - t1)/(t2 - t1))
+    let n = floor((win_end - t1)/(t2 - t1))
+  end
   if n > n_max
     let n = n_max
   end
