@@ -1,20 +1,25 @@
-* corners: one bias range (range = 0 low, 1 high) at the corner's process, supply and
-* temperature: ring frequencies and the analog supply current. Run by `make corners RANGE=lo|hi`.
-* pt_analog in transistors; RANGE and EN behind 2 kohm with 200 ps edges; ring clocks loaded
-* by their counters' clock nets (20 fF).
+* corners: ring frequencies and supply current in one range
+* ------------------------------------------------------------------------------------------
+* corners.sp   ring frequencies and supply current in one range
+* ------------------------------------------------------------------------------------------
 .include spice/pt_analog.spice
 .include spice/pt_tring.spice
 .include spice/pt_rring.spice
 .param range=0
+
+* ---- Supply and control ----
 vdd  vdd 0 {vdd}
 vmid mid 0 {vdd/2}
 vrg  rg_s 0 {range*vdd}
 rrg  rg_s rg 2k
 ven  en_s 0 pwl(0 0 0.2u 0 0.2002u {vdd})
 ren  en_s en 2k
+
+* ---- Probe and counter clock loads ----
 xdut vdd 0 rg en tclk rclk pt_analog
 xct  tclk 0 cparasitic c=20f
 xcr  rclk 0 cparasitic c=20f
+
 .control
 save v(tclk) v(rclk) v(mid) i(vdd)
 tran 0.1n 3u

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------------------
+# probe.py   scan-out frames against the rings' own counts
+# ------------------------------------------------------------------------------------------
 """Probe bench measurement: decode pt_ctrl's scan-out frames from a transient and hold each
 count against the ring's frequency times the window, both measured in the same run.
 

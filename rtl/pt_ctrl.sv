@@ -1,25 +1,7 @@
 `timescale 1ns/1ps
-// pt_ctrl: conversion control of the Pertherm probe (sg13g2_stdcell).
-//
-// One conversion, started by start high while idle (start is ignored while busy):
-//   1. latch range_hi and win_long; assert the asynchronous clear of both ring counters and
-//      their window synchronisers (the rings are stopped, so a synchronous clear would never
-//      act: review R4);
-//   2. once ring_en has been low for RING_OFF_MIN clk cycles, release the clear, and raise
-//      ring_en one cycle later (a slow ring then has no edge still travelling when re-enabled);
-//   3. wait SETTLE_CYCLES for the ring's first lap and the mirror's settling after a range
-//      change;
-//   4. hold the window open for WIN_SHORT or WIN_LONG cycles;
-//   5. wait until each ring domain has reported the window closed and its last carry landed,
-//      or until TIMEOUT_CYCLES have passed (a dead ring: the timeout bit is set);
-//   6. load the frame from the counters, which are now still;
-//   7. drop ring_en and busy.
-// Frame, shifted out MSB first on clk while scan_en is high, scan_in entering at the LSB:
-//   {count_t[15:0], count_r[15:0], range_hi, win_long, overflow, timeout}.
-// scan_out is the frame's MSB (a flop output): with scan_en high, each rising clk edge shifts.
-// start, range_hi, win_long, scan_en and scan_in are synchronous to clk; tclk and rclk are
-// free-running ring clocks; rst_n is asserted asynchronously and released through a
-// synchroniser.
+// ------------------------------------------------------------------------------------------
+// pt_ctrl.sv   conversion control and scan-out frame
+// ------------------------------------------------------------------------------------------
 module pt_ctrl (
   input  logic clk,       // 50 MHz nominal, timed for 100 MHz, from the host
   input  logic rst_n,     // asynchronous reset, active low
@@ -64,6 +46,7 @@ module pt_ctrl (
   logic [11:0] tmr;         // settle, window and time-out timer
   logic [7:0]  off_cnt;     // clk cycles with ring_en low, saturating at RING_OFF_MIN
   logic        ring_clr_n;  // asynchronous clear of the ring domains, a flop output
+                            // (the rings are stopped while cleared, so a synchronous clear would never act)
   logic        win;         // counting window
   logic        range_q, wl_q, timeout_q;
   logic        seen_t, seen_r;            // ring domain has reported the window open

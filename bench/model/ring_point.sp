@@ -1,3 +1,6 @@
+* ------------------------------------------------------------------------------------------
+* ring_point.sp   one model ring point, both ranges
+* ------------------------------------------------------------------------------------------
 * ---- ring point @TAG@: @TEMP@ C, @VDD@ V ----
 * The first laps after EN run off their steady period while the starving nodes give up the
 * charge that they held with the ring stopped, so periods are taken from the third rising edge.
