@@ -193,10 +193,11 @@ def calibration_counts(points: list[Point]) -> dict:
     return counts
 
 
-def part_estimates(points: list[Point], shape: dict) -> tuple[object, list[Estimate]]:
+def part_estimates(points: list[Point], shape: dict,
+                   joint: bool = False) -> tuple[object, list[Estimate]]:
     """One part's calibration from its own points, and every point's estimate in both ranges."""
     try:
-        cal = estimator.calibrate(shape, calibration_counts(points), WINDOW_S)
+        cal = estimator.calibrate(shape, calibration_counts(points), WINDOW_S, joint=joint)
     except (AccuracyError, estimator.EstimatorError) as failure:
         reason = f"no calibration: {' '.join(str(failure).split())}"
         return None, [Estimate(p, hi, failure=p.failure or reason)
@@ -529,6 +530,57 @@ def calibration_text(cal) -> str:
     return str(cal)
 
 
+def joint_improves(results: dict, joint: dict) -> dict[str, bool]:
+    """For each corner's nominal part: does the joint calibration lower both worst errors?"""
+    better = {}
+    for (corner, sample), (_, estimates) in results.items():
+        if sample != NOMINAL:
+            continue
+        _, joined = joint.get((corner, sample), (None, []))
+        nominal = estimator.CAL_VDD
+        pairs = [(worst(estimates, at_vdd=nominal), worst(joined, at_vdd=nominal)),
+                 (worst(estimates), worst(joined))]
+        better[corner] = all(a is not None and b is not None and abs(b.error) < abs(a.error)
+                             for a, b in pairs)
+    return better
+
+
+def joint_text(results: dict, joint: dict) -> list[str]:
+    """Per-range against joint calibration on the same points, each corner's nominal part."""
+    t0 = {corner: read_params(PARAMS_DIR / f"{corner}.par")["t0_s"] for corner in CORNERS}
+    rows = []
+    for (corner, sample), (_, estimates) in results.items():
+        if sample != NOMINAL:
+            continue
+        cal, joined = joint.get((corner, sample), (None, []))
+        cells = [corner]
+        for chosen in (estimates, joined):
+            for at_vdd in (estimator.CAL_VDD, None):
+                e = worst(chosen, at_vdd=at_vdd)
+                cells.append("no estimate" if e is None else f"{abs(e.error):.2f}")
+        cells.append("none" if cal is None else f"{cal[estimator.RANGES[0]].t0_scale:.3f}")
+        cells.append(f"{t0[corner] / t0['typical']:.3f}")
+        rows.append(cells)
+    better = joint_improves(results, joint)
+    verdict = ("lowers both worst errors at every corner"
+               if better and all(better.values()) else
+               "does not lower both worst errors at " +
+               ", ".join(c for c, ok in better.items() if not ok))
+    lines = [fill("The same points were also estimated with the joint calibration of both "
+                  "ranges (one threshold-sum offset, one scale on the unstarved delay t0 and "
+                  "one reference ring for the part, pertherm/estimator.py). The worst errors "
+                  "(C) of both calibrations are given below beside the t0 scale that the "
+                  "joint calibration finds and the t0 that the corner's model fits, as a share "
+                  "of the typical corner's."), ""]
+    lines += table(["corner", "per range, 1.2 V", "per range, 1.14 to 1.26 V", "joint, 1.2 V",
+                    "joint, 1.14 to 1.26 V", "joint t0 scale", "model's t0 over typical's"],
+                   rows)
+    lines += ["", fill(f"On these points the joint calibration {verdict}. The product "
+                       "calibrates each range on its own unless the joint calibration lowers "
+                       "both worst errors at every corner."), ""]
+    return lines
+
+
 def failure_rows(results: dict) -> list[list[str]]:
     """Each failed point once, each failed estimate of a simulated point, each part with no
     calibration once."""
@@ -557,7 +609,7 @@ def fill(paragraph: str) -> str:
 
 
 def record_text(points: list[Point], results: dict, runs_text: str, writer: str,
-                source: str) -> str:
+                source: str, joint: dict | None = None) -> str:
     corners = [c for c in CORNERS if (c, NOMINAL) in results]
     sampled = sorted({c for c, s in results if s != NOMINAL})
     lines = [f"<!-- {GENERATOR} ({writer}, on {source}); edit the generator, not this file. -->",
@@ -602,6 +654,10 @@ def record_text(points: list[Point], results: dict, runs_text: str, writer: str,
                   fill(f"The errors T_est - T (C) of the mismatch samples at {corner} are given "
                        "below. Each sample is calibrated from its own counts."), ""]
         lines += sample_table(results, corner) + [""]
+        section += 1
+    if joint is not None:
+        lines += [f"## {section}. Joint calibration of both ranges", ""]
+        lines += joint_text(results, joint)
         section += 1
     lines += [f"## {section}. Calibration and failures", "",
               fill("The calibration that each part gave is listed below in the estimator's "
@@ -660,19 +716,21 @@ def plot_errors(results: dict, path: Path, runs_text: str) -> None:
     small.save(path, optimize=True)
 
 
-def evaluate(points: list[Point], shape: dict | None = None) -> dict:
+def evaluate(points: list[Point], shape: dict | None = None, joint: bool = False) -> dict:
     shape = estimator.load_shape() if shape is None else shape
-    return {key: part_estimates(mine, shape) for key, mine in parts(points).items()}
+    return {key: part_estimates(mine, shape, joint) for key, mine in parts(points).items()}
 
 
 def write_record(points: list[Point], runs_text: str, writer: str, folder: Path,
                  points_file: Path | None) -> dict:
     results = evaluate(points)
+    joint = evaluate(points, joint=True)
     folder.mkdir(parents=True, exist_ok=True)
     if points_file is not None:
         write_points(points_file, points, f"ring points of {runs_text}")
     source = tree_source()
-    (folder / RECORD.name).write_text(record_text(points, results, runs_text, writer, source))
+    (folder / RECORD.name).write_text(record_text(points, results, runs_text, writer, source,
+                                                  joint))
     plot_errors(results, folder / RECORD_PLOT, runs_text)
     return results
 

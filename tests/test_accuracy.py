@@ -330,3 +330,24 @@ def test_a_part_with_no_calibration_is_listed_once(tmp_path):
     assert [row[:3] for row in rows] == [["slow_cold", "nominal", "every point"],
                                          ["fast_hot", "nominal", "40"]]
     assert "no calibration point at 100 C" in rows[0][5]
+
+
+# ---- Joint calibration beside the per-range one ----
+
+def test_the_joint_calibration_of_the_shapes_own_part_leaves_t0_unscaled():
+    grid = [(25.0, 1.2), (100.0, 1.2), (-40.0, 1.2), (125.0, 1.2), (-40.0, 1.14), (125.0, 1.26)]
+    points = [model_point(SHAPE, temp, vdd) for temp, vdd in grid]
+    cal, estimates = accuracy.evaluate(points, SHAPE, joint=True)[("typical", "nominal")]
+    assert cal[0].t0_scale == pytest.approx(1.0, abs=0.01)
+    assert cal[0].t0_scale == cal[1].t0_scale
+    assert abs(accuracy.worst(estimates).error) < 0.15
+
+
+def test_the_record_sets_both_calibrations_side_by_side(tmp_path):
+    accuracy.main(["--from", str(POINTS_CASE), "--out", str(tmp_path)])
+    text = (tmp_path / "accuracy.md").read_text()
+    section = text.split("Joint calibration of both ranges", 1)[1].split("\n## ", 1)[0]
+    rows = [line for line in section.splitlines() if line.startswith("| ")][1:]
+    assert [row.split(" | ")[0] for row in rows] == ["| typical", "| slow_cold", "| fast_hot"]
+    assert all(len(row.split(" | ")) == 7 for row in rows)
+    assert "On these points the joint calibration" in section
