@@ -277,19 +277,21 @@ def run_ring_point(work: Path, header: str, netlist: str, point, guess: dict | N
     """(temp, vdd, f_t low, f_t high, f_r) at one point, in Hz.
 
     ngspice now and then stops a ring with 'timestep too small' at a point that runs with a
-    slightly other step; such a point is run once more with its steps at 0.6 times.
+    slightly other step, or at an operating point that converges with firmer shunts; such a
+    point is run once more with its steps at 0.6 times and 10 GOhm shunts (design failure 34).
     """
     temp, vdd = point
     step_lo, stop_lo, step_hi, stop_hi = ring_point_guess(point, guess)
     template = (ROOT / "bench/model/ring_point.sp").read_text()
-    for attempt, shrink in enumerate((1.0, 0.6)):
+    for attempt, (shrink, rshunt) in enumerate(((1.0, "1e12"), (0.6, "1e10"))):
         control = fill(template, {
             "TAG": "p", "TEMP": f"{temp:g}", "VDD": f"{vdd:g}", "VMID": f"{vdd / 2:g}",
             "STEP_LO": f"{shrink * step_lo:.3e}", "STOP_LO": f"{stop_lo:.3e}",
             "STEP_HI": f"{shrink * step_hi:.3e}", "STOP_HI": f"{stop_hi:.3e}"})
         deck = work / f"{name}{'_retry' if attempt else ''}.sp"
         deck.write_text(fill((ROOT / "bench/model/model_ring.sp").read_text(), {
-            "HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "RINGS": control}))
+            "HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "RSHUNT": rshunt,
+            "RINGS": control}))
         try:
             out = run_ngspice(deck, deck.with_suffix(".log"))
             break

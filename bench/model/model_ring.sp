@@ -12,7 +12,9 @@
 * rshunt 1 TOhm: with EN low, the reference ring's enable stack (four NMOS in series, gate EN)
 * holds three nodes between off devices, whose only DC path at slow_cold is femtoamperes of
 * leakage; without the shunts the high range's operating point went to NaN (design failure 27).
-.option rshunt=1e12 reltol=1e-4
+* A point that stops at its operating point is run once more with 10 GOhm shunts (design
+* failure 34), which moved a ring by under 0.002 %.
+.option rshunt=@RSHUNT@ reltol=1e-4
 
 * ---- Supply, range select and enable ----
 * EN rises 5 ns after each operating point, at the supply of the point; both control nets carry

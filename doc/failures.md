@@ -217,3 +217,14 @@ all are schematic simulations (no layout is drawn yet).
    at every corner and mismatch sample without it (`signoff sim signoff/pertherm.toml model
    --corner typical,slow_cold,fast_hot --samples 2`, where the ring point of slow_cold's
    unseeded run then stopped at the high range's operating point).
+34. **A ring point of the accuracy record found no operating point** (`make accuracy`, commit
+   ab100e1: fast_hot, -40 C, 1.16 V, high range; 'timestep too small, trouble with node en' at
+   the transient's operating point, and again in the retry at 0.6 times the step). Hand runs of
+   the retry deck showed it to be the operating point alone: with the 1 TOhm shunts of failure
+   33 it failed also with gmin at 1e-11, with gear integration, with 100 gmin and source steps,
+   and with the low range's run taken out, while the same deck at -40.01 C converged
+   (97.0559 MHz), as it did at -40 C with 10 GOhm shunts (97.0614 MHz, of which 0.004 % is the
+   0.01 K). Cause: the stopped rings' leakage-held nodes of failure 33, at a point where 1 TOhm
+   leaves the Newton iteration on the edge of converging. Fix: a ring point that stops with
+   'timestep too small' is run once more with 10 GOhm shunts as well as the shorter step; the
+   shunts moved the ring by under 0.002 % in these runs.
