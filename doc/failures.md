@@ -256,3 +256,74 @@ all are schematic simulations (no layout is drawn yet).
    bench accuracy); reaching 5 C over supply needs the supply terms per part, that is, a
    calibration count at a second supply, which the specification's calibration at 1.2 V does not
    give.
+36. **The range ratio's bow is the stage's own at both corners, and no change to the stage or the
+   mirror closed it** (range-ratio attempt 3). Before: ratio_bow -2.52 % at slow_cold, +1.39 % at
+   fast_hot and +0.25 % at typical (ratios 3.859 / 3.829 / 4.027, 4.061 / 4.178 / 4.209 and 3.843 /
+   4.003 / 4.214 at -40 / 27 / 125 C; `signoff sim signoff/pertherm.toml tratio --corner CORNER`,
+   bias cell, mirror and ring extracted, commit ab100e1).
+   The two sources were split with scratch decks built on the same extracted cells. A dc deck of the
+   bias cell and the mirror, with copies of the starvers on VBN and VBP, gave the mirror's current
+   ratio over temperature. At a starver drain 0.4 V from its rail the ratio bows by -0.66 % (NMOS)
+   and +0.02 % (PMOS) at slow_cold, by +0.37 % and +0.21 % at fast_hot, and by -0.14 % and +0.11 %
+   at typical. The input leg's current moves by at most 1.2 % between ranges, and the copy's cascode
+   keeps 0.16 V at fast_hot, 125 C in the high range. A ring deck then biased the extracted ring's
+   starvers from ideal currents through one diode unit each, at exactly I and 4I, with I the
+   mirror's low-range unit current at each corner and temperature. This ring alone bows by -2.45 %
+   at slow_cold (3.880 / 3.852 / 4.049), +1.29 % at fast_hot (4.040 / 4.178 / 4.249) and -0.01 % at
+   typical (3.840 / 4.001 / 4.236), so the mirror adds -0.07 %, +0.10 % and +0.26 %.
+   The charge that one period takes (period times starve current) shows the cause. The following
+   table gives it from the ideal-bias ring at five currents, 1x being the low range.
+
+   | corner, temperature | 0.5x | 1x | 2x | 4x | 8x |
+   |---|---|---|---|---|---|
+   | slow_cold, -40 C (1x = 0.295 uA) | no edge | 110.2 fC | 111.2 fC | 113.7 fC | 118.2 fC |
+   | slow_cold, 27 C (1x = 0.683 uA) | 117.8 fC | 118.5 fC | 120.4 fC | 123.1 fC | 123.1 fC |
+   | slow_cold, 125 C (1x = 1.73 uA) | 133.8 fC | 135.6 fC | 137.7 fC | 134.0 fC | 131.0 fC |
+   | fast_hot, -40 C (1x = 5.75 uA) | 150.1 fC | 155.5 fC | 157.5 fC | 154.0 fC | 154.6 fC |
+   | fast_hot, 27 C (1x = 7.43 uA) | 160.5 fC | 165.5 fC | 164.2 fC | 158.5 fC | 161.0 fC |
+   | fast_hot, 125 C (1x = 10.4 uA) | 179.4 fC | 182.0 fC | 178.1 fC | 171.4 fC | 188.0 fC |
+
+   A plain unstarved delay t0 would make this charge grow linearly with current. It does so at low
+   current, but past a knee it falls, because each starved edge ends where the opposing unstarved
+   device (MP1 for a falling MID, MN2 for a rising OUT) lets go, and a larger starve current lets go
+   earlier in the swing. The ratio is 4 times the charge at 1x over that at 4x, so it follows where
+   the two ranges sit about the knee, and the knee moves with corner and temperature. Edge by edge
+   (ideal-bias ring, slow_cold), the ten regular starved edges take 6.2 % less charge in the high
+   range than in the low one at 27 C but 11 % less at 125 C, where 6.9 uA brings MP1 and MN2 near
+   moderate inversion (about 0.4 to 0.6 uA a square). That step makes slow_cold's negative bow.
+   Against it, the return lap (N5 rising to TOSC rising: the enable stage's fall, the unstarved lap
+   and its starved rise) takes 3.0 and 14.6 fC at 27 C in the low and high range, 7.4 and 19.5 fC at
+   125 C. Part of that is a current-dependent swing, since TOSC's low pulse is a runt in the low
+   range (it falls only to 0.41 V at 27 C and 0.26 V at 125 C, and to 0.07 and 0.00 V in the high
+   range). Fitted as period = A / I + t0, the ring gives t0 of 3.9, 2.2 and -0.3 ns at slow_cold and
+   -0.1, -0.3 and -0.3 ns at fast_hot, so a t0 that is cut cannot cancel a let-go that is not one.
+   Changes tried on the ideal-bias ring (patched extracted netlist, bow at slow_cold and at
+   fast_hot):
+   - 10 fF on each of the eleven starved nodes: -2.41 % and +0.73 %. The low range at slow_cold,
+     -40 C falls from 2.67 to 1.65 MHz. The let-go step is a share of the swing, so load
+     capacitance does not move it.
+   - MP1 and MN2 at 1.25 and 1.5 times their width: +0.85 % and +0.60 % at fast_hot, and slow_cold's
+     ratio at 27 and 125 C flattens (3.847 / 3.964, 3.851 / 3.906), but at slow_cold, -40 C the low
+     range gives no TCLK edge. The faster unstarved lap returns before TOSC has fallen (its minimum
+     0.49 to 0.51 V), so pt_buf never switches. Twice the enable stage's pull-down with the 1.5x
+     devices did not mend it (0.50 V).
+   - Starvers at half their width, so half the starve current at the same mirror: +0.46 % at
+     fast_hot, 3.984 / 3.948 at slow_cold 27 and 125 C, and again no edge at slow_cold, -40 C
+     (TOSC's minimum 0.53 V).
+   - MP1 at 4.65 um and MN2 at 2.77 um (the widest the NMOS row holds), with pt_buf's input
+     inverter at PMOS 1.0 um and NMOS 0.3 um so that it trips on a shallower pulse. TCLK then
+     switches at slow_cold, -40 C but misses about one pulse in four (595 against 433 ns). Timed
+     on stage 1's output instead, the ring bows -1.36 % at slow_cold (3.896 / 3.852 / 3.917) and
+     +1.09 % at fast_hot, so even with a clean pulse this sizing misses both corners.
+   Result: ratio_bow is still missed at slow_cold and at fast_hot, and nothing was changed in the
+   product. The best figures on the ideal-bias ring were -1.36 % at slow_cold (the wider unstarved
+   devices, timed on stage 1's output) and +0.46 % at fast_hot (the half-width starvers), each from
+   a sizing that leaves the low range at slow_cold, -40 C without a clean TCLK. The bow is out of
+   reach with this stage because it comes from where the opposing unstarved device lets go, not from
+   the mirror or a fixed t0. The levers that move the let-go (a stronger opposing device, a smaller
+   starve current) also narrow TOSC's low pulse, which at slow_cold, -40 C already falls only to
+   0.47 V in the low range (hand run of the signoff tratio deck at -40 C with a minimum measure on
+   TOSC, bias cell, mirror and ring extracted; 0.48 V on the ideal-bias ring), 15 to 25 mV from the
+   pulses that gave no edge. That margin is a risk of its own. A stage whose opposing device is off
+   before its starved edge starts, and an enable stage whose low pulse does not depend on the
+   unstarved lap, are the changes that remain.
