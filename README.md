@@ -125,18 +125,25 @@ reason, and every part of the specification not built yet.
   it needs and calls it.
 
 Other targets: `make corners RANGE=lo|hi` (one bias range at the three corners), `make mc` (the
-mismatch bench over 30 samples), `make mc-split` (its spread split by cell, 16 samples),
-`make netlist`, `make layout` (draws the core with Magic and extracts it, capacitance only,
-then joins pt_bias's parallel fingers for the whole-probe benches), `make layout-png` (the
-layout plots in doc/, from pertherm/layout_png.py), `make crossings` (the corner crossings,
-outside CI). `make model` fits the ring model's parameters at the three corners
-(`model/params/*.par`, generated and committed; bench `model_shape`, about 15 minutes on 3
-cores): a dc sweep of the starve current and fifteen ring points over temperature and supply
-at each corner (the Model note, doc/model.md). `make flow` runs pt_ctrl through the kit's
-OpenROAD flow (doc/flow.md). `make datasheet` writes the datasheet from `doc/datasheet.md.in`,
-with the noise bench run at the three corners (seconds) and the model's figures and plots
-computed from `model/params`. `make sweep` writes the model's surface over supply and
-temperature at every corner (`doc/sweep.csv`), the model bench's transistor points beside it
-(`doc/sweep_points.csv`, about 3 minutes on 3 cores) and their summary (`doc/sweep.md`).
+mismatch bench over 30 samples), `make mc-split` (its spread split by cell, 16 samples), `make
+netlist`, `make layout` (draws the core with Magic and extracts it, capacitance only, then joins
+pt_bias's parallel fingers for the whole-probe benches), `make layout-png` (the layout plots in
+doc/, from pertherm/layout_png.py), `make crossings` (the corner crossings, outside CI). `make
+model` fits the ring model's parameters at the three corners (`model/params/*.par`, generated
+and committed; bench `model_shape`, about 15 minutes on 3 cores): a dc sweep of the starve
+current and fifteen ring points over temperature and supply at each corner (the Model note,
+doc/model.md). `make flow` runs pt_ctrl through the kit's OpenROAD flow (doc/flow.md). `make
+datasheet` writes the datasheet from `doc/datasheet.md.in`, with the noise bench run at the
+three corners (seconds) and the model's figures and plots computed from `model/params`. `make
+sweep` writes the model's surface over supply and temperature at every corner (`doc/sweep.csv`),
+the model bench's transistor points beside it (`doc/sweep_points.csv`, about 3 minutes on 3
+cores) and their summary (`doc/sweep.md`). `make accuracy` reads the estimate on transistors
+over more points than CI's bench (pertherm/accuracy.py, bench `accuracy_record`): at typical,
+slow_cold and fast_hot, 1.2 V from -40 to 125 C in steps of 15 C and 1.14 to 1.26 V in steps of
+20 mV at five temperatures, 44 points a corner, and nine points of each of three mismatch
+samples at fast_hot, each part calibrated from its own counts at 25 C and 100 C, 1.2 V. It
+writes the accuracy record, `doc/accuracy.md` with `doc/accuracy_points.csv` and
+`doc/accuracy_error.png` (generated, committed), and fails where a point failed; ACCURACY_JOBS
+(8) sets its parallel runs (the committed record took 2193 s with 3, beside other runs).
 
 The datasheet is `doc/datasheet.md`.
