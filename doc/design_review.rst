@@ -10,7 +10,8 @@ Pertherm design review
 ===========
 
 The table below holds every finding of the review of the plan (R1 to R9), of the review of the
-first cut (R10 to R15) and of the second review of the plan (S1 and S2). Severity is high where
+first cut (R10 to R15), of the second review of the plan (S1 and S2) and of the review of the
+next stage (R16 to R21). Severity is high where
 a locked row fails without the fix, medium where a row's margin or a figure's meaning is at
 stake, and low where only time or cost is. The last column names the bench, row or test that
 covers the finding; figures are in the README's results table with their runs.
@@ -140,3 +141,53 @@ covers the finding; figures are in the README's results table with their runs.
      - high
      - pt_ctrl keeps ring_en low for at least 128 clk cycles before every rise, after reset too.
      - project row restart; logic bench
+   * - R16
+     - A wake from power-down leaves the mirror's replica loop at zero current, so the window
+       opens with VBP near VDD.
+     - high
+     - Open: power-down (BIAS_EN, its header and pull-downs) is not built. The fix is planned
+       with it: a start-up leg on VBP or a power-down state that can't park the loop, and
+       WAKE_CYCLES counted from bias_en's rise.
+     - none yet: a wake row at every corner comes with power-down
+   * - R17
+     - An area budget met by widening the bias cell's fingers undoes the fast_hot sensitivity
+       fix.
+     - medium
+     - Open: the bias cell is not yet redrawn to its area budget. The finger width is to be
+       chosen first (tsense at fast_hot at three widths), then the area met by folding.
+       Simulation cost is already cut by joining the parallel fingers in the extracted netlist.
+     - none yet: the tsense record at three widths and the core's sensitivity row on the
+       redrawn cell
+   * - R18
+     - CI's runs add up to more than 8 cores can finish in 30 minutes.
+     - medium
+     - @R18_FIX@
+     - CI wall time in the README, with each bench's time
+   * - R19
+     - A lock-up latch at the end of a chain of heads moves scan_out's change onto the host's
+       sampling point.
+     - medium
+     - Open: the chained scan path is not built (signoff/pending). The plan keeps lock-up
+       latches between heads only, with scan_out the last head's flop.
+     - none yet: a logic-bench case sampling scan_out at the documented point in chains of 1
+       and 4 heads
+   * - R20
+     - The joint two-range calibration's t0 scale follows the range ratio's bend, not t0.
+     - low
+     - Covered: the accuracy record estimates every point with both calibrations from the same
+       transistor points and prints each corner's joint t0 scale beside the model's t0. The
+       joint form lowers fast_hot's worst errors but raises typical's and slow_cold's 1.2 V
+       worst (t0 scale 1.483 at fast_hot where the corner's model fits 0.973), so each range
+       keeps its own calibration (design failure 35).
+     - the accuracy record (make accuracy, doc/accuracy.md) at three corners, both
+       calibrations from the same transistor points
+   * - R21
+     - The transistor estimate rows read the model plus a residual, and overstate the error.
+     - high
+     - Covered: the bench accuracy reads nine ring points of both rings in both ranges on the
+       extracted core at each corner, calibrates each corner's part from its own counts at
+       25 C and 100 C, 1.2 V, and gives both transistor rows; the model bench keeps the
+       residual reading as the printed figures err_1v2_residual_c and err_supply_residual_c.
+       `make accuracy` reads 44 points a corner and three mismatch samples at fast_hot.
+     - project rows estimate_1v2_transistor and estimate_supply_transistor (bench accuracy at
+       three corners); the accuracy record

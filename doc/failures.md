@@ -229,33 +229,33 @@ all are schematic simulations (no layout is drawn yet).
    'timestep too small' is run once more with 10 GOhm shunts as well as the shorter step; the
    shunts moved the ring by under 0.002 % in these runs.
 35. **The estimate over supply at the corners stays near 7 C and 9 C, against the 5 C aimed at**
-   (the accuracy record, doc/accuracy.md: 7.00 C at slow_cold, 125 C, 1.14 V, low range; 8.71 C
-   at fast_hot, 125 C, 1.26 V, high range; typical 3.16 C; each corner's nominal part on
-   transistors, calibrated at 25 C and 100 C, 1.2 V). The errors are nearly linear in the
-   supply's step from 1.2 V and grow with temperature, with opposite signs at the two corners
-   (high range at 125 C: about +79 C/V at slow_cold, -81 C/V at fast_hot, -9 C/V at typical),
-   while the supply that the estimator solves is within 6.5 mV at every nominal point. So the
-   error is the temperature ring's supply sensitivity, which calibration at one supply can't
-   see. Attempt: the joint calibration of both ranges (section "Joint calibration of both
-   ranges" of the record, the same points): fast_hot's worst over supply fell to 6.71 C and its
-   1.2 V worst to 1.86 C, but typical rose to 1.03 / 3.36 C and slow_cold's 1.2 V worst to 2.06
-   C, with a t0 scale of 1.483 at fast_hot where the corner's model fits 0.973: the scale
-   follows other terms, not t0 (review R20). It is not adopted; each range keeps its own
-   calibration. Where the record's errors point: the corner models of `make model` fit supply
-   terms far from typical's (the starve current's supply coefficient 0.51 /V at slow_cold and
-   0.46 /V at fast_hot against 0.17 /V; the range ratio's 0.11 /V at slow_cold against 0.44 /V),
-   and the starved edge's swing threshold of slow_cold and fast_hot both above typical's (by
-   0.19 V and 0.10 V) where the threshold-sum offsets that calibration finds have opposite signs
-   (+0.12 V, -0.11 V). A per-part value from the 1.2 V counts moves with the offset, so it can't
-   follow a term that rises at both corners. One constant of the form was tried on the same
-   points in a scratch re-estimate, not committed: with the swing threshold left out of the
-   offset's shift (the estimator's EDGE_SHARE at 0, not 0.5), the worst over supply was 6.31 C
-   at slow_cold and 7.60 C at fast_hot (1.2 V: 1.53 and 2.35 C), typical unchanged (3.17 C). It
-   was chosen by looking at these points and was not run on the model bench's mismatch samples,
-   which judge the locked estimate rows, so it is not adopted. Both transistor rows are met (CI
-   bench accuracy); reaching 5 C over supply needs the supply terms per part, that is, a
-   calibration count at a second supply, which the specification's calibration at 1.2 V does not
-   give.
+   (Estimate accuracy on transistors, section 2, the record of `make accuracy` at commit
+   e73eee8: 7.00 C at slow_cold, 125 C, 1.14 V, low range; 8.71 C at fast_hot, 125 C, 1.26 V,
+   high range; typical 3.16 C; each corner's nominal part on transistors, calibrated at 25 C and
+   100 C, 1.2 V). The errors are nearly linear in the supply's step from 1.2 V and grow with
+   temperature, with opposite signs at the two corners (high range at 125 C: about +79 C/V at
+   slow_cold, -81 C/V at fast_hot, -9 C/V at typical), while the supply that the estimator
+   solves is within 6.5 mV at every nominal point. So the error is the temperature ring's supply
+   sensitivity, which calibration at one supply can't see. Attempt: the joint calibration of
+   both ranges (section 7 of the same record, the same points): fast_hot's worst over supply
+   fell to 6.71 C and its 1.2 V worst to 1.86 C, but typical rose to 1.03 / 3.36 C and
+   slow_cold's 1.2 V worst to 2.06 C, with a t0 scale of 1.483 at fast_hot where the corner's
+   model fits 0.973: the scale follows other terms, not t0 (review R20). It is not adopted; each
+   range keeps its own calibration. Where the record's errors point: the corner models of `make
+   model` fit supply terms far from typical's (the starve current's supply coefficient 0.51 /V
+   at slow_cold and 0.46 /V at fast_hot against 0.17 /V; the range ratio's 0.11 /V at slow_cold
+   against 0.44 /V), and the starved edge's swing threshold of slow_cold and fast_hot both above
+   typical's (by 0.19 V and 0.10 V) where the threshold-sum offsets that calibration finds have
+   opposite signs (+0.12 V, -0.11 V). A per-part value from the 1.2 V counts moves with the
+   offset, so it can't follow a term that rises at both corners. One constant of the form was
+   tried on the same points in a scratch re-estimate, not committed: with the swing threshold
+   left out of the offset's shift (the estimator's EDGE_SHARE at 0, not 0.5), the worst over
+   supply was 6.31 C at slow_cold and 7.60 C at fast_hot (1.2 V: 1.53 and 2.35 C), typical
+   unchanged (3.17 C). It was chosen by looking at these points and was not run on the model
+   bench's mismatch samples, which judge the locked estimate rows, so it is not adopted. Both
+   transistor rows are met (CI bench accuracy); reaching 5 C over supply needs the supply terms
+   per part, that is, a calibration count at a second supply, which the specification's
+   calibration at 1.2 V does not give.
 36. **The range ratio's bow is the stage's own at both corners, and no change to the stage or the
    mirror closed it** (range-ratio attempt 3). Before: ratio_bow -2.52 % at slow_cold, +1.39 % at
    fast_hot and +0.25 % at typical (ratios 3.859 / 3.829 / 4.027, 4.061 / 4.178 / 4.209 and 3.843 /
