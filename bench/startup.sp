@@ -1,4 +1,7 @@
 * startup: the self-biased bias cell and the temperature ring from a supply ramp
+* ------------------------------------------------------------------------------------------
+* startup.sp   bias cell and ring start-up from a supply ramp
+* ------------------------------------------------------------------------------------------
 * The supply rises from 0 to vdd in 1 us (a regulator's soft start) through 1 ohm; EN follows
 * the supply through 2 kohm (the worst case for the bias cell: everything starts at once);
 * RANGE low (low range, the slowest ring) behind 2 kohm.
@@ -18,9 +21,15 @@ xct  tclk 0 cparasitic c=20f
 xcr  rclk 0 cparasitic c=20f
 .control
 save v(vdd) v(tclk) v(xdut.vx) v(mid) v(v90)
-tran 0.1n 8u
+
+* VX's final value is its mean over the last 0.5 us. The start-up ends near 2 us at slow_cold,
+* so the run stops at 3.5 us; a start-up still under way at 3 us would spoil that mean, and the
+* run then prints no figure, which fails the row.
+let t_final = 3u
+let t_end   = 3.5u
+tran 0.1n $&t_end
 meas tran t90 when v(vdd)=v(v90) rise=1
-meas tran vfin avg v(xdut.vx) from=7u to=8u
+meas tran vfin avg v(xdut.vx) from=$&t_final to=$&t_end
 meas tran tosc when v(tclk)=v(mid) rise=3
 let out = abs(v(xdut.vx) - vfin) gt (0.01*abs(vfin))
 let tout = vecmax(out*time)
@@ -28,9 +37,13 @@ let tdone = tout
 if tosc > tdone
   let tdone = tosc
 end
-let settle = (tdone - t90)*1e6
+let settle   = (tdone - t90)*1e6
 let vx_final = vfin
 echo "vx_final_v = $&vx_final"
-echo "settle_us = $&settle"
+if tdone > t_final
+  echo "startup: still settling at $&tdone s, inside the final-value window"
+else
+  echo "settle_us = $&settle"
+end
 .endc
 .end
