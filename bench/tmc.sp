@@ -10,12 +10,13 @@ vdd   vdd   0  {vdd}
 vmid  mid   0  {vdd/2}
 
 * ---- Control ----
-* Low range from the EN edge at 0.1 us; EN falls and RANGE rises at 2.7 us; EN rises again
-* at 3.7 us, one lap of a 1 MHz ring later; the high range is measured from 4.2 us, 1.5 us
-* after the range change (the mirror settles in well under 1 us at 27 C).
-ven   en_s  0  pwl(0 0 0.1u 0 0.1002u {vdd} 2.7u {vdd} 2.7002u 0 3.7u 0 3.7002u {vdd})
+* Each range runs from its own operating point with EN low, so the mirror has settled, and EN
+* rises at 0.1 us. reset draws the mismatch again from the sample's seed, so both ranges share
+* one draw: a range run twice, in either order, repeats its frequency to six digits.
+.param range = 0
+ven   en_s  0  pwl(0 0 0.1u 0 0.1002u {vdd})
 ren   en_s  en 2k
-vrg   rg_s  0  pwl(0 0 2.7u 0 2.7002u {vdd})
+vrg   rg_s  0  {range*vdd}
 rrg   rg_s  rg 2k
 
 * ---- Temperature path of pt_analog ----
@@ -27,36 +28,108 @@ xct   tclk 0 cparasitic c=20f
 
 .control
 save v(tclk) v(mid)
-tran 0.1n 6.4u
 
-* Each window lasts 2.2 us, two periods at the 1 MHz floor; a missing edge fails the run.
-let win_lo_start = 0.5u
-let win_lo_end   = 2.7u
-let win_hi_start = 4.2u
-let win_hi_end   = 6.4u
+* Windows as in the rings bench: opened three laps clear of the ring's start (halfway between
+* its third and fourth rising edges after EN) or 0.5 us after EN where that comes first, as
+* many whole periods as fit in 1 us (at least one, at most 16 in the low range and 32 in the
+* high), the last edge by 2.8 us, and the transient ending half a period past the last edge
+* needed.
+let t_en      = 0.1u
+let win_late  = 0.6u
+let win_end   = 2.8u
+let win_span  = 1u
+let t_first   = t_en + 0.1u
 
-* low range
-meas tran tl1 when v(tclk)=v(mid) rise=1 from=$&win_lo_start to=$&win_lo_end
-meas tran tl2 when v(tclk)=v(mid) rise=2 from=$&win_lo_start to=$&win_lo_end
-let n_lo = floor((win_lo_end - tl1)/(tl2 - tl1))
-if n_lo > 16
-  let n_lo = 16
+* one run a range; each frequency kept in a list, since every tran opens a new plot
+set ft_list = ( )
+foreach range_hi 0 1
+  alterparam range = $range_hi
+  reset
+
+  * run until the window holds its periods
+  stop when time > $&t_first
+  tran 0.1n $&win_end
+  let n_max = 16
+  if $range_hi = 1
+    let n_max = 32
+  end
+  let k_need    = n_max + 1
+  let win_start = win_late
+  let opened    = 0
+  let t_check   = t_first
+  while t_check < win_end
+    let n_pts = length(time)
+    let t_now = time[n_pts-1]
+    let up    = v(tclk) gt v(mid)
+    let rises = up[1,n_pts-1] gt up[0,n_pts-2]
+    if opened eq 0
+      let n_en = floor(mean(rises*(time[1,n_pts-1] gt t_en))*(n_pts-1) + 0.5)
+      if n_en >= 4
+        meas tran t_lap3 when v(tclk)=v(mid) rise=3 from=$&t_en
+        meas tran t_lap4 when v(tclk)=v(mid) rise=4 from=$&t_en
+        if t_lap4 < win_late
+          let win_start = (t_lap3 + t_lap4)/2
+        end
+        let opened = 1
+      end
+      if t_now >= win_late
+        let opened = 1
+      end
+    end
+    let t_check = t_now + 0.1u
+    if opened eq 1
+      let late = time[1,n_pts-1] gt win_start
+      let n_up = floor(mean(rises*late)*(n_pts-1) + 0.5)
+      if n_up >= 2
+        meas tran ta when v(tclk)=v(mid) rise=1 from=$&win_start
+        meas tran tb when v(tclk)=v(mid) rise=2 from=$&win_start
+        let n_fit = floor(win_span/(tb - ta))
+        if n_fit < 1
+          let n_fit = 1
+        end
+        if n_fit > floor((win_end - ta)/(tb - ta))
+          let n_fit = floor((win_end - ta)/(tb - ta))
+        end
+        if n_fit < n_max
+          let k_need = n_fit + 1
+        end
+        let t_check = ta + (k_need - 0.5)*(tb - ta)
+        if t_check < t_now + 0.5*(tb - ta)
+          let t_check = t_now + 0.5*(tb - ta)
+        end
+      end
+      if n_up >= k_need
+        break
+      end
+    end
+    delete all
+    if t_check < win_end
+      stop when time > $&t_check
+    end
+    resume
+  end
+  delete all
+
+  meas tran t1 when v(tclk)=v(mid) rise=1 from=$&win_start to=$&win_end
+  meas tran t2 when v(tclk)=v(mid) rise=2 from=$&win_start to=$&win_end
+  let n = floor(win_span/(t2 - t1))
+  if n < 1
+    let n = 1
+  end
+  if n > floor((win_end - t1)/(t2 - t1))
+    let n = floor((win_end - t1)/(t2 - t1))
+  end
+  if n > n_max
+    let n = n_max
+  end
+  let k = n + 1
+  meas tran tn when v(tclk)=v(mid) rise=$&k from=$&win_start to=$&win_end
+  let ft = n/(tn - t1)
+  set ft_list = ( $ft_list $&ft )
 end
-let k_lo = n_lo + 1
-meas tran tln when v(tclk)=v(mid) rise=$&k_lo from=$&win_lo_start to=$&win_lo_end
 
-* high range
-meas tran th1 when v(tclk)=v(mid) rise=1 from=$&win_hi_start to=$&win_hi_end
-meas tran th2 when v(tclk)=v(mid) rise=2 from=$&win_hi_start to=$&win_hi_end
-let n_hi = floor((win_hi_end - th1)/(th2 - th1))
-if n_hi > 32
-  let n_hi = 32
-end
-let k_hi = n_hi + 1
-meas tran thn when v(tclk)=v(mid) rise=$&k_hi from=$&win_hi_start to=$&win_hi_end
-
-let ft_lo = n_lo/(tln - tl1)/1e6
-let ft_hi = n_hi/(thn - th1)/1e6
+let ft_lo = $ft_list[1]/1e6
+let ft_hi = $ft_list[2]/1e6
 echo "ft_lo_mhz = $&ft_lo"
 echo "ft_hi_mhz = $&ft_hi"
 .endc
