@@ -70,6 +70,7 @@ NGSPICE_TIMEOUT_S = 1800
 STEP_SHARE = 1.0 / 400          # a ring point's largest time step, in periods
 BLIND_STEP_S = 0.05e-9          # the same where no model guesses the period yet
 STEADY_TOLERANCE = 2e-3         # the last period of a ring point over its first, relative
+PAUSE_ROOM = 1.05               # a ring point's pause past its guessed last edge, relative
 
 
 class FitError(RuntimeError):
@@ -238,23 +239,30 @@ def run_dc(work: Path, header: str, netlist: str) -> DcData:
     return DcData(v.ravel(), t.ravel(), harmonic(i_n, i_p), harmonic(i_rn, i_rp))
 
 
-def ring_point_guess(point, guess: dict | None) -> tuple[float, float, float, float]:
-    """(step, stop) of the low and the high range's transient at one point, from a guess.
+def ring_point_guess(point, guess: dict | None) -> tuple[float, ...]:
+    """(step, pause, stop) of the low and the high range's transient at one point, from a guess.
 
-    The low range's transient also holds the reference ring's measure, so it lasts for the
-    slower of eight temperature-ring periods and twenty reference-ring periods.
+    The measures need the seventh rising edge of the temperature ring and, in the low range,
+    the nineteenth of the reference ring. Each transient pauses where the guess puts those
+    edges with PAUSE_ROOM to spare, and runs on to its stop only where one is still missing;
+    the stop lasts for the slower of eight temperature-ring periods and twenty reference-ring
+    periods at 0.8 times the guessed frequencies. A blind run has no pause.
     """
     temp, vdd = point
     if guess is None:
         f_lo, f_hi, f_r = 5e6, 20e6, 20e6
         step_lo = step_hi = BLIND_STEP_S
-    else:
-        f_lo = float(temp_ring(guess, vdd, temp, False))
-        f_hi = float(temp_ring(guess, vdd, temp, True))
-        f_r = float(ref_ring(guess, vdd, temp))
-        step_lo, step_hi = STEP_SHARE / f_lo, STEP_SHARE / f_hi
-        f_lo, f_hi, f_r = 0.8 * f_lo, 0.8 * f_hi, 0.8 * f_r   # room for a model that reads fast
-    return step_lo, 5e-9 + max(8.0 / f_lo, 20.0 / f_r), step_hi, 5e-9 + 8.0 / f_hi
+        stop_lo, stop_hi = 5e-9 + max(8.0 / f_lo, 20.0 / f_r), 5e-9 + 8.0 / f_hi
+        return step_lo, stop_lo, stop_lo, step_hi, stop_hi, stop_hi
+    f_lo = float(temp_ring(guess, vdd, temp, False))
+    f_hi = float(temp_ring(guess, vdd, temp, True))
+    f_r = float(ref_ring(guess, vdd, temp))
+    step_lo, step_hi = STEP_SHARE / f_lo, STEP_SHARE / f_hi
+    pause_lo = 5e-9 + PAUSE_ROOM * max(7.0 / f_lo, 19.0 / f_r)
+    pause_hi = 5e-9 + PAUSE_ROOM * 7.0 / f_hi
+    stop_lo = 5e-9 + max(8.0 / f_lo, 20.0 / f_r) / 0.8     # room for a model that reads fast
+    stop_hi = 5e-9 + 8.0 / f_hi / 0.8
+    return step_lo, pause_lo, stop_lo, step_hi, pause_hi, stop_hi
 
 
 def parse_ring_lines(out: str, what: str) -> dict[str, dict[str, list[float]]]:
@@ -280,13 +288,14 @@ def run_ring_point(work: Path, header: str, netlist: str, point, guess: dict | N
     slightly other step; such a point is run once more with its steps at 0.6 times.
     """
     temp, vdd = point
-    step_lo, stop_lo, step_hi, stop_hi = ring_point_guess(point, guess)
+    step_lo, pause_lo, stop_lo, step_hi, pause_hi, stop_hi = ring_point_guess(point, guess)
     template = (ROOT / "bench/model/ring_point.sp").read_text()
     for attempt, shrink in enumerate((1.0, 0.6)):
         control = fill(template, {
             "TAG": "p", "TEMP": f"{temp:g}", "VDD": f"{vdd:g}", "VMID": f"{vdd / 2:g}",
-            "STEP_LO": f"{shrink * step_lo:.3e}", "STOP_LO": f"{stop_lo:.3e}",
-            "STEP_HI": f"{shrink * step_hi:.3e}", "STOP_HI": f"{stop_hi:.3e}"})
+            "STEP_LO": f"{shrink * step_lo:.3e}", "PAUSE_LO": f"{pause_lo:.3e}",
+            "STOP_LO": f"{stop_lo:.3e}", "STEP_HI": f"{shrink * step_hi:.3e}",
+            "PAUSE_HI": f"{pause_hi:.3e}", "STOP_HI": f"{stop_hi:.3e}"})
         deck = work / f"{name}{'_retry' if attempt else ''}.sp"
         deck.write_text(fill((ROOT / "bench/model/model_ring.sp").read_text(), {
             "HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "RINGS": control}))
