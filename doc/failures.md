@@ -217,3 +217,11 @@ all are schematic simulations (no layout is drawn yet).
    at every corner and mismatch sample without it (`signoff sim signoff/pertherm.toml model
    --corner typical,slow_cold,fast_hot --samples 2`, where the ring point of slow_cold's
    unseeded run then stopped at the high range's operating point).
+34. **A coarser step in the model's ring points read the high range 0.10 % slow** (hand runs of
+   the fit deck that the model bench wrote for slow_cold, sample 1, 27 C, 1.2 V, with the bias
+   cell, mirror and ring extracted). At a largest step of 1/200 of a period the deck ran 39 s
+   against 47 s at 1/400, and the high range read 31.4004 MHz against 31.4324 MHz, the reference
+   ring 0.012 % slow and the low range unchanged, while a pause and resume in the deck of the
+   unseeded run's check point at -40 C, 1.26 V moved no ring by more than 0.003 %. Fix: the ring
+   points keep 1/400 of a period; their transients instead end where the guess puts the last
+   edge that the measures need, and run on only where one is missing.
