@@ -102,6 +102,29 @@ fault run 1215 s (the mirror's fault reruns the rings at every corner, the refer
 the unseeded model runs). The run before it, on 4d834d4, took about 61 minutes and failed its
 fault check on design failure 32.
 
+Each bench's time for one run is given in the following table. Every time is the wall time of
+`signoff sim signoff/pertherm.toml BENCH --corner CORNER -j 1` (the core's tsense through
+signoff/pertherm_core.toml) at commit 9a176f8, with two or three other simulations and other
+work sharing the 8 cores, as in CI. The model bench's times are per run, taken from its run
+folders. The supply, logic and flow benches were not timed.
+
+| bench | runs in CI | time per run | run-minutes in CI |
+|---|---|---|---|
+| tsense | 3 | 67 s at slow_cold | 3.4 |
+| tsense (core) | 3 | 70 s at slow_cold | 3.5 |
+| rings | 9 | 73 s at slow_cold, 37 s at fast_hot (one temperature each) | about 9 |
+| tratio | 3 | 138 s at slow_cold, 104 s at typical, 62 s at fast_hot | 5.1 |
+| tmc | 30 samples | 33 s (typical, 30 samples in 1003 s) | 16.7 |
+| startup | 3 | 90 s at slow_cold, 111 s at typical, 125 s at fast_hot | 5.5 |
+| probe | 3 | 251 s at slow_cold | about 13 |
+| restart | 3 | 598 s at slow_cold | about 30 |
+| model, seeded | 30 samples | 47 to 55 s at slow_cold, 40 to 48 s at fast_hot | about 25 |
+| model, unseeded | 3 | 354 s at slow_cold, 209 s at fast_hot | about 14 |
+| accuracy | 3 | 411 s at slow_cold (nine ring points, 23 to 103 s each) | about 20 |
+
+The planted faults add the rings at every corner and temperature (about 9 run-minutes) and the
+unseeded model runs (about 14), each after a rebuild of the netlists and layout.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on this kind of machine (`signoff help`).
