@@ -31,9 +31,10 @@ save v(tclk) v(mid)
 
 * Windows as in the rings bench: opened three laps clear of the ring's start (halfway between
 * its third and fourth rising edges after EN) or 0.5 us after EN where that comes first, as
-* many whole periods as fit in 1 us (at least one, at most 16 in the low range and 32 in the
+* many whole periods as fit in 1 us (at least one, at most 8 in the low range and 16 in the
 * high), the last edge by 2.8 us, and the transient ending half a period past the last edge
-* needed.
+* needed. The rows read a spread of about 3 %, so half the rings bench's periods serve. Over
+* 30 samples at typical, no frequency moved by more than 0.05 % against 16 and 32 periods.
 let t_en      = 0.1u
 let win_late  = 0.6u
 let win_end   = 2.8u
@@ -49,9 +50,9 @@ foreach range_hi 0 1
   * run until the window holds its periods
   stop when time > $&t_first
   tran 0.1n $&win_end
-  let n_max = 16
+  let n_max = 8
   if $range_hi = 1
-    let n_max = 32
+    let n_max = 16
   end
   let k_need    = n_max + 1
   let win_start = win_late
