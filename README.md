@@ -104,7 +104,7 @@ fault check on design failure 32.
 
 Each bench's time for one run is given in the following table. Every time is the wall time of
 `signoff sim signoff/pertherm.toml BENCH --corner CORNER -j 1` (the core's tsense through
-signoff/pertherm_core.toml) at commit 9a176f8, with two or three other simulations and other
+signoff/pertherm_core.toml) at commit 3190956, with two or three other simulations and other
 work sharing the 8 cores, as in CI. The model bench's times are per run, taken from its run
 folders. The supply, logic and flow benches were not timed.
 
@@ -114,10 +114,10 @@ folders. The supply, logic and flow benches were not timed.
 | tsense (core) | 3 | 70 s at slow_cold | 3.5 |
 | rings | 9 | 73 s at slow_cold, 37 s at fast_hot (one temperature each) | about 9 |
 | tratio | 3 | 138 s at slow_cold, 104 s at typical, 62 s at fast_hot | 5.1 |
-| tmc | 30 samples | 33 s (typical, 30 samples in 1003 s) | 16.7 |
+| tmc | 30 samples | 19 s (typical, 30 samples in 566 s) | 9.4 |
 | startup | 3 | 90 s at slow_cold, 111 s at typical, 125 s at fast_hot | 5.5 |
 | probe | 3 | 251 s at slow_cold | about 13 |
-| restart | 3 | 598 s at slow_cold | about 30 |
+| restart | 3 | 492 s at slow_cold, 544 s at typical, 700 s at fast_hot | 29 |
 | model, seeded | 30 samples | 47 to 55 s at slow_cold, 40 to 48 s at fast_hot | about 25 |
 | model, unseeded | 3 | 354 s at slow_cold, 209 s at fast_hot | about 14 |
 | accuracy | 3 | 411 s at slow_cold (nine ring points, 23 to 103 s each) | about 20 |
