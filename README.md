@@ -116,14 +116,14 @@ folders. The supply, logic and flow benches were not timed.
 | tratio | 3 | 138 s at slow_cold, 104 s at typical, 62 s at fast_hot | 5.1 |
 | tmc | 30 samples | 19 s (typical, 30 samples in 566 s) | 9.4 |
 | startup | 3 | 90 s at slow_cold, 111 s at typical, 125 s at fast_hot | 5.5 |
-| probe | 3 | 251 s at slow_cold | about 13 |
+| probe | 3 | 251 s at slow_cold, 586 s at fast_hot | about 20 |
 | restart | 3 | 492 s at slow_cold, 544 s at typical, 700 s at fast_hot | 29 |
-| model, seeded | 30 samples | 47 to 55 s at slow_cold, 40 to 48 s at fast_hot | about 25 |
-| model, unseeded | 3 | 354 s at slow_cold, 209 s at fast_hot | about 14 |
-| accuracy | 3 | 411 s at slow_cold (nine ring points, 23 to 103 s each) | about 20 |
+| model, seeded | 30 samples | 47 to 55 s at slow_cold, 36 to 39 s at typical, 40 to 48 s at fast_hot | about 22 |
+| model, unseeded | 3 | 354 s at slow_cold, 201 s at typical, 209 s at fast_hot | 12.7 |
+| accuracy | 3 | 411 s at slow_cold (nine ring points, 23 to 103 s each), 221 s at fast_hot | about 15 |
 
 The planted faults add the rings at every corner and temperature (about 9 run-minutes) and the
-unseeded model runs (about 14), each after a rebuild of the netlists and layout.
+unseeded model runs (about 13), each after a rebuild of the netlists and layout.
 
 ## Sign-off
 
