@@ -104,9 +104,11 @@ fault check on design failure 32.
 
 Each bench's time for one run is given in the following table. Every time is the wall time of
 `signoff sim signoff/pertherm.toml BENCH --corner CORNER -j 1` (the core's tsense through
-signoff/pertherm_core.toml) at commit 3190956, with two or three other simulations and other
-work sharing the 8 cores, as in CI. The model bench's times are per run, taken from its run
-folders. The supply, logic and flow benches were not timed.
+signoff/pertherm_core.toml) at commit 3190956. Most ran with two or three other simulations
+and other work sharing the 8 cores, as in CI; the probe at fast_hot, the accuracy bench at
+fast_hot and the model at typical ran on a machine with little else on it. The model bench's
+times are per run, taken from its run folders. The supply, logic and flow benches were not
+timed.
 
 | bench | runs in CI | time per run | run-minutes in CI |
 |---|---|---|---|
