@@ -102,6 +102,31 @@ fault run 1215 s (the mirror's fault reruns the rings at every corner, the refer
 the unseeded model runs). The run before it, on 4d834d4, took about 61 minutes and failed its
 fault check on design failure 32.
 
+Each bench's time for one run is given in the following table. Every time is the wall time of
+`signoff sim signoff/pertherm.toml BENCH --corner CORNER -j 1` (the core's tsense through
+signoff/pertherm_core.toml) at commit 3190956. Most ran with two or three other simulations
+and other work sharing the 8 cores, as in CI; the probe at fast_hot, the accuracy bench at
+fast_hot and the model at typical ran on a machine with little else on it. The model bench's
+times are per run, taken from its run folders. The supply, logic and flow benches were not
+timed.
+
+| bench | runs in CI | time per run | run-minutes in CI |
+|---|---|---|---|
+| tsense | 3 | 67 s at slow_cold | 3.4 |
+| tsense (core) | 3 | 70 s at slow_cold | 3.5 |
+| rings | 9 | 73 s at slow_cold, 37 s at fast_hot (one temperature each) | about 9 |
+| tratio | 3 | 138 s at slow_cold, 104 s at typical, 62 s at fast_hot | 5.1 |
+| tmc | 30 samples | 19 s (typical, 30 samples in 566 s) | 9.4 |
+| startup | 3 | 90 s at slow_cold, 111 s at typical, 125 s at fast_hot | 5.5 |
+| probe | 3 | 251 s at slow_cold, 586 s at fast_hot | about 20 |
+| restart | 3 | 492 s at slow_cold, 544 s at typical, 700 s at fast_hot | 29 |
+| model, seeded | 30 samples | 47 to 55 s at slow_cold, 36 to 39 s at typical, 40 to 48 s at fast_hot | about 22 |
+| model, unseeded | 3 | 354 s at slow_cold, 201 s at typical, 209 s at fast_hot | 12.7 |
+| accuracy | 3 | 411 s at slow_cold (nine ring points, 23 to 103 s each), 221 s at fast_hot | about 15 |
+
+The planted faults add the rings at every corner and temperature (about 9 run-minutes) and the
+unseeded model runs (about 13), each after a rebuild of the netlists and layout.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on this kind of machine (`signoff help`).

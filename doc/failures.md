@@ -327,3 +327,11 @@ all are schematic simulations (no layout is drawn yet).
    pulses that gave no edge. That margin is a risk of its own. A stage whose opposing device is off
    before its starved edge starts, and an enable stage whose low pulse does not depend on the
    unstarved lap, are the changes that remain.
+37. **A coarser step in the model's ring points read the high range 0.10 % slow** (hand runs of
+   the fit deck that the model bench wrote for slow_cold, sample 1, 27 C, 1.2 V, with the bias
+   cell, mirror and ring extracted). At a largest step of 1/200 of a period the deck ran 39 s
+   against 47 s at 1/400, and the high range read 31.4004 MHz against 31.4324 MHz, the reference
+   ring 0.012 % slow and the low range unchanged, while a pause and resume in the deck of the
+   unseeded run's check point at -40 C, 1.26 V moved no ring by more than 0.003 %. Fix: the ring
+   points keep 1/400 of a period; their transients instead end where the guess puts the last
+   edge that the measures need, and run on only where one is missing.
