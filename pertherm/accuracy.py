@@ -11,14 +11,14 @@ import hashlib
 import math
 import os
 import re
-import subprocess
 import sys
 import textwrap
 from dataclasses import dataclass
 from pathlib import Path
 
 from pertherm import estimator
-from pertherm.model_fit import ROOT, FitError, read_params, run_ring_point, signoff_paths
+from pertherm.model_fit import (ROOT, FitError, read_params, run_ring_point, signoff_paths,
+                               tree_source)
 
 # ---- Counting, as pt_ctrl counts ----
 CLK_HZ         = 50e6
@@ -339,22 +339,6 @@ def read_points(path: Path) -> tuple[str, list[Point]]:
     if not points:
         raise AccuracyError(f"{path}: no points")
     return lines[0][2:], points
-
-
-# ---- Provenance ----
-
-def git(*args: str) -> str:
-    run = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
-    if run.returncode != 0:
-        raise AccuracyError(f"git {' '.join(args)}: {run.stderr.strip()}")
-    return run.stdout.strip()
-
-
-def tree_source() -> str:
-    """The commit that a run was made from, and whether the sources differed from it."""
-    head = git("rev-parse", "--short", "HEAD")
-    dirty = git("status", "--porcelain", "--", ".", ":!doc")
-    return f"commit {head}" + (" with changes not committed" if dirty else "")
 
 
 # ---- Bench ----

@@ -111,6 +111,20 @@ def write_params(path: str | Path, params: dict[str, float], notes: list[str]) -
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+# ---- Provenance ----
+
+def tree_source() -> str:
+    """The commit that a run was made from, and whether the sources (all but doc/) differed."""
+    def git(*args: str) -> str:
+        run = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
+        if run.returncode != 0:
+            raise FitError(f"git {' '.join(args)}: {run.stderr.strip()}")
+        return run.stdout.strip()
+    head = git("rev-parse", "--short", "HEAD")
+    dirty = git("status", "--porcelain", "--", ".", ":!doc")
+    return f"commit {head}" + (" with changes not committed" if dirty else "")
+
+
 # ---- Equations ----
 
 def stack_current(p: dict, v, t):
