@@ -63,8 +63,9 @@ test: netlist layout
 	$(PYTHON) -m pytest -q tests
 
 # The test command: build, own tests, sign-off whole, the pending list.
-# The two sign-offs run side by side, so that the drawn core's hour of CPU overlaps the whole
-# probe's long benches; the core's report follows the whole probe's, and either failing fails.
+# The two sign-offs run side by side, so that the drawn core's runs fill cores that the whole
+# probe's long benches leave idle; the core's report follows the whole probe's, and either
+# failing fails.
 check: test
 	@mkdir -p build
 	signoff run $(CORE) > build/check_core.log 2>&1 & core=$$!; \
