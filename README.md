@@ -38,94 +38,87 @@ crossings, the design review table (doc/design_review.rst) and the design failur
 
 The table gives the worst figure over the three corners (typical tt 1.2 V 27 C; slow_cold ss
 1.14 V -40 C; fast_hot ff 1.26 V 125 C) and, where the row says so, over -40, 27 and 125 C at
-each corner. The model rows come from `signoff sim signoff/pertherm.toml model --samples 10` at
-commit e18ac94 (the model's parameter files of `make model` at that commit). Unless a row says
-otherwise, the other figures come from `signoff run
-signoff/pertherm.toml` on a clean clone of commit 0fde745 (session of 2026-12-25), where the
-bias cell, mirror and temperature ring are their extracted layouts (Magic, capacitance only,
-the bias cell with its parallel fingers joined by pertherm/merge_fingers.py) and the reference
-ring and buffers are schematic. In that run the probe and restart benches found no operating
-point at slow_cold (design failure 27). The fix came in a later commit (36c6838), and the
-slow_cold probe and restart figures are from CI's run of commit 73b9a96. CI's own figures are
-those printed by `make check`.
+each corner. Every figure comes from one run, CI on a clean clone of commit ad7ef9a (`.ci/run`,
+which runs `make check`: `signoff run signoff/pertherm.toml` and `signoff run
+signoff/pertherm_core.toml` side by side). The commits after it change documents only. In
+that run the bias cell, mirror and temperature ring are their extracted layouts (Magic,
+capacitance only, the bias cell with its parallel fingers joined by pertherm/merge_fingers.py)
+and the reference ring and buffers are schematic. The model rows read the model's parameter
+files of `make model` at commit e18ac94, fitted per sample to the run's own block simulations.
 
 | row | limit | figure | netlist | bench |
 |---|---|---|---|---|
-| sensitivity | >= 0.3 %/K | 0.330 %/K at fast_hot (typical 0.495, slow_cold 0.804) | extracted | tsense |
-| sensitivity (core) | >= 0.3 %/K | 0.332 %/K at fast_hot (`signoff sim signoff/pertherm_core.toml tsense --corner fast_hot`) | extracted core, bias cell finger by finger | tsense (deck bench/tsense_core.sp) |
-| sensitivity_stretch | >= 0.5 %/K | 0.330 %/K at fast_hot, missed (stretch, gates nothing) | extracted | tsense |
-| tring_low_mhz | 1 to 400 MHz | 2.68 MHz at slow_cold -40 C; 56.1 MHz at fast_hot 125 C | extracted | rings |
-| tring_high_mhz | 1 to 400 MHz | 10.4 MHz at slow_cold -40 C; 236 MHz at fast_hot 125 C | extracted | rings |
-| rring_mhz | 20 to 300 MHz | 52.9 to 123.9 MHz | schematic (reference ring) | rings |
-| range_ratio | 3.6 to 4.4 | 3.83 (slow_cold 27 C) to 4.21 (typical and fast_hot, 125 C) | extracted | rings |
-| ratio_bow (project row) | -1 to +1 % | -2.52 % slow_cold, +1.39 % fast_hot, +0.25 % typical: unmet, on signoff/pending | extracted | tratio |
-| tring_mismatch_low / _high | <= 4 % | 2.96 % / 2.34 % (30 samples) | extracted | tmc |
-| tring_mismatch_low / _high | <= 4 % | 3.10 % / 3.24 % (samples 1 to 16, scratch copy of the schematics) | schematic | tmc |
+| sensitivity | >= 0.3 %/K | 0.331 %/K at fast_hot (typical 0.494, slow_cold 0.804) | extracted | tsense |
+| sensitivity (core) | >= 0.3 %/K | 0.331 %/K at fast_hot (typical 0.496, slow_cold 0.804) | extracted core, bias cell finger by finger | tsense (deck bench/tsense_core.sp, signoff/pertherm_core.toml) |
+| sensitivity_stretch | >= 0.5 %/K | 0.331 %/K at fast_hot, missed (stretch, gates nothing) | extracted | tsense |
+| tring_low_mhz | 1 to 400 MHz | 2.68 MHz at slow_cold -40 C; 56.0 MHz at fast_hot 125 C | extracted | rings |
+| tring_high_mhz | 1 to 400 MHz | 10.35 MHz at slow_cold -40 C; 236.1 MHz at fast_hot 125 C | extracted | rings |
+| rring_mhz | 20 to 300 MHz | 52.9 MHz (slow_cold 125 C) to 123.9 MHz (fast_hot -40 C) | schematic (reference ring) | rings |
+| range_ratio | 3.6 to 4.4 | 3.82 (slow_cold 27 C) to 4.21 (typical and fast_hot, 125 C) | extracted | rings |
+| ratio_bow (project row) | -1 to +1 % | -2.51 % slow_cold, +1.39 % fast_hot, +0.21 % typical: out of reach after three attempts, on signoff/pending | extracted | tratio |
+| tring_mismatch_low / _high | <= 4 % | 2.97 % / 2.35 % (30 samples at typical) | extracted | tmc |
 | idd_sampling_high | <= 150 uA at typical | 87.2 uA | extracted | supply |
-| startup | <= 10 us | 0.96 us at slow_cold | extracted | startup |
+| startup | <= 10 us | 0.96 us at slow_cold (typical and fast_hot 0.087 us) | extracted | startup |
 | function_typical | <= 1.5 LSB | 0.21 LSB (one high-range conversion at 100 MHz) | extracted + pt_ctrl RTL | probe |
-| function_corners | <= 1.5 LSB | 0.89 LSB at fast_hot; 0.45 LSB at slow_cold (CI run of 73b9a96) | extracted + pt_ctrl RTL | probe |
-| restart (project row) | <= 1.5 LSB | 0.42 LSB at fast_hot, 0.27 LSB at typical; 0.23 LSB at slow_cold (CI run of 73b9a96) | extracted + pt_ctrl RTL | restart |
+| function_corners | <= 1.5 LSB | 0.58 LSB at fast_hot; slow_cold 0.45, typical 0.21 | extracted + pt_ctrl RTL | probe |
+| frame_flags / frame_flags_restart | 0 / 0 | 0 / 0 at every corner | extracted + pt_ctrl RTL | probe, restart |
+| restart (project row) | <= 1.5 LSB | 0.74 LSB at typical; fast_hot 0.70, slow_cold 0.23 | extracted + pt_ctrl RTL | restart |
 | estimate_1v2 | <= 5 C | 4.62 C at fast_hot (sample 4); slow_cold 2.63, typical 0.28 (10 samples each) | model, fitted to block runs (bias cell, mirror, ring extracted; reference ring schematic) | model |
 | estimate_supply | <= 10 C | 7.29 C at slow_cold (sample 5); fast_hot 5.06, typical 0.86 | model, as above | model |
 | estimate_1v2_stretch | <= 3 C | 4.62 C at fast_hot, missed (stretch, gates nothing) | model | model |
-| model_agreement | <= 2 % | 1.76 % at slow_cold (high range, -40 C, 1.26 V); fast_hot 0.68, typical 0.62 | model against extracted rings at six unfitted points | model (unseeded) |
-| estimate_1v2_transistor (project row) | <= 5 C | 7.57 C at fast_hot (high range, -40 C): unmet, on signoff/pending; slow_cold 3.96, typical 2.73 | model with the transistor residual added | model (unseeded) |
-| estimate_supply_transistor (project row) | <= 10 C | 7.57 C at fast_hot; slow_cold 7.22, typical 3.82 | model with the transistor residual added | model (unseeded) |
-| logic_bench / logic_reset | 0 / 0 | 0 failures of 1696 checks / 0 unknown outputs (`python3 bench/logic/run_logic.py`, commit 50a19c1) | pt_ctrl RTL around the model | logic |
+| model_agreement | <= 2 % | 1.76 % at slow_cold; fast_hot 0.68, typical 0.62 | model against extracted rings at six unfitted points | model (unseeded) |
+| estimate_1v2_transistor (project row) | <= 5 C | 2.84 C at fast_hot (high range, -40 C); slow_cold 1.90, typical 0.97 | extracted core rings, each corner's part calibrated at 25 C and 100 C | accuracy |
+| estimate_supply_transistor (project row) | <= 10 C | 8.71 C at fast_hot (high range, 125 C, 1.26 V); slow_cold 7.00, typical 3.16 | as above | accuracy |
+| logic_bench / logic_reset | 0 / 0 | 0 failures of 1697 checks / 0 unknown outputs | pt_ctrl RTL around the model | logic |
 | flow_routed | 0 | 0 violations (router check and antennas of the final design) | pt_ctrl through the kit's OpenROAD flow | flow |
-| flow_setup_slack / flow_hold_slack | >= 0 ns | 0.9998 ns (slow) / 0.1155 ns (fast), 5 % derate | as above (`signoff sim signoff/pertherm.toml flow`, commit 8af91b5) | flow |
+| flow_setup_slack / flow_hold_slack | >= 0 ns | 0.9515 ns (slow) / 0.1016 ns (fast), 5 % derate | as above | flow |
 | flow_ring_clock / flow_derate | <= 2.5 ns / >= 5 % | 2.5 ns / 5 % | read back from the flow's timer | flow |
 
+The model bench also prints the estimate with the transistor-minus-model residual at its six
+unfitted points added to the model, which no row reads: 7.57 C at fast_hot at 1.2 V and over
+supply, 3.96 / 7.22 C at slow_cold and 2.73 / 3.82 C at typical (the same run). The direct
+reading on the transistors, which the rows take, is lower at 1.2 V. The accuracy record (`make
+accuracy`, doc/accuracy.md) reads 44 points a corner: its worst errors at 1.2 V are those of
+the CI bench, and over supply 7.00 C at slow_cold and 8.71 C at fast_hot (design failure 35).
+
 The drawn core: pt_bias 2980.6 um2, pt_mirror 1189.2 um2, pt_tring 768.0 um2 (signoff run
-signoff/pertherm_core.toml --only drc,lvs), each with zero DRC errors in the kit's deck and an
-LVS match. Plots of the three cells are in doc/ (layout_pt_bias.png, layout_pt_mirror.png,
-layout_pt_tring.png). The corner crossings (outside CI) are in doc/crossings.md.
+signoff/pertherm_core.toml in CI on a clean clone of commit ad7ef9a), each with zero DRC errors in
+the kit's deck and an LVS match. Plots of the three cells are in doc/ (layout_pt_bias.png,
+layout_pt_mirror.png, layout_pt_tring.png). The corner crossings (outside CI) are in
+doc/crossings.md.
 
 Four planted faults, each a patch in tests/faults/ applied to a copy, are [[fault]] entries of
-the two configurations. A range switch's gate on VDD must fail range_ratio, a starver drawn at
-1.3 um must fail the drawn core's sign-off, the window gating the ring counter's middle carry
-must fail logic_bench, and the reference inverters' NMOS stack at twice its length must fail
-model_agreement. The last gave 8.0 % against the 2 % limit at typical in a hand run of the
-model bench on a patched copy (`signoff sim signoff/pertherm.toml model --corner typical
---samples 0`).
+the two configurations, and the same run caught all four. A range switch's gate on VDD failed
+range_ratio (1.00 at typical, -40 C), a starver drawn at 1.3 um failed the drawn core's LVS, the
+window gating the ring counter's middle carry failed logic_bench (38 failures), and the
+reference inverters' NMOS stack at twice its length failed model_agreement (8.0 % at typical).
 
-CI wall time on 8 cores is printed by `.ci/run` as its last line. The run on a clean clone of
-commit 8d4a88d took 4263 s and ended with SIGNOFF PASS for the core and SIGNOFF OPEN for the
-whole probe (25 of 27 spec items, both misses on signoff/pending; all three of its planted
-faults caught). That is more than twice the 30 minutes aimed at. The two configurations ran
-side by side: the core's spec check took 1340 s (the sensitivity deck on the extracted core at
-three corners, with the bias cell's 548 fingers as separate devices), the whole probe's spec
-check 3029 s (the longest benches are the two probe conversions, with a 0.1 ns maximum step at
-a 100 MHz clk, then the range ratio over temperature and the model bench's 33 runs), and its
-fault run 1215 s (the mirror's fault reruns the rings at every corner, the reference-ring fault
-the unseeded model runs). The run before it, on 4d834d4, took about 61 minutes and failed its
-fault check on design failure 32.
+CI wall time: 1445 s (commit ad7ef9a, `.ci/run`'s last line, 8 cores). The whole probe's spec
+check took 1073 s and its fault run 355 s, with the drawn core's sign-off (98 s) beside
+them. The runs add up to about 142 run-minutes (120 in the whole probe's spec check, 3.4 in the
+core's, 19 in the faults). The following table gives each bench's runs in
+that CI run, the time of one run (from the run folders' file times, with the other runs sharing
+the 8 cores) and its run-minutes.
 
-Each bench's time for one run is given in the following table. Every time is the wall time of
-`signoff sim signoff/pertherm.toml BENCH --corner CORNER -j 1` (the core's tsense through
-signoff/pertherm_core.toml) at commit 3190956. Most ran with two or three other simulations
-and other work sharing the 8 cores, as in CI; the probe at fast_hot, the accuracy bench at
-fast_hot and the model at typical ran on a machine with little else on it. The model bench's
-times are per run, taken from its run folders. The supply, logic and flow benches were not
-timed.
-
-| bench | runs in CI | time per run | run-minutes in CI |
+| bench | runs | time of one run | run-minutes |
 |---|---|---|---|
-| tsense | 3 | 67 s at slow_cold | 3.4 |
-| tsense (core) | 3 | 70 s at slow_cold | 3.5 |
-| rings | 9 | 73 s at slow_cold, 37 s at fast_hot (one temperature each) | about 9 |
-| tratio | 3 | 138 s at slow_cold, 104 s at typical, 62 s at fast_hot | 5.1 |
-| tmc | 30 samples | 19 s (typical, 30 samples in 566 s) | 9.4 |
-| startup | 3 | 90 s at slow_cold, 111 s at typical, 125 s at fast_hot | 5.5 |
-| probe | 3 | 251 s at slow_cold, 586 s at fast_hot | about 20 |
-| restart | 3 | 492 s at slow_cold, 544 s at typical, 700 s at fast_hot | 29 |
-| model, seeded | 30 samples | 47 to 55 s at slow_cold, 36 to 39 s at typical, 40 to 48 s at fast_hot | about 22 |
-| model, unseeded | 3 | 354 s at slow_cold, 201 s at typical, 209 s at fast_hot | 12.7 |
-| accuracy | 3 | 411 s at slow_cold (nine ring points, 23 to 103 s each), 221 s at fast_hot | about 15 |
+| tsense | 3 | 46 s at fast_hot, 75 s at slow_cold, 67 s at typical | 3.1 |
+| rings | 9 | 27 to 106 s | 9.6 |
+| tratio | 3 | 51 s at fast_hot, 111 s at slow_cold, 80 s at typical | 4.0 |
+| tmc | 30 | 17 to 25 s | 9.9 |
+| supply | 1 | 79 s | 1.3 |
+| startup | 3 | 100 s at fast_hot, 77 s at slow_cold, 83 s at typical | 4.3 |
+| probe | 3 | 546 s at fast_hot, 210 s at slow_cold, 285 s at typical | 17.3 |
+| restart | 3 | 609 s at fast_hot, 462 s at slow_cold, 501 s at typical | 26.2 |
+| model | 33 | 32 to 42 s a seeded sample, 173 to 302 s an unseeded run | 29.3 |
+| accuracy | 3 | 200 s at fast_hot, 352 s at slow_cold, 234 s at typical | 13.1 |
+| logic | 1 | 5 s | 0.1 |
+| flow | 1 | 79 s | 1.3 |
+| tsense (core) | 3 | 50 s at fast_hot, 80 s at slow_cold, 71 s at typical | 3.4 |
 
-The planted faults add the rings at every corner and temperature (about 9 run-minutes) and the
-unseeded model runs (about 13), each after a rebuild of the netlists and layout.
+The planted faults add the rings at every corner and temperature (9 runs, 8.8 run-minutes),
+the unseeded model runs (3 runs, 10.3 run-minutes) and the logic bench, each after a rebuild of
+the netlists and layout.
 
 ## Sign-off
 
