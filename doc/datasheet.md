@@ -92,7 +92,7 @@ A conversion runs as follows (clk cycles).
 2. The clear is held until ring_en has been low for 128 cycles and is then released, and ring_en
    rises on the next edge. A slow ring therefore has no edge still travelling when it is enabled
    again.
-3. The rings run for 256 cycles with the window shut, so that the mirror settles after a range
+3. The rings run for 128 cycles with the window shut, so that the mirror settles after a range
    change.
 4. The window is open for exactly 256 or 4096 cycles.
 5. Each ring domain reports the window closed once its last carry has landed. After 1024 cycles
@@ -107,8 +107,8 @@ previous one has ended, which waits the whole ring-off time of step 2. The drain
 
 | window | clk cycles | at 50 MHz (us) | at 100 MHz (us) |
 |---|---|---|---|
-| short (256 cycles) | 650 to 655 | 13.00 to 13.10 | 6.50 to 6.55 |
-| long (4096 cycles) | 4490 to 4495 | 89.80 to 89.90 | 44.90 to 44.95 |
+| short (256 cycles) | 522 to 527 | 10.44 to 10.54 | 5.22 to 5.27 |
+| long (4096 cycles) | 4362 to 4367 | 87.24 to 87.34 | 43.62 to 43.67 |
 
 The frame holds 36 bits and is shifted out most significant bit first. Its fields are listed
 below.
@@ -136,61 +136,59 @@ Results). They were made as follows.
 
 The table gives the worst figure over the three corners (typical tt 1.2 V 27 C; slow_cold ss
 1.14 V -40 C; fast_hot ff 1.26 V 125 C) and, where the row says so, over -40, 27 and 125 C at
-each corner. The model rows come from `signoff sim signoff/pertherm.toml model --samples 10` at
-commit e18ac94 (the model's parameter files of `make model` at that commit). Unless a row says
-otherwise, the other figures come from `signoff run signoff/pertherm.toml` on a clean clone of
-commit 0fde745 (session of 2026-12-25), where the bias cell, mirror and temperature ring are
-their extracted layouts (Magic, capacitance only, the bias cell with its parallel fingers joined
-by pertherm/merge_fingers.py) and the reference ring and buffers are schematic. In that run the
-probe and restart benches found no operating point at slow_cold (design failure 27). The fix
-came in a later commit (36c6838), and the slow_cold probe and restart figures are from CI's run
-of commit 73b9a96. CI's own figures are those printed by `make check`.
+each corner. Every figure comes from one run, CI on a clean clone of commit ad7ef9a (`.ci/run`,
+which runs `make check`: `signoff run signoff/pertherm.toml` and `signoff run
+signoff/pertherm_core.toml` side by side). The commits after it change documents only. In that
+run the bias cell, mirror and temperature ring are their extracted layouts (Magic, capacitance
+only, the bias cell with its parallel fingers joined by pertherm/merge_fingers.py) and the
+reference ring and buffers are schematic. The model rows read the model's parameter files of
+`make model` at commit e18ac94, fitted per sample to the run's own block simulations.
 
 The figures are given in the table below with the limit of each row and the netlist that each
 run simulated.
 
 | row | limit | figure | netlist | bench |
 |---|---|---|---|---|
-| sensitivity | >= 0.3 %/K | 0.330 %/K at fast_hot (typical 0.495, slow_cold 0.804) | extracted | tsense |
-| sensitivity (core) | >= 0.3 %/K | 0.332 %/K at fast_hot (`signoff sim signoff/pertherm_core.toml tsense --corner fast_hot`) | extracted core, bias cell finger by finger | tsense (deck bench/tsense_core.sp) |
-| sensitivity_stretch | >= 0.5 %/K | 0.330 %/K at fast_hot, missed (stretch, gates nothing) | extracted | tsense |
-| tring_low_mhz | 1 to 400 MHz | 2.68 MHz at slow_cold -40 C; 56.1 MHz at fast_hot 125 C | extracted | rings |
-| tring_high_mhz | 1 to 400 MHz | 10.4 MHz at slow_cold -40 C; 236 MHz at fast_hot 125 C | extracted | rings |
-| rring_mhz | 20 to 300 MHz | 52.9 to 123.9 MHz | schematic (reference ring) | rings |
-| range_ratio | 3.6 to 4.4 | 3.83 (slow_cold 27 C) to 4.21 (typical and fast_hot, 125 C) | extracted | rings |
-| ratio_bow (project row) | -1 to +1 % | -2.52 % slow_cold, +1.39 % fast_hot, +0.25 % typical: unmet, on signoff/pending | extracted | tratio |
-| tring_mismatch_low / _high | <= 4 % | 2.96 % / 2.34 % (30 samples) | extracted | tmc |
-| tring_mismatch_low / _high | <= 4 % | 3.10 % / 3.24 % (samples 1 to 16, scratch copy of the schematics) | schematic | tmc |
+| sensitivity | >= 0.3 %/K | 0.331 %/K at fast_hot (typical 0.494, slow_cold 0.804) | extracted | tsense |
+| sensitivity (core) | >= 0.3 %/K | 0.331 %/K at fast_hot (typical 0.496, slow_cold 0.804) | extracted core, bias cell finger by finger | tsense (deck bench/tsense_core.sp, signoff/pertherm_core.toml) |
+| sensitivity_stretch | >= 0.5 %/K | 0.331 %/K at fast_hot, missed (stretch, gates nothing) | extracted | tsense |
+| tring_low_mhz | 1 to 400 MHz | 2.68 MHz at slow_cold -40 C; 56.0 MHz at fast_hot 125 C | extracted | rings |
+| tring_high_mhz | 1 to 400 MHz | 10.35 MHz at slow_cold -40 C; 236.1 MHz at fast_hot 125 C | extracted | rings |
+| rring_mhz | 20 to 300 MHz | 52.9 MHz (slow_cold 125 C) to 123.9 MHz (fast_hot -40 C) | schematic (reference ring) | rings |
+| range_ratio | 3.6 to 4.4 | 3.82 (slow_cold 27 C) to 4.21 (typical and fast_hot, 125 C) | extracted | rings |
+| ratio_bow (project row) | -1 to +1 % | -2.51 % slow_cold, +1.39 % fast_hot, +0.21 % typical: out of reach after three attempts, on signoff/pending | extracted | tratio |
+| tring_mismatch_low / _high | <= 4 % | 2.97 % / 2.35 % (30 samples at typical) | extracted | tmc |
 | idd_sampling_high | <= 150 uA at typical | 87.2 uA | extracted | supply |
-| startup | <= 10 us | 0.96 us at slow_cold | extracted | startup |
+| startup | <= 10 us | 0.96 us at slow_cold (typical and fast_hot 0.087 us) | extracted | startup |
 | function_typical | <= 1.5 LSB | 0.21 LSB (one high-range conversion at 100 MHz) | extracted + pt_ctrl RTL | probe |
-| function_corners | <= 1.5 LSB | 0.89 LSB at fast_hot; 0.45 LSB at slow_cold (CI run of 73b9a96) | extracted + pt_ctrl RTL | probe |
-| restart (project row) | <= 1.5 LSB | 0.42 LSB at fast_hot, 0.27 LSB at typical; 0.23 LSB at slow_cold (CI run of 73b9a96) | extracted + pt_ctrl RTL | restart |
+| function_corners | <= 1.5 LSB | 0.58 LSB at fast_hot; slow_cold 0.45, typical 0.21 | extracted + pt_ctrl RTL | probe |
+| frame_flags / frame_flags_restart | 0 / 0 | 0 / 0 at every corner | extracted + pt_ctrl RTL | probe, restart |
+| restart (project row) | <= 1.5 LSB | 0.74 LSB at typical; fast_hot 0.70, slow_cold 0.23 | extracted + pt_ctrl RTL | restart |
 | estimate_1v2 | <= 5 C | 4.62 C at fast_hot (sample 4); slow_cold 2.63, typical 0.28 (10 samples each) | model, fitted to block runs (bias cell, mirror, ring extracted; reference ring schematic) | model |
 | estimate_supply | <= 10 C | 7.29 C at slow_cold (sample 5); fast_hot 5.06, typical 0.86 | model, as above | model |
 | estimate_1v2_stretch | <= 3 C | 4.62 C at fast_hot, missed (stretch, gates nothing) | model | model |
-| model_agreement | <= 2 % | 1.76 % at slow_cold (high range, -40 C, 1.26 V); fast_hot 0.68, typical 0.62 | model against extracted rings at six unfitted points | model (unseeded) |
-| estimate_1v2_transistor (project row) | <= 5 C | 7.57 C at fast_hot (high range, -40 C): unmet, on signoff/pending; slow_cold 3.96, typical 2.73 | model with the transistor residual added | model (unseeded) |
-| estimate_supply_transistor (project row) | <= 10 C | 7.57 C at fast_hot; slow_cold 7.22, typical 3.82 | model with the transistor residual added | model (unseeded) |
-| logic_bench / logic_reset | 0 / 0 | 0 failures of 1696 checks / 0 unknown outputs (`python3 bench/logic/run_logic.py`, commit 50a19c1) | pt_ctrl RTL around the model | logic |
+| model_agreement | <= 2 % | 1.76 % at slow_cold; fast_hot 0.68, typical 0.62 | model against extracted rings at six unfitted points | model (unseeded) |
+| estimate_1v2_transistor (project row) | <= 5 C | 2.84 C at fast_hot (high range, -40 C); slow_cold 1.90, typical 0.97 | extracted core rings, each corner's part calibrated at 25 C and 100 C | accuracy |
+| estimate_supply_transistor (project row) | <= 10 C | 8.71 C at fast_hot (high range, 125 C, 1.26 V); slow_cold 7.00, typical 3.16 | as above | accuracy |
+| logic_bench / logic_reset | 0 / 0 | 0 failures of 1697 checks / 0 unknown outputs | pt_ctrl RTL around the model | logic |
 | flow_routed | 0 | 0 violations (router check and antennas of the final design) | pt_ctrl through the kit's OpenROAD flow | flow |
-| flow_setup_slack / flow_hold_slack | >= 0 ns | 0.9998 ns (slow) / 0.1155 ns (fast), 5 % derate | as above (`signoff sim signoff/pertherm.toml flow`, commit 8af91b5) | flow |
+| flow_setup_slack / flow_hold_slack | >= 0 ns | 0.9515 ns (slow) / 0.1016 ns (fast), 5 % derate | as above | flow |
 | flow_ring_clock / flow_derate | <= 2.5 ns / >= 5 % | 2.5 ns / 5 % | read back from the flow's timer | flow |
 
-The rows estimate_1v2_transistor and ratio_bow are still open on the sign-off's pending list.
+The row ratio_bow is still open on the sign-off's pending list.
 
 The conversion control was taken through the kit's OpenROAD flow. Its figures are those of the
 flow note (pt_ctrl: place and route, section 4), where they were given as follows.
 
-The figures below come from the routed layout with extracted parasitics, in the run `signoff sim
-signoff/pertherm.toml flow --corner typical` at commit 8af91b5. The bench took 97 s of wall time
-on 3 cores, of which the flow took 96 s.
+The figures below come from the routed layout with extracted parasitics, in the flow bench of CI
+on a clean clone of commit ad7ef9a (`signoff run signoff/pertherm.toml`). The bench took 79 s of
+wall time there, with other runs sharing the 8 cores.
 
 | figure | value | limit | read from |
 |---|---|---|---|
 | route_violations | 0 | at most 0 | router's rule check (router and final design), antenna check of the final design |
-| setup_slack_ns | 0.9998 | at least 0 | worst setup slack over both corners |
-| hold_slack_ns | 0.1155 | at least 0 | worst hold slack over both corners |
+| setup_slack_ns | 0.9515 | at least 0 | worst setup slack over both corners |
+| hold_slack_ns | 0.1016 | at least 0 | worst hold slack over both corners |
 | ring_clock_period_ns | 2.5 | at most 2.5 | report_clock_properties on the final design |
 | derate_pct | 5 | at least 5 | the timer's write_sdc of the final design |
 
@@ -247,11 +245,45 @@ signoff/pertherm.toml model -j 3 --samples 0 --out build/signoff/sweep` on commi
 | slow_cold | +1.759 | high | -40 C, 1.26 V |
 | fast_hot | +0.682 | high | 125 C, 1.26 V |
 
+### 5.3 Estimate on transistors
+
+The estimate was also read directly on the transistor rings, with no model between the circuit
+and the estimator. Every figure in this section comes from transistors, with the bias cell,
+mirror and temperature ring as their extracted layouts and the reference ring and buffers
+schematic. Each point's counts are those of the long window, and each part is calibrated by the
+estimator from its own points at 25 C and 100 C, 1.2 V. The figures are those of the document
+Estimate accuracy on transistors, which lists every point. Its points were simulated by `signoff
+sim signoff/pertherm.toml accuracy_record -j 3 --corner typical,slow_cold,fast_hot -D shares=8
+--at share=1,2,3,4,5,6,7,8 --out build/signoff/accuracy` and `signoff sim signoff/pertherm.toml
+accuracy_record -j 3 --corner fast_hot --samples 3 -D shares=3 --at share=1,2,3 --out
+build/signoff/accuracy_samples` on commit e73eee8.
+
+The worst estimate errors, |T_est - T|, are given below for each corner's nominal part in each
+range and for the mismatch samples in both ranges together.
+
+| corner | part | range | worst at 1.2 V (C) | at | worst over 1.14 to 1.26 V (C) | at |
+|---|---|---|---|---|---|---|
+| typical | nominal | low | 0.69 | -40 C, 1.20 V | 2.12 | 125 C, 1.14 V |
+| typical | nominal | high | 0.97 | 125 C, 1.20 V | 3.16 | 125 C, 1.26 V |
+| slow_cold | nominal | low | 1.13 | -40 C, 1.20 V | 7.00 | 125 C, 1.14 V |
+| slow_cold | nominal | high | 1.90 | -40 C, 1.20 V | 6.57 | 125 C, 1.14 V |
+| fast_hot | nominal | low | 1.07 | 125 C, 1.20 V | 5.73 | 125 C, 1.26 V |
+| fast_hot | nominal | high | 2.84 | -40 C, 1.20 V | 8.71 | 125 C, 1.26 V |
+| fast_hot | sample 1 | both | 2.80 | -40 C, 1.20 V | 8.57 | 125 C, 1.26 V |
+| fast_hot | sample 2 | both | 3.04 | -40 C, 1.20 V | 8.85 | 125 C, 1.26 V |
+| fast_hot | sample 3 | both | 2.68 | -40 C, 1.20 V | 9.46 | 125 C, 1.26 V |
+
+![Estimate error on transistors at 1.2 V](accuracy_error.png)
+
+Figure 3. Estimate error against temperature at 1.2 V on transistors, each corner's nominal part
+in both ranges, calibrated at 25 C and 100 C. From the accuracy record, plotted by
+pertherm/accuracy.py.
+
 ## 6. Layout
 
 The bias cell, the mirror and the temperature ring are drawn, and their areas are given below
-(signoff run signoff/pertherm_core.toml --only drc,lvs). Each has no DRC error in the kit's deck
-and matches its schematic in LVS.
+(signoff run signoff/pertherm_core.toml in CI on a clean clone of commit ad7ef9a). Each has no
+DRC error in the kit's deck and matches its schematic in LVS.
 
 | cell | area (um2) |
 |---|---|
@@ -264,15 +296,15 @@ extraction of `make layout` writes.
 
 ![pt_bias](layout_pt_bias.png)
 
-Figure 3. pt_bias, the bias stack with the mirror's input leg interleaved.
+Figure 4. pt_bias, the bias stack with the mirror's input leg interleaved.
 
 ![pt_mirror](layout_pt_mirror.png)
 
-Figure 4. pt_mirror.
+Figure 5. pt_mirror.
 
 ![pt_tring](layout_pt_tring.png)
 
-Figure 5. pt_tring, five pt_tcell stages and pt_tnand by abutment.
+Figure 6. pt_tring, five pt_tcell stages and pt_tnand by abutment.
 
 ## 7. Conversion noise
 
@@ -293,7 +325,7 @@ the PMOS starvers on VBP are taken to carry the same relative noise as the NMOS 
 count's quantisation is not included (up to one LSB).
 
 The figures are given below at each corner's own supply and temperature. They come from the run
-`signoff sim signoff/pertherm.toml noise -j 3 --out build/signoff/noise` on commit 2e00fb1. The
+`signoff sim signoff/pertherm.toml noise -j 3 --out build/signoff/noise` on commit 9b721a9. The
 count and the temperature slopes come from the model (model/params at commit e18ac94). The last
 column gives the temperature noise from the ring's own slope at a held supply, for comparison.
 

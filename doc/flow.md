@@ -66,15 +66,15 @@ synchroniser, whose output is timed for recovery and removal in the clk domain.
 
 ## 4. Results
 
-The figures below come from the routed layout with extracted parasitics, in the run
-`signoff sim signoff/pertherm.toml flow --corner typical` at commit 8af91b5. The bench took
-97 s of wall time on 3 cores, of which the flow took 96 s.
+The figures below come from the routed layout with extracted parasitics, in the flow bench of
+CI on a clean clone of commit ad7ef9a (`signoff run signoff/pertherm.toml`). The bench took 79 s
+of wall time there, with other runs sharing the 8 cores.
 
 | figure | value | limit | read from |
 |---|---|---|---|
 | route_violations | 0 | at most 0 | router's rule check (router and final design), antenna check of the final design |
-| setup_slack_ns | 0.9998 | at least 0 | worst setup slack over both corners |
-| hold_slack_ns | 0.1155 | at least 0 | worst hold slack over both corners |
+| setup_slack_ns | 0.9515 | at least 0 | worst setup slack over both corners |
+| hold_slack_ns | 0.1016 | at least 0 | worst hold slack over both corners |
 | ring_clock_period_ns | 2.5 | at most 2.5 | report_clock_properties on the final design |
 | derate_pct | 5 | at least 5 | the timer's write_sdc of the final design |
 
@@ -85,9 +85,10 @@ The slack at each corner of the same run is given below.
 
 | corner | setup slack (ns) | hold slack (ns) |
 |---|---|---|
-| slow | 0.9998 | 0.2748 |
-| fast | 1.9062 | 0.1155 |
+| slow | 0.9515 | 0.2576 |
+| fast | 1.8890 | 0.1016 |
 
-The worst setup paths lie in the ring counters at the slow corner, and the worst hold paths
-are the synchronisers' second stages at the fast corner. The design holds 123 flops
-and 591 cells (27 clock buffers and 50 repair buffers among them), besides 959 fill cells.
+In the flow run of commit 8af91b5, before the settle wait went to 128 cycles, the worst setup
+paths lay in the ring counters at the slow corner, the worst hold paths were the synchronisers'
+second stages at the fast corner, and the design held 123 flops and 591 cells (27 clock buffers
+and 50 repair buffers among them), besides 959 fill cells.
