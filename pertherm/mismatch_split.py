@@ -81,7 +81,7 @@ def main() -> int:
 
     samples = sorted((args.signoff_out / "spec" / "tmc").glob("*_sample_*"),
                      key=lambda p: int(p.name.rsplit("_", 1)[1]))
-    init_dir = args.signoff_out / "spice"
+    init_dir = (args.signoff_out / "spice").resolve()     # ngspice runs in each job's folder
     if not samples or not (init_dir / ".spiceinit").is_file():
         sys.exit(f"{args.signoff_out}: no tmc samples or no .spiceinit")
 

@@ -335,3 +335,9 @@ all are schematic simulations (no layout is drawn yet).
    unseeded run's check point at -40 C, 1.26 V moved no ring by more than 0.003 %. Fix: the ring
    points keep 1/400 of a period; their transients instead end where the guess puts the last
    edge that the measures need, and run on only where one is missing.
+38. **`make mc-split` failed on a fresh clone with an empty HOME** (every run of the split
+   stopped with 'Unknown model type psp103va'). Cause: the script handed ngspice the sign-off
+   run's .spiceinit folder as a path relative to the project, while each ngspice ran in its own
+   job folder, so the kit's device models were never loaded. Fix: the folder is passed as an
+   absolute path. The same fresh clone then split 16 samples at typical: 3.38 / 2.31 % in all,
+   of which the mirror alone 2.75 / 2.62 % (low / high range, extracted cells).
