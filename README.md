@@ -38,7 +38,7 @@ crossings, the design review table (doc/design_review.rst) and the design failur
 
 The table gives the worst figure over the three corners (typical tt 1.2 V 27 C; slow_cold ss
 1.14 V -40 C; fast_hot ff 1.26 V 125 C) and, where the row says so, over -40, 27 and 125 C at
-each corner. Every figure comes from one run, CI on a clean clone of commit ad7ef9a (`.ci/run`,
+each corner. Every figure comes from one run, CI on a clean clone of commit 08bfc47 (`.ci/run`,
 which runs `make check`: `signoff run signoff/pertherm.toml` and `signoff run
 signoff/pertherm_core.toml` side by side). The commits after it change documents only. In
 that run the bias cell, mirror and temperature ring are their extracted layouts (Magic,
@@ -82,7 +82,7 @@ accuracy`, doc/accuracy.md) reads 44 points a corner: its worst errors at 1.2 V 
 the CI bench, and over supply 7.00 C at slow_cold and 8.71 C at fast_hot (design failure 35).
 
 The drawn core: pt_bias 2980.6 um2, pt_mirror 1189.2 um2, pt_tring 768.0 um2 (signoff run
-signoff/pertherm_core.toml in CI on a clean clone of commit ad7ef9a), each with zero DRC errors in
+signoff/pertherm_core.toml in CI on a clean clone of commit 08bfc47), each with zero DRC errors in
 the kit's deck and an LVS match. Plots of the three cells are in doc/ (layout_pt_bias.png,
 layout_pt_mirror.png, layout_pt_tring.png). The corner crossings (outside CI) are in
 doc/crossings.md.
@@ -93,31 +93,31 @@ range_ratio (1.00 at typical, -40 C), a starver drawn at 1.3 um failed the drawn
 window gating the ring counter's middle carry failed logic_bench (38 failures), and the
 reference inverters' NMOS stack at twice its length failed model_agreement (8.0 % at typical).
 
-CI wall time: 1445 s (commit ad7ef9a, `.ci/run`'s last line, 8 cores). The whole probe's spec
-check took 1073 s and its fault run 355 s, with the drawn core's sign-off (98 s) beside
-them. The runs add up to about 142 run-minutes (120 in the whole probe's spec check, 3.4 in the
-core's, 19 in the faults). The following table gives each bench's runs in
-that CI run, the time of one run (from the run folders' file times, with the other runs sharing
-the 8 cores) and its run-minutes.
+CI wall time: 1298 s (commit 08bfc47, `.ci/run`'s last line, 8 cores, nothing else running on the
+machine). The whole probe's spec check took 971 s and its fault run 309 s, with the drawn core's
+sign-off (81 s over its checks, 63 s of them its spec check) beside them. The runs add up to
+about 133 run-minutes (113 in the whole probe's spec check, 2.5 in the core's, 17 in the faults).
+The following table gives each bench's runs in that CI run, the time of one run (from its run
+folder's first and last file times, with the other runs sharing the 8 cores) and its run-minutes.
 
 | bench | runs | time of one run | run-minutes |
 |---|---|---|---|
-| tsense | 3 | 46 s at fast_hot, 75 s at slow_cold, 67 s at typical | 3.1 |
-| rings | 9 | 27 to 106 s | 9.6 |
-| tratio | 3 | 51 s at fast_hot, 111 s at slow_cold, 80 s at typical | 4.0 |
-| tmc | 30 | 17 to 25 s | 9.9 |
-| supply | 1 | 79 s | 1.3 |
-| startup | 3 | 100 s at fast_hot, 77 s at slow_cold, 83 s at typical | 4.3 |
-| probe | 3 | 546 s at fast_hot, 210 s at slow_cold, 285 s at typical | 17.3 |
-| restart | 3 | 609 s at fast_hot, 462 s at slow_cold, 501 s at typical | 26.2 |
-| model | 33 | 32 to 42 s a seeded sample, 173 to 302 s an unseeded run | 29.3 |
-| accuracy | 3 | 200 s at fast_hot, 352 s at slow_cold, 234 s at typical | 13.1 |
+| tsense | 3 | 41 s at fast_hot, 59 s at slow_cold, 58 s at typical | 2.6 |
+| rings | 9 | 21 to 80 s | 7.4 |
+| tratio | 3 | 53 s at fast_hot, 109 s at slow_cold, 75 s at typical | 3.9 |
+| tmc | 30 | 12 to 17 s | 6.9 |
+| supply | 1 | 71 s | 1.2 |
+| startup | 3 | 91 s at fast_hot, 68 s at slow_cold, 76 s at typical | 3.9 |
+| probe | 3 | 497 s at fast_hot, 189 s at slow_cold, 255 s at typical | 15.7 |
+| restart | 3 | 587 s at fast_hot, 459 s at slow_cold, 493 s at typical | 25.7 |
+| model | 33 | 26 to 36 s a seeded sample, 161 to 285 s an unseeded run | 26.1 |
+| accuracy | 3 | 185 s at fast_hot, 318 s at slow_cold, 221 s at typical | 12.0 |
 | logic | 1 | 5 s | 0.1 |
-| flow | 1 | 79 s | 1.3 |
-| tsense (core) | 3 | 50 s at fast_hot, 80 s at slow_cold, 71 s at typical | 3.4 |
+| flow | 1 | 87 s | 1.4 |
+| tsense (core) | 3 | 36 s at fast_hot, 61 s at slow_cold, 52 s at typical | 2.5 |
 
-The planted faults add the rings at every corner and temperature (9 runs, 8.8 run-minutes),
-the unseeded model runs (3 runs, 10.3 run-minutes) and the logic bench, each after a rebuild of
+The planted faults add the rings at every corner and temperature (9 runs, 7.9 run-minutes),
+the unseeded model runs (3 runs, 9.1 run-minutes) and the logic bench, each after a rebuild of
 the netlists and layout.
 
 ## Sign-off
