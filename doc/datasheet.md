@@ -136,7 +136,7 @@ Results). They were made as follows.
 
 The table gives the worst figure over the three corners (typical tt 1.2 V 27 C; slow_cold ss
 1.14 V -40 C; fast_hot ff 1.26 V 125 C) and, where the row says so, over -40, 27 and 125 C at
-each corner. Every figure comes from one run, CI on a clean clone of commit ad7ef9a (`.ci/run`,
+each corner. Every figure comes from one run, CI on a clean clone of commit 08bfc47 (`.ci/run`,
 which runs `make check`: `signoff run signoff/pertherm.toml` and `signoff run
 signoff/pertherm_core.toml` side by side). The commits after it change documents only. In that
 run the bias cell, mirror and temperature ring are their extracted layouts (Magic, capacitance
@@ -181,7 +181,7 @@ The conversion control was taken through the kit's OpenROAD flow. Its figures ar
 flow note (pt_ctrl: place and route, section 4), where they were given as follows.
 
 The figures below come from the routed layout with extracted parasitics, in the flow bench of CI
-on a clean clone of commit ad7ef9a (`signoff run signoff/pertherm.toml`). The bench took 79 s of
+on a clean clone of commit 08bfc47 (`signoff run signoff/pertherm.toml`). The bench took 87 s of
 wall time there, with other runs sharing the 8 cores.
 
 | figure | value | limit | read from |
@@ -253,10 +253,10 @@ mirror and temperature ring as their extracted layouts and the reference ring an
 schematic. Each point's counts are those of the long window, and each part is calibrated by the
 estimator from its own points at 25 C and 100 C, 1.2 V. The figures are those of the document
 Estimate accuracy on transistors, which lists every point. Its points were simulated by `signoff
-sim signoff/pertherm.toml accuracy_record -j 3 --corner typical,slow_cold,fast_hot -D shares=8
+sim signoff/pertherm.toml accuracy_record -j 8 --corner typical,slow_cold,fast_hot -D shares=8
 --at share=1,2,3,4,5,6,7,8 --out build/signoff/accuracy` and `signoff sim signoff/pertherm.toml
-accuracy_record -j 3 --corner fast_hot --samples 3 -D shares=3 --at share=1,2,3 --out
-build/signoff/accuracy_samples` on commit e73eee8.
+accuracy_record -j 8 --corner fast_hot --samples 3 -D shares=3 --at share=1,2,3 --out
+build/signoff/accuracy_samples` on commit db30b84.
 
 The worst estimate errors, |T_est - T|, are given below for each corner's nominal part in each
 range and for the mismatch samples in both ranges together.
@@ -282,7 +282,7 @@ pertherm/accuracy.py.
 ## 6. Layout
 
 The bias cell, the mirror and the temperature ring are drawn, and their areas are given below
-(signoff run signoff/pertherm_core.toml in CI on a clean clone of commit ad7ef9a). Each has no
+(signoff run signoff/pertherm_core.toml in CI on a clean clone of commit 08bfc47). Each has no
 DRC error in the kit's deck and matches its schematic in LVS.
 
 | cell | area (um2) |
@@ -325,7 +325,7 @@ the PMOS starvers on VBP are taken to carry the same relative noise as the NMOS 
 count's quantisation is not included (up to one LSB).
 
 The figures are given below at each corner's own supply and temperature. They come from the run
-`signoff sim signoff/pertherm.toml noise -j 3 --out build/signoff/noise` on commit 9b721a9. The
+`signoff sim signoff/pertherm.toml noise -j 3 --out build/signoff/noise` on commit 10ae3b4. The
 count and the temperature slopes come from the model (model/params at commit e18ac94). The last
 column gives the temperature noise from the ring's own slope at a held supply, for comparison.
 
