@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from pertherm import estimator, noise, sweep
-from pertherm.model_fit import ROOT, FitError, ref_ring, temp_ring
+from pertherm.model_fit import ROOT, FitError, ref_ring, temp_ring, tree_source
 
 TEMPLATE = ROOT / "doc" / "datasheet.md.in"
 OUTPUT = ROOT / "doc" / "datasheet.md"
@@ -473,7 +473,7 @@ def build(noise_dir: Path, noise_run: str, params_dir=None, out: Path = OUTPUT,
         "ACCURACY_TABLE": accuracy_table,
         "LAYOUT_RUN": layout_run,
         "LAYOUT_TABLE": table(["cell", "area (um2)"], areas),
-        "NOISE_RUN": f"the run `{noise_run}` on {sweep.tree_source()}",
+        "NOISE_RUN": f"the run `{noise_run}` on {tree_source()}",
         "NOISE_TABLE": noise_table(figures, found),
         "CORNER_TABLE": corner_table(found),
     }

@@ -113,13 +113,15 @@ def write_params(path: str | Path, params: dict[str, float], notes: list[str]) -
 
 # ---- Provenance ----
 
+def git(*args: str) -> str:
+    run = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
+    if run.returncode != 0:
+        raise FitError(f"git {' '.join(args)}: {run.stderr.strip()}")
+    return run.stdout.strip()
+
+
 def tree_source() -> str:
     """The commit that a run was made from, and whether the sources (all but doc/) differed."""
-    def git(*args: str) -> str:
-        run = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
-        if run.returncode != 0:
-            raise FitError(f"git {' '.join(args)}: {run.stderr.strip()}")
-        return run.stdout.strip()
     head = git("rev-parse", "--short", "HEAD")
     dirty = git("status", "--porcelain", "--", ".", ":!doc")
     return f"commit {head}" + (" with changes not committed" if dirty else "")

@@ -16,14 +16,14 @@ import csv
 import math
 import os
 import re
-import subprocess
 import sys
 import textwrap
 from dataclasses import dataclass
 from pathlib import Path
 
 from pertherm import estimator
-from pertherm.model_fit import CHECK_POINTS, ROOT, FitError, read_params, ref_ring, temp_ring
+from pertherm.model_fit import (CHECK_POINTS, ROOT, FitError, git, read_params, ref_ring, temp_ring,
+                                tree_source)
 
 CORNERS = ("typical", "slow_cold", "fast_hot")
 SUPPLIES = tuple(round(1.14 + 0.01 * k, 2) for k in range(13))
@@ -58,13 +58,6 @@ def corner_params(corner: str, directory: str | Path | None = None) -> dict[str,
     return read_params(path)
 
 
-def git(*args: str) -> str:
-    run = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
-    if run.returncode != 0:
-        raise SweepError(f"git {' '.join(args)}: {run.stderr.strip()}")
-    return run.stdout.strip()
-
-
 def params_source(directory: str | Path | None = None) -> str:
     """The parameter files' origin, as a figure's caption names it."""
     folder = params_dir(directory).resolve()
@@ -76,13 +69,6 @@ def params_source(directory: str | Path | None = None) -> str:
     if not commit:
         raise SweepError("model/params has no commit (make model)")
     return f"model/params at commit {commit}"
-
-
-def tree_source() -> str:
-    """The commit that a run was made from, and whether the sources differed from it."""
-    head = git("rev-parse", "--short", "HEAD")
-    dirty = git("status", "--porcelain", "--", ".", ":!doc")
-    return f"commit {head}" + (" with changes not committed" if dirty else "")
 
 
 # ---- Model surface ----
