@@ -12,8 +12,9 @@ Pertherm design review
 The table below holds every finding of the review of the plan (R1 to R9), of the review of the
 first cut (R10 to R15), of the second review of the plan (S1 and S2) and of the review of the
 next stage (R16 to R21). Severity is high where a locked row fails without the fix, medium where
-a row's margin or a figure's meaning is at stake, and low where only time or cost is. The last column names the bench, row or test that
-covers the finding; figures are in the README's results table with their runs.
+a row's margin or a figure's meaning is at stake, and low where only time or cost is. The last
+column names the bench, row or test that covers the finding; figures are in the README's results
+table with their runs.
 
 .. list-table::
    :header-rows: 1
