@@ -165,8 +165,8 @@ table with their runs.
        the corner's own frequency (rings, tratio, tmc, tsense), and the model's ring points
        pause where their last edge is due. The settle wait is 128 cycles (R15), the core's
        sign-off simulates the bias cell with its fingers joined, and the restart and startup
-       runs end where their figures are taken. CI on a clean clone of 08bfc47 took 1298 s
-       and about 133 run-minutes, against 3088 s and 306 run-minutes on ba6928a.
+       runs end where their figures are taken. CI on a clean clone of e6f0d74 took 1281 s
+       and about 124 run-minutes, against 3088 s and 306 run-minutes on ba6928a.
      - CI wall time in the README, with each bench's time
    * - R19
      - A lock-up latch at the end of a chain of heads moves scan_out's change onto the host's

@@ -36,15 +36,16 @@ crossings, the design review table (doc/design_review.rst) and the design failur
 
 ## Results
 
-The table gives the worst figure over the three corners (typical tt 1.2 V 27 C; slow_cold ss
-1.14 V -40 C; fast_hot ff 1.26 V 125 C) and, where the row says so, over -40, 27 and 125 C at
-each corner. Every figure comes from one run, CI on a clean clone of commit 08bfc47 (`.ci/run`,
-which runs `make check`: `signoff run signoff/pertherm.toml` and `signoff run
-signoff/pertherm_core.toml` side by side). The commits after it change documents only. In
-that run the bias cell, mirror and temperature ring are their extracted layouts (Magic,
-capacitance only, the bias cell with its parallel fingers joined by pertherm/merge_fingers.py)
-and the reference ring and buffers are schematic. The model rows read the model's parameter
-files of `make model` at commit e18ac94, fitted per sample to the run's own block simulations.
+The table gives the worst figure over the three corners (typical tt 1.2 V 27 C; slow_cold ss 1.14
+V -40 C; fast_hot ff 1.26 V 125 C) and, where the row says so, over -40, 27 and 125 C at each
+corner. Every figure comes from one run, CI on a clean clone of commit e6f0d74 (`.ci/run`, which
+runs `make check`: `signoff run signoff/pertherm.toml` and `signoff run
+signoff/pertherm_core.toml` side by side). The commits after it change documents and a reason in
+signoff/pending only. In that run the bias cell, mirror and temperature ring are their extracted
+layouts (Magic, capacitance only, the bias cell with its parallel fingers joined by
+pertherm/merge_fingers.py) and the reference ring and buffers are schematic. The model rows read
+the model's parameter files of `make model` at commit e18ac94, fitted per sample to the run's own
+block simulations.
 
 | row | limit | figure | netlist | bench |
 |---|---|---|---|---|
@@ -82,7 +83,7 @@ accuracy`, doc/accuracy.md) reads 44 points a corner: its worst errors at 1.2 V 
 the CI bench, and over supply 7.00 C at slow_cold and 8.71 C at fast_hot (design failure 35).
 
 The drawn core: pt_bias 2980.6 um2, pt_mirror 1189.2 um2, pt_tring 768.0 um2 (signoff run
-signoff/pertherm_core.toml in CI on a clean clone of commit 08bfc47), each with zero DRC errors in
+signoff/pertherm_core.toml in CI on a clean clone of commit e6f0d74), each with zero DRC errors in
 the kit's deck and an LVS match. Plots of the three cells are in doc/ (layout_pt_bias.png,
 layout_pt_mirror.png, layout_pt_tring.png). The corner crossings (outside CI) are in
 doc/crossings.md.
@@ -93,31 +94,31 @@ range_ratio (1.00 at typical, -40 C), a starver drawn at 1.3 um failed the drawn
 window gating the ring counter's middle carry failed logic_bench (38 failures), and the
 reference inverters' NMOS stack at twice its length failed model_agreement (8.0 % at typical).
 
-CI wall time: 1298 s (commit 08bfc47, `.ci/run`'s last line, 8 cores, nothing else running on the
-machine). The whole probe's spec check took 971 s and its fault run 309 s, with the drawn core's
-sign-off (81 s over its checks, 63 s of them its spec check) beside them. The runs add up to
-about 133 run-minutes (113 in the whole probe's spec check, 2.5 in the core's, 17 in the faults).
+CI wall time: 1281 s (commit e6f0d74, `.ci/run`'s last line, 8 cores, nothing else running on the
+machine). The whole probe's spec check took 935 s and its fault run 334 s, with the drawn core's
+sign-off (80 s over its checks, 66 s of them its spec check) beside them. The runs add up to
+about 124 run-minutes (103 in the whole probe's spec check, 2.7 in the core's, 18 in the faults).
 The following table gives each bench's runs in that CI run, the time of one run (from its run
 folder's first and last file times, with the other runs sharing the 8 cores) and its run-minutes.
 
 | bench | runs | time of one run | run-minutes |
 |---|---|---|---|
-| tsense | 3 | 41 s at fast_hot, 59 s at slow_cold, 58 s at typical | 2.6 |
-| rings | 9 | 21 to 80 s | 7.4 |
-| tratio | 3 | 53 s at fast_hot, 109 s at slow_cold, 75 s at typical | 3.9 |
-| tmc | 30 | 12 to 17 s | 6.9 |
-| supply | 1 | 71 s | 1.2 |
-| startup | 3 | 91 s at fast_hot, 68 s at slow_cold, 76 s at typical | 3.9 |
-| probe | 3 | 497 s at fast_hot, 189 s at slow_cold, 255 s at typical | 15.7 |
-| restart | 3 | 587 s at fast_hot, 459 s at slow_cold, 493 s at typical | 25.7 |
-| model | 33 | 26 to 36 s a seeded sample, 161 to 285 s an unseeded run | 26.1 |
-| accuracy | 3 | 185 s at fast_hot, 318 s at slow_cold, 221 s at typical | 12.0 |
+| tsense | 3 | 32 s at fast_hot, 65 s at slow_cold, 48 s at typical | 2.4 |
+| rings | 9 | 24 to 85 s | 7.9 |
+| tratio | 3 | 46 s at fast_hot, 94 s at slow_cold, 70 s at typical | 3.5 |
+| tmc | 30 | 13 to 15 s | 7.1 |
+| supply | 1 | 70 s | 1.2 |
+| startup | 3 | 87 s at fast_hot, 64 s at slow_cold, 73 s at typical | 3.7 |
+| probe | 3 | 485 s at fast_hot, 191 s at slow_cold, 266 s at typical | 15.7 |
+| restart | 3 | 538 s at fast_hot, 404 s at slow_cold, 444 s at typical | 23.1 |
+| model | 33 | 26 to 42 s a seeded sample, 148 to 254 s an unseeded run | 26.3 |
+| accuracy | 3 | 172 s at fast_hot, 301 s at slow_cold, 202 s at typical | 11.2 |
 | logic | 1 | 5 s | 0.1 |
-| flow | 1 | 87 s | 1.4 |
-| tsense (core) | 3 | 36 s at fast_hot, 61 s at slow_cold, 52 s at typical | 2.5 |
+| flow | 1 | 75 s | 1.2 |
+| tsense (core) | 3 | 33 s at fast_hot, 65 s at slow_cold, 64 s at typical | 2.7 |
 
-The planted faults add the rings at every corner and temperature (9 runs, 7.9 run-minutes),
-the unseeded model runs (3 runs, 9.1 run-minutes) and the logic bench, each after a rebuild of
+The planted faults add the rings at every corner and temperature (9 runs, 8.1 run-minutes),
+the unseeded model runs (3 runs, 9.6 run-minutes) and the logic bench, each after a rebuild of
 the netlists and layout.
 
 ## Sign-off

@@ -67,7 +67,7 @@ synchroniser, whose output is timed for recovery and removal in the clk domain.
 ## 4. Results
 
 The figures below come from the routed layout with extracted parasitics, in the flow bench of
-CI on a clean clone of commit 08bfc47 (`signoff run signoff/pertherm.toml`). The bench took 87 s
+CI on a clean clone of commit e6f0d74 (`signoff run signoff/pertherm.toml`). The bench took 75 s
 of wall time there, with other runs sharing the 8 cores.
 
 | figure | value | limit | read from |
