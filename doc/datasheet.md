@@ -136,13 +136,14 @@ Results). They were made as follows.
 
 The table gives the worst figure over the three corners (typical tt 1.2 V 27 C; slow_cold ss
 1.14 V -40 C; fast_hot ff 1.26 V 125 C) and, where the row says so, over -40, 27 and 125 C at
-each corner. Every figure comes from one run, CI on a clean clone of commit 08bfc47 (`.ci/run`,
+each corner. Every figure comes from one run, CI on a clean clone of commit e6f0d74 (`.ci/run`,
 which runs `make check`: `signoff run signoff/pertherm.toml` and `signoff run
-signoff/pertherm_core.toml` side by side). The commits after it change documents only. In that
-run the bias cell, mirror and temperature ring are their extracted layouts (Magic, capacitance
-only, the bias cell with its parallel fingers joined by pertherm/merge_fingers.py) and the
-reference ring and buffers are schematic. The model rows read the model's parameter files of
-`make model` at commit e18ac94, fitted per sample to the run's own block simulations.
+signoff/pertherm_core.toml` side by side). The commits after it change documents and a reason in
+signoff/pending only. In that run the bias cell, mirror and temperature ring are their extracted
+layouts (Magic, capacitance only, the bias cell with its parallel fingers joined by
+pertherm/merge_fingers.py) and the reference ring and buffers are schematic. The model rows read
+the model's parameter files of `make model` at commit e18ac94, fitted per sample to the run's
+own block simulations.
 
 The figures are given in the table below with the limit of each row and the netlist that each
 run simulated.
@@ -181,7 +182,7 @@ The conversion control was taken through the kit's OpenROAD flow. Its figures ar
 flow note (pt_ctrl: place and route, section 4), where they were given as follows.
 
 The figures below come from the routed layout with extracted parasitics, in the flow bench of CI
-on a clean clone of commit 08bfc47 (`signoff run signoff/pertherm.toml`). The bench took 87 s of
+on a clean clone of commit e6f0d74 (`signoff run signoff/pertherm.toml`). The bench took 75 s of
 wall time there, with other runs sharing the 8 cores.
 
 | figure | value | limit | read from |
@@ -282,7 +283,7 @@ pertherm/accuracy.py.
 ## 6. Layout
 
 The bias cell, the mirror and the temperature ring are drawn, and their areas are given below
-(signoff run signoff/pertherm_core.toml in CI on a clean clone of commit 08bfc47). Each has no
+(signoff run signoff/pertherm_core.toml in CI on a clean clone of commit e6f0d74). Each has no
 DRC error in the kit's deck and matches its schematic in LVS.
 
 | cell | area (um2) |
@@ -325,7 +326,7 @@ the PMOS starvers on VBP are taken to carry the same relative noise as the NMOS 
 count's quantisation is not included (up to one LSB).
 
 The figures are given below at each corner's own supply and temperature. They come from the run
-`signoff sim signoff/pertherm.toml noise -j 3 --out build/signoff/noise` on commit 10ae3b4. The
+`signoff sim signoff/pertherm.toml noise -j 3 --out build/signoff/noise` on commit 25ee83f. The
 count and the temperature slopes come from the model (model/params at commit e18ac94). The last
 column gives the temperature noise from the ring's own slope at a held supply, for comparison.
 
