@@ -163,7 +163,7 @@ slow_cold and fast_hot, 1.2 V from -40 to 125 C in steps of 15 C and 1.14 to 1.2
 samples at fast_hot, each part calibrated from its own counts at 25 C and 100 C, 1.2 V. It
 writes the accuracy record, `doc/accuracy.md` with `doc/accuracy_points.csv` and
 `doc/accuracy_error.png` (generated, committed), and fails where a point failed; ACCURACY_JOBS
-(8) sets its parallel runs (the committed record took 595 s with 8 on a fresh clone, alone on the
+(8) sets its parallel runs (the committed record took 574 s with 8 on a fresh clone, alone on the
 machine, its netlists and layout built first).
 
 The datasheet is `doc/datasheet.md`.

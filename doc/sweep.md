@@ -32,7 +32,7 @@ The ring frequencies of the surface span the ranges below.
 ## Transistor points
 
 The transistor points come from the model bench's unseeded run at each corner (`signoff sim
-signoff/pertherm.toml model -j 3 --samples 0 --out build/signoff/sweep` on commit 0fd8bd5). Each
+signoff/pertherm.toml model -j 3 --samples 0 --out build/signoff/sweep` on commit 0b52761). Each
 is the model minus the transistor rings, over the transistor rings, at a point that the bench's
 own fit did not use. The bench's model is fitted in the same run on the corner's shape, so it is
 close to, and not the same as, the parameter file of the surface. The bias cell, mirror and
