@@ -238,7 +238,7 @@ and 100 C. The lines are at 1.2 V, and the shaded band spans 1.14 to 1.26 V. Fro
 The model's agreement with the transistor rings was checked at six points of supply and
 temperature that the model bench's fit did not use. The worst differences, model minus
 transistor, are given below. They come from the model bench's unseeded runs, `signoff sim
-signoff/pertherm.toml model -j 3 --samples 0 --out build/signoff/sweep` on commit 0fd8bd5.
+signoff/pertherm.toml model -j 3 --samples 0 --out build/signoff/sweep` on commit 0b52761.
 
 | corner | worst difference (%) | ring | at |
 |---|---|---|---|
@@ -257,7 +257,7 @@ Estimate accuracy on transistors, which lists every point. Its points were simul
 sim signoff/pertherm.toml accuracy_record -j 8 --corner typical,slow_cold,fast_hot -D shares=8
 --at share=1,2,3,4,5,6,7,8 --out build/signoff/accuracy` and `signoff sim signoff/pertherm.toml
 accuracy_record -j 8 --corner fast_hot --samples 3 -D shares=3 --at share=1,2,3 --out
-build/signoff/accuracy_samples` on commit db30b84.
+build/signoff/accuracy_samples` on commit 0b52761.
 
 The worst estimate errors, |T_est - T|, are given below for each corner's nominal part in each
 range and for the mismatch samples in both ranges together.
@@ -326,7 +326,7 @@ the PMOS starvers on VBP are taken to carry the same relative noise as the NMOS 
 count's quantisation is not included (up to one LSB).
 
 The figures are given below at each corner's own supply and temperature. They come from the run
-`signoff sim signoff/pertherm.toml noise -j 3 --out build/signoff/noise` on commit 25ee83f. The
+`signoff sim signoff/pertherm.toml noise -j 3 --out build/signoff/noise` on commit b33993c. The
 count and the temperature slopes come from the model (model/params at commit e18ac94). The last
 column gives the temperature noise from the ring's own slope at a held supply, for comparison.
 
