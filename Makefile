@@ -15,14 +15,15 @@ RANGE   ?= lo
 
 all: netlist
 
-RTL     := rtl/pt_ctrl.sv rtl/pt_ring_counter.sv rtl/pt_sync.sv
+RTL     := rtl/pt_ctrl.sv rtl/pt_head.sv rtl/pt_probe.sv rtl/pt_ring_counter.sv rtl/pt_sync.sv
 
-netlist: $(NETLISTS) build/rtl/pt_ctrl.vvp
+netlist: $(NETLISTS) build/rtl/pt_probe.vvp
 
-# pt_ctrl compiled for d_cosim (the probe bench runs it in Icarus).
-build/rtl/pt_ctrl.vvp: $(RTL)
+# One probe's logic (pt_ctrl with one pt_head) compiled for d_cosim: the probe and restart
+# benches run it in Icarus.
+build/rtl/pt_probe.vvp: $(RTL)
 	@mkdir -p $(@D)
-	iverilog -g2012 -s pt_ctrl -o $@ $(RTL)
+	iverilog -g2012 -s pt_probe -o $@ $(RTL)
 
 # xschem needs a ~/.xschem folder or it may exit 1 with no netlist (CI's HOME is empty).
 build/netlist/%.spice: xschem/%.sch
@@ -39,7 +40,7 @@ build/netlist/pt_tring.spice: spice/pt_tring.spice build/netlist/pt_tcell.spice 
 	    sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/netlist/$$leaf.spice; \
 	  done; cat spice/pt_tring.spice; } > $@
 
-# The whole probe at typical: pt_analog in transistors, pt_ctrl through d_cosim.
+# The whole probe at typical: pt_analog in transistors, its logic (pt_probe) through d_cosim.
 typ: netlist layout
 	signoff sim $(CONFIG) probe --corner typical
 

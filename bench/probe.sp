@@ -2,11 +2,11 @@
 * ------------------------------------------------------------------------------------------
 * probe.sp   whole probe, one conversion
 * ------------------------------------------------------------------------------------------
-* pt_analog in transistors, pt_ctrl in Icarus through d_cosim (build/rtl/pt_ctrl.vvp). ring_en
-* rises 128 clk cycles after reset's release, at about 1.4 us. The short window (256 clk
-* cycles, 2.56 us) opens 128 cycles after ring_en rises; busy falls once both rings have
-* reported (5.55 us at slow_cold), and the frame is shifted out from 6.2 us. pertherm/probe.py
-* fails a frame read before busy falls.
+* pt_analog in transistors, pt_probe (pt_ctrl with one pt_head) in Icarus through d_cosim
+* (build/rtl/pt_probe.vvp). ring_en rises 128 clk cycles after reset's release, at about 1.4 us.
+* The short window (256 clk cycles, 2.56 us) opens 128 cycles after ring_en rises; busy falls
+* once the head has reported (5.55 us at slow_cold), and the frame is shifted out from 6.2 us.
+* pertherm/probe.py fails a frame read before busy falls.
 .include bench/probe_host.spice
 
 * ---- Host requests ----

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------------------
-* probe_host.spice   host, pt_ctrl by d_cosim and the analog probe
+* probe_host.spice   host, the probe's logic by d_cosim and the analog probe
 * ------------------------------------------------------------------------------------------
 * Shared by the probe and restart decks, which add start, range_hi and scan_en.
 .include spice/pt_analog.spice
@@ -28,8 +28,8 @@ rrst   rst_s   rst_n 1k
 rwl    win_long 0 1k
 rsin   scan_in 0 1k
 
-* ---- pt_ctrl in Icarus ----
-* Every bridge into pt_ctrl has in_low = in_high = vdd/2 and 10 ps delays, so no input is ever
+* ---- pt_probe (pt_ctrl with one pt_head) in Icarus ----
+* Every bridge into pt_probe has in_low = in_high = vdd/2 and 10 ps delays, so no input is ever
 * unknown and no edge counts twice; an unknown output reaches scan_out as vdd/2 and fails the
 * decode. The d_cosim path is relative to the run's folder (build/signoff/CONFIG/spec/BENCH/RUN,
 * six levels down); ngspice lowercases a path given here.
@@ -37,8 +37,8 @@ abrin  [clk rst_n start win_long range_hi tclk rclk scan_en scan_in]
 +      [d_clk d_rst_n d_start d_win_long d_range_hi d_tclk d_rclk d_scan_en d_scan_in] adcb
 .model adcb adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 adut   [d_clk d_rst_n d_start d_win_long d_range_hi d_tclk d_rclk d_scan_en d_scan_in]
-+      [d_ring_en d_range d_busy d_scan_out] ptctrl
-.model ptctrl d_cosim simulation="ivlng" sim_args=["../../../../../../build/rtl/pt_ctrl.vvp"]
++      [d_ring_en d_range d_busy d_scan_out] ptprobe
+.model ptprobe d_cosim simulation="ivlng" sim_args=["../../../../../../build/rtl/pt_probe.vvp"]
 abrout [d_ring_en d_range d_busy d_scan_out] [en_d range_d busy scan_out] dacb
 .model dacb dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p
 

@@ -1,6 +1,6 @@
 `timescale 1ns/1ps
 // ------------------------------------------------------------------------------------------
-// pt_ctrl.sv   conversion control and scan-out frame
+// pt_ctrl.sv   conversion sequence of a chain of probes
 // ------------------------------------------------------------------------------------------
 module pt_ctrl (
   input  logic clk,       // 50 MHz nominal, timed for 100 MHz, from the host
@@ -8,21 +8,20 @@ module pt_ctrl (
   input  logic start,     // level: a conversion starts on a clk edge with start high and busy low
   input  logic win_long,  // window: 0 = 256 clk cycles, 1 = 4096
   input  logic range_hi,  // bias range for the temperature ring, latched at start
-  input  logic tclk,      // temperature ring clock
-  input  logic rclk,      // reference ring clock
-  output logic ring_en,   // enable of both rings
-  output logic range,     // latched range_hi, steady while busy
-  output logic busy,      // high from the accepted start until the frame is loaded
-  output logic scan_out,  // frame MSB
-  input  logic scan_en,   // shift the frame on each clk edge
-  input  logic scan_in    // enters behind the frame (chained path)
+  input  logic done,      // the chain's done: the last head's done_out (every head's flag ANDed)
+  output logic ring_en,   // enable of both rings of every probe
+  output logic range,     // latched range_hi, steady while busy: every pt_analog and pt_head
+  output logic win_len,   // latched win_long, for every head's frame
+  output logic busy,      // high from the accepted start until the frames are loaded
+  output logic clear_n,   // to every head: clears the ring domains and the done flags
+  output logic window,    // to every head: counting window
+  output logic load       // to every head: one clk cycle, the frames load
 );
   localparam int unsigned SETTLE_CYCLES  = 128;   // 1.28 us at 100 MHz: one lap of a 1 MHz ring
   localparam int unsigned WIN_SHORT      = 256;   // 2.56 us at 100 MHz, 5.12 us at 50 MHz
   localparam int unsigned WIN_LONG       = 4096;  // 40.96 us at 100 MHz, 81.92 us at 50 MHz
   localparam int unsigned RING_OFF_MIN   = 128;   // 1.28 us at 100 MHz: one lap of a 1 MHz ring
   localparam int unsigned TIMEOUT_CYCLES = 1024;  // 10.24 us at 100 MHz: 10 edges of a 1 MHz ring
-  localparam int unsigned FRAME_BITS     = 36;
 
   localparam logic [11:0] SETTLE_LAST  = 12'(SETTLE_CYCLES - 1);
   localparam logic [11:0] WSHORT_LAST  = 12'(WIN_SHORT - 1);
@@ -36,8 +35,8 @@ module pt_ctrl (
     S_ENABLE,  // clear released: raise ring_en
     S_SETTLE,  // rings running, window shut
     S_WINDOW,  // window open
-    S_DRAIN,   // window shut, waiting for both ring domains (or the time-out)
-    S_LOAD,    // frame loaded from the still counters
+    S_DRAIN,   // window shut, waiting for the chain's done (or the time-out)
+    S_LOAD,    // frames loaded from the still counters
     S_STOP     // ring_en and busy dropped
   } state_t;
 
@@ -45,73 +44,52 @@ module pt_ctrl (
   state_t      state;
   logic [11:0] tmr;         // settle, window and time-out timer
   logic [7:0]  off_cnt;     // clk cycles with ring_en low, saturating at RING_OFF_MIN
-  logic        ring_clr_n;  // asynchronous clear of the ring domains, a flop output
-                            // (the rings are stopped while cleared, so a synchronous clear would never act)
-  logic        win;         // counting window
-  logic        range_q, wl_q, timeout_q;
-  logic        seen_t, seen_r;            // ring domain has reported the window open
-  logic        ack_t, ack_r;              // ring-domain reports
-  logic        ack_t_s, ack_r_s;          // the same, synchronised to clk
-  logic [15:0] count_t, count_r;
-  logic        ovf_t, ovf_r;
-  logic        done_t, done_r;
-  logic [FRAME_BITS-1:0] frame;
+  logic        done_s;      // the chain's done through two flops: the AND chain runs across
+                            // the die and its heads' clocks are skewed
 
   // ---- Reset synchroniser ----
   pt_sync u_rst_sync (.clk(clk), .rst_n(rst_n), .d(1'b1), .q(rst_ni));
 
-  // ---- Ring domains ----
-  pt_ring_counter u_cnt_t (.rclk(tclk), .clr_n(ring_clr_n), .win(win),
-                           .count(count_t), .ovf(ovf_t), .ack(ack_t));
-  pt_ring_counter u_cnt_r (.rclk(rclk), .clr_n(ring_clr_n), .win(win),
-                           .count(count_r), .ovf(ovf_r), .ack(ack_r));
-
-  pt_sync u_ack_t_sync (.clk(clk), .rst_n(rst_ni), .d(ack_t), .q(ack_t_s));
-  pt_sync u_ack_r_sync (.clk(clk), .rst_n(rst_ni), .d(ack_r), .q(ack_r_s));
-
-  // A domain is done once it has reported the window open and then closed.
-  assign done_t = seen_t & ~ack_t_s;
-  assign done_r = seen_r & ~ack_r_s;
+  // ---- Chain's done ----
+  pt_sync u_done_sync (.clk(clk), .rst_n(rst_ni), .d(done), .q(done_s));
 
   // ---- ring_en low time ----
   always_ff @(posedge clk or negedge rst_ni) begin
-    if (!rst_ni)                 off_cnt <= '0;
-    else if (ring_en)            off_cnt <= '0;
+    if (!rst_ni)                  off_cnt <= '0;
+    else if (ring_en)             off_cnt <= '0;
     else if (off_cnt != OFF_DONE) off_cnt <= off_cnt + 8'd1;
   end
 
   // ---- Sequence ----
+  // clear_n is a flop output: the rings are stopped while it is low, so the ring domains take
+  // it as an asynchronous clear, and it is released only while ring_en holds them stopped.
   always_ff @(posedge clk or negedge rst_ni) begin
     if (!rst_ni) begin
-      state      <= S_IDLE;
-      tmr        <= '0;
-      ring_clr_n <= 1'b0;  // ring domains held cleared from reset to the first conversion
-      ring_en    <= 1'b0;
-      busy       <= 1'b0;
-      win        <= 1'b0;
-      range_q    <= 1'b0;
-      wl_q       <= 1'b0;
-      timeout_q  <= 1'b0;
-      seen_t     <= 1'b0;
-      seen_r     <= 1'b0;
+      state   <= S_IDLE;
+      tmr     <= '0;
+      clear_n <= 1'b0;  // ring domains held cleared from reset to the first conversion
+      ring_en <= 1'b0;
+      busy    <= 1'b0;
+      window  <= 1'b0;
+      load    <= 1'b0;
+      range   <= 1'b0;
+      win_len <= 1'b0;
     end else begin
+      load <= 1'b0;
       case (state)
         S_IDLE: begin
           if (start) begin
-            busy       <= 1'b1;
-            range_q    <= range_hi;
-            wl_q       <= win_long;
-            ring_clr_n <= 1'b0;
-            timeout_q  <= 1'b0;
-            seen_t     <= 1'b0;
-            seen_r     <= 1'b0;
-            state      <= S_CLEAR;
+            busy    <= 1'b1;
+            range   <= range_hi;
+            win_len <= win_long;
+            clear_n <= 1'b0;
+            state   <= S_CLEAR;
           end
         end
         S_CLEAR: begin
           if (off_cnt == OFF_DONE) begin
-            ring_clr_n <= 1'b1;
-            state      <= S_ENABLE;
+            clear_n <= 1'b1;
+            state   <= S_ENABLE;
           end
         end
         S_ENABLE: begin
@@ -121,38 +99,34 @@ module pt_ctrl (
         end
         S_SETTLE: begin
           if (tmr == SETTLE_LAST) begin
-            win   <= 1'b1;
-            tmr   <= '0;
-            state <= S_WINDOW;
+            window <= 1'b1;
+            tmr    <= '0;
+            state  <= S_WINDOW;
           end else begin
             tmr <= tmr + 12'd1;
           end
         end
         S_WINDOW: begin
-          seen_t <= seen_t | ack_t_s;
-          seen_r <= seen_r | ack_r_s;
-          if (tmr == (wl_q ? WLONG_LAST : WSHORT_LAST)) begin
-            win   <= 1'b0;
-            tmr   <= '0;
-            state <= S_DRAIN;
+          if (tmr == (win_len ? WLONG_LAST : WSHORT_LAST)) begin
+            window <= 1'b0;
+            tmr    <= '0;
+            state  <= S_DRAIN;
           end else begin
             tmr <= tmr + 12'd1;
           end
         end
         S_DRAIN: begin
-          seen_t <= seen_t | ack_t_s;
-          seen_r <= seen_r | ack_r_s;
-          if (done_t && done_r) begin
+          // Every head's done is low here: cleared at start, it rises only once its reports
+          // have fallen after the window, which takes several clk cycles after window falls.
+          if (done_s || tmr == TIMEOUT_LAST) begin
+            load  <= 1'b1;  // a head whose flag is still low marks its own frame timed out
             state <= S_LOAD;
-          end else if (tmr == TIMEOUT_LAST) begin
-            timeout_q <= 1'b1;
-            state     <= S_LOAD;
           end else begin
             tmr <= tmr + 12'd1;
           end
         end
         S_LOAD: begin
-          state <= S_STOP;  // the frame register loads on this edge (below)
+          state <= S_STOP;  // every head's frame loads on this edge
         end
         S_STOP: begin
           ring_en <= 1'b0;
@@ -163,17 +137,4 @@ module pt_ctrl (
       endcase
     end
   end
-
-  // ---- Frame ----
-  always_ff @(posedge clk or negedge rst_ni) begin
-    if (!rst_ni)
-      frame <= '0;
-    else if (state == S_LOAD)
-      frame <= {count_t, count_r, range_q, wl_q, ovf_t | ovf_r, timeout_q};
-    else if (scan_en)
-      frame <= {frame[FRAME_BITS-2:0], scan_in};
-  end
-
-  assign scan_out = frame[FRAME_BITS-1];
-  assign range    = range_q;
 endmodule
