@@ -25,6 +25,11 @@ build/rtl/pt_probe.vvp: $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -s pt_probe -o $@ $(RTL)
 
+# The chain bench's logic, pt_ctrl with two pt_head, compiled for d_cosim.
+build/rtl/chain_logic.vvp: $(RTL) bench/chain_logic.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s chain_logic -o $@ $(RTL) bench/chain_logic.sv
+
 # xschem needs a ~/.xschem folder or it may exit 1 with no netlist (CI's HOME is empty).
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
@@ -80,7 +85,8 @@ pending:
 	@echo "== signoff/pending: open items (each stays until it is built and met) =="
 	@cat signoff/pending
 
-# pt_ctrl through the kit's stock OpenROAD flow at the slow and fast corners, in build/flow.
+# pt_ctrl and pt_head, side by side, through the kit's stock OpenROAD flow at the slow and fast
+# corners, in build/flow.
 flow:
 	flow/run.tcl
 
@@ -170,3 +176,12 @@ CROSSINGS := bench/crossings.toml
 crossings: netlist layout
 	signoff sim $(CROSSINGS) rings -j 2 --out build/signoff/crossings/rings
 	signoff sim $(CROSSINGS) startup supply -j 2 --out build/signoff/crossings/startup_supply
+
+# ---- Two probes in one chain: one conversion and the 72-bit read at typical, and its record ----
+# doc/chain.md and doc/chain_scan.png are written from the run, with the run's wall time.
+CHAIN_RUN := signoff sim $(CONFIG) chain --corner typical --out build/signoff/chain
+
+.PHONY: chain
+chain: netlist layout build/rtl/chain_logic.vvp
+	@start=$$(date +%s); $(CHAIN_RUN) || exit 1; stop=$$(date +%s); \
+	$(PYTHON) -m pertherm.chain record build/signoff/chain --run "$(CHAIN_RUN)" --seconds $$((stop - start))

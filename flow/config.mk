@@ -1,17 +1,13 @@
 # ------------------------------------------------------------------------------------------
-# config.mk   pt_ctrl through the stock flow on ihp-sg13g2
+# config.mk   stock flow settings shared by pt_ctrl and pt_head
 # ------------------------------------------------------------------------------------------
-# PROJECT_ROOT (the project) and PROJECT_FLOW (this folder) are set by flow/run.tcl.
+# Included by pt_ctrl.mk and pt_head.mk. PROJECT_ROOT (the project) and PROJECT_FLOW (this
+# folder) are set by flow/run.tcl.
 
 # ---- Design ----
-export DESIGN_NAME        = pt_ctrl
 export PLATFORM           = ihp-sg13g2
-export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/pt_ctrl.sv $(PROJECT_ROOT)/rtl/pt_ring_counter.sv $(PROJECT_ROOT)/rtl/pt_sync.sv
-export SDC_FILE           = $(PROJECT_FLOW)/pt_ctrl.sdc
+export SDC_FILE           = $(PROJECT_FLOW)/$(DESIGN_NAME).sdc
 export SYNTH_HDL_FRONTEND = slang
-
-# ABC aims at the ring domain, the tightest clock (the platform would take clk's 10 ns).
-export ABC_CLOCK_PERIOD_IN_PS = 2500
 
 # ---- Corners ----
 export CORNERS        = slow fast
@@ -19,10 +15,6 @@ export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # ---- Floorplan ----
-# The power ring needs a core of 100 um or more, 20 um inside the die. The core's corners
-# lie on the site grid (0.48 um by 3.78 um); 533 cells fill about half of it.
-export DIE_AREA      = 0 0 180 180
-export CORE_AREA     = 20.16 22.68 159.84 158.76
 export PLACE_DENSITY = 0.60
 
 # ---- Clock tree ----
