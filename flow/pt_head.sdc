@@ -23,7 +23,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late  1.05
 
 # ---- Ports ----
-set ctrl_inputs [get_ports {clear_n window load range win_len}]
+set ctrl_inputs [get_ports {clear_n window range win_len}]
 set host_inputs [get_ports {scan_en scan_in}]
 set port_delay  [expr {0.2 * $clk_period}]
 
@@ -33,6 +33,10 @@ set_load 0.01 [all_outputs]
 set_input_delay  $port_delay -clock clk $ctrl_inputs
 set_input_delay  $port_delay -clock clk $host_inputs
 set_output_delay $port_delay -clock clk [get_ports {scan_out scan_next}]
+
+# load leaves pt_ctrl from a falling-edge flop, so that heads whose clk is skewed either way
+# take it on the same rising edge.
+set_input_delay $port_delay -clock clk -clock_fall [get_ports load]
 
 # scan_in of every head but the first comes from the previous head's lock-up latch, which
 # opens on clk low, so it also changes just after the falling edge.

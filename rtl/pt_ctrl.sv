@@ -15,7 +15,7 @@ module pt_ctrl (
   output logic busy,      // high from the accepted start until the frames are loaded
   output logic clear_n,   // to every head: clears the ring domains and the done flags
   output logic window,    // to every head: counting window
-  output logic load       // to every head: one clk cycle, the frames load
+  output logic load       // to every head: one clk cycle, the frames load (a falling-edge flop)
 );
   localparam int unsigned SETTLE_CYCLES  = 128;   // 1.28 us at 100 MHz: one lap of a 1 MHz ring
   localparam int unsigned WIN_SHORT      = 256;   // 2.56 us at 100 MHz, 5.12 us at 50 MHz
@@ -46,6 +46,7 @@ module pt_ctrl (
   logic [7:0]  off_cnt;     // clk cycles with ring_en low, saturating at RING_OFF_MIN
   logic        done_s;      // the chain's done through two flops: the AND chain runs across
                             // the die and its heads' clocks are skewed
+  logic        load_q;      // load as the sequence sets it, on the rising edge
 
   // ---- Reset synchroniser ----
   pt_sync u_rst_sync (.clk(clk), .rst_n(rst_n), .d(1'b1), .q(rst_ni));
@@ -71,11 +72,11 @@ module pt_ctrl (
       ring_en <= 1'b0;
       busy    <= 1'b0;
       window  <= 1'b0;
-      load    <= 1'b0;
+      load_q  <= 1'b0;
       range   <= 1'b0;
       win_len <= 1'b0;
     end else begin
-      load <= 1'b0;
+      load_q <= 1'b0;
       case (state)
         S_IDLE: begin
           if (start) begin
@@ -119,8 +120,8 @@ module pt_ctrl (
           // Every head's done is low here: cleared at start, it rises only once its reports
           // have fallen after the window, which takes several clk cycles after window falls.
           if (done_s || tmr == TIMEOUT_LAST) begin
-            load  <= 1'b1;  // a head whose flag is still low marks its own frame timed out
-            state <= S_LOAD;
+            load_q <= 1'b1;  // a head whose flag is still low marks its own frame timed out
+            state  <= S_LOAD;
           end else begin
             tmr <= tmr + 12'd1;
           end
@@ -136,5 +137,15 @@ module pt_ctrl (
         default: state <= S_IDLE;
       endcase
     end
+  end
+
+  // ---- Load, half a cycle late ----
+  // Every head loads its frame on its own rising edge. A rising-edge load would race those
+  // edges wherever a head's clk lags by about pt_ctrl's clock-to-output delay, and some of a
+  // frame's flops could load while others shift; from the falling edge it is steady for half
+  // a period either side of the heads' edges.
+  always_ff @(negedge clk or negedge rst_ni) begin
+    if (!rst_ni) load <= 1'b0;
+    else         load <= load_q;
   end
 endmodule

@@ -21,17 +21,19 @@ endmodule
 """
 
 
-def stand_in(folder, bench_body):
-    """A bench folder whose tb_pt_ctrl runs bench_body and whose reset test passes."""
+def stand_in(folder, bench_body, reset_text=RESET_OK):
+    """A bench folder whose tb_pt_ctrl runs bench_body for each chain length (N_HEADS) and whose
+    reset test is reset_text."""
     folder.mkdir()
     (folder / "tb_pt_ctrl.sv").write_text(
-        "module tb_pt_ctrl;\n  initial begin\n" + bench_body + "    $finish;\n  end\nendmodule\n")
-    (folder / "tb_pt_ctrl_reset.sv").write_text(RESET_OK)
+        "module tb_pt_ctrl #(parameter N_HEADS = 1);\n  initial begin\n" + bench_body
+        + "    $finish;\n  end\nendmodule\n")
+    (folder / "tb_pt_ctrl_reset.sv").write_text(reset_text)
     return folder
 
 
-def run_main(tmp_path, monkeypatch, bench_body):
-    monkeypatch.setattr(run_logic, "BENCH", stand_in(tmp_path / "bench", bench_body))
+def run_main(tmp_path, monkeypatch, bench_body, reset_text=RESET_OK):
+    monkeypatch.setattr(run_logic, "BENCH", stand_in(tmp_path / "bench", bench_body, reset_text))
     params = tmp_path / "typ.par"
     params.write_text("")
     return run_logic.main(["--work", str(tmp_path / "work"), "--params", str(params)])
@@ -58,7 +60,32 @@ def test_summary_missing_unparsed_or_twice(out):
 def test_figures_printed(tmp_path, monkeypatch, capsys):
     body = '    $display("logic: failures = 3 checks = 40");\n'
     assert run_main(tmp_path, monkeypatch, body) == 0
-    assert capsys.readouterr().out == "failures = 3\nreset_unknown_outputs = 0\n"
+    assert capsys.readouterr().out == "failures = 6\nreset_unknown_outputs = 0\n"
+
+
+def test_failures_summed_over_chains(tmp_path, monkeypatch, capsys):
+    body = '    $display("logic: failures = %0d checks = 40", N_HEADS);\n'
+    assert run_main(tmp_path, monkeypatch, body) == 0
+    assert capsys.readouterr().out == "failures = 5\nreset_unknown_outputs = 0\n"
+
+
+def test_one_chain_without_summary_fails(tmp_path, monkeypatch, capsys):
+    body = '    if (N_HEADS == 1) $display("logic: failures = 0 checks = 40");\n'
+    assert run_main(tmp_path, monkeypatch, body) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_one_chain_without_checks_fails(tmp_path, monkeypatch, capsys):
+    body = '    $display("logic: failures = 0 checks = %0d", N_HEADS == 4 ? 0 : 40);\n'
+    assert run_main(tmp_path, monkeypatch, body) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_reset_test_without_summary_fails(tmp_path, monkeypatch, capsys):
+    body = '    $display("logic: failures = 0 checks = 40");\n'
+    reset = "module tb_pt_ctrl_reset;\n  initial $finish;\nendmodule\n"
+    assert run_main(tmp_path, monkeypatch, body, reset) == 1
+    assert capsys.readouterr().out == ""
 
 
 def test_missing_summary_fails(tmp_path, monkeypatch, capsys):

@@ -17,6 +17,8 @@ ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "bench" / "logic"
 PARAMS = "model/params/typical.par"
 
+CHAINS = (1, 4)   # heads: pt_probe, then pt_ctrl with four pt_head
+
 BENCH_SUMMARY = r"logic: failures = (\d+) checks = (\d+)"
 RESET_SUMMARY = r"logic: reset_unknown_outputs = (\d+)"
 
@@ -33,24 +35,38 @@ def tool(name: str) -> str:
     return path
 
 
-def run_bench(work: Path, top: str, sources: list[Path], plusargs: list[str]) -> str:
-    """Compile and run one bench; its whole output is kept in WORK/TOP.log."""
-    vvp_file = work / f"{top}.vvp"
+def compile_bench(work: Path, top: str, name: str, sources: list[Path],
+                  parameters: dict[str, int]) -> Path:
+    """Compile one bench into WORK/NAME.vvp; the compiler's output is kept in NAME.compile.log."""
+    vvp_file = work / f"{name}.vvp"
+    overrides = [f"-P{top}.{key}={value}" for key, value in parameters.items()]
     comp = subprocess.run(
-        [tool("iverilog"), "-g2012", "-Wall", "-o", str(vvp_file), "-s", top,
+        [tool("iverilog"), "-g2012", "-Wall", *overrides, "-o", str(vvp_file), "-s", top,
          *map(str, sources)],
         capture_output=True, text=True, cwd=work)
-    (work / f"{top}.compile.log").write_text(comp.stdout + comp.stderr)
+    (work / f"{name}.compile.log").write_text(comp.stdout + comp.stderr)
     if comp.returncode != 0:
-        raise LogicError(f"iverilog failed on {top}:\n{comp.stdout}{comp.stderr}")
+        raise LogicError(f"iverilog failed on {name}:\n{comp.stdout}{comp.stderr}")
+    return vvp_file
 
-    run = subprocess.run([tool("vvp"), "-n", str(vvp_file), *plusargs],
-                         capture_output=True, text=True, cwd=work)
-    out = run.stdout + run.stderr
-    (work / f"{top}.log").write_text(out)
-    if run.returncode != 0:
-        raise LogicError(f"vvp exited {run.returncode} on {top}:\n{out[-4000:]}")
-    return out
+
+def run_benches(work: Path, runs: dict[str, tuple[Path, list[str]]]) -> dict[str, str]:
+    """Run compiled benches side by side; each one's whole output is kept in WORK/NAME.log."""
+    vvp = tool("vvp")
+    procs = {}
+    for name, (vvp_file, plusargs) in runs.items():
+        with open(work / f"{name}.log", "w") as log:
+            procs[name] = subprocess.Popen([vvp, "-n", str(vvp_file), *plusargs], stdout=log,
+                                           stderr=subprocess.STDOUT, cwd=work)
+    outs, errors = {}, []
+    for name, proc in procs.items():
+        proc.wait()
+        outs[name] = (work / f"{name}.log").read_text()
+        if proc.returncode != 0:
+            errors.append(f"vvp exited {proc.returncode} on {name}:\n{outs[name][-4000:]}")
+    if errors:
+        raise LogicError("\n".join(errors))
+    return outs
 
 
 def summary(out: str, pattern: str) -> re.Match:
@@ -63,8 +79,8 @@ def summary(out: str, pattern: str) -> re.Match:
 
 
 # ---- Both benches ----
-def run(work: Path, params: Path) -> tuple[int, int, int, list[str]]:
-    """Failures, checks and unknown outputs after reset, with the bench's FAIL lines."""
+def run(work: Path, params: Path) -> tuple[int, dict[int, int], int, list[str]]:
+    """Failures, checks by chain length and unknown outputs after reset, with the FAIL lines."""
     if not params.is_file():
         raise LogicError(f"no parameter file {params} for the ring model")
     rtl = sorted((ROOT / "rtl").glob("*.sv"))
@@ -72,18 +88,33 @@ def run(work: Path, params: Path) -> tuple[int, int, int, list[str]]:
     if not rtl or not model:
         raise LogicError("no SystemVerilog under rtl/ or model/")
 
-    out = run_bench(work, "tb_pt_ctrl", [*rtl, *model, BENCH / "tb_pt_ctrl.sv"],
-                    [f"+pt_params={params}"])
-    m = summary(out, BENCH_SUMMARY)
-    failures, checks = int(m.group(1)), int(m.group(2))
-    fails = [line for line in out.splitlines() if line.startswith("FAIL")]
-    if failures == 0 and fails:
-        raise LogicError("FAIL lines with a zero failure count:\n" + "\n".join(fails))
-    if checks == 0:
-        raise LogicError("the bench made no check")
+    runs = {}
+    for heads in CHAINS:
+        name = f"tb_pt_ctrl_{heads}"
+        vvp_file = compile_bench(work, "tb_pt_ctrl", name,
+                                 [*rtl, *model, BENCH / "tb_pt_ctrl.sv"], {"N_HEADS": heads})
+        runs[name] = (vvp_file, [f"+pt_params={params}"])
+    vvp_file = compile_bench(work, "tb_pt_ctrl_reset", "tb_pt_ctrl_reset",
+                             [*rtl, BENCH / "tb_pt_ctrl_reset.sv"], {})
+    runs["tb_pt_ctrl_reset"] = (vvp_file, [])
+    outs = run_benches(work, runs)
 
-    out = run_bench(work, "tb_pt_ctrl_reset", [*rtl, BENCH / "tb_pt_ctrl_reset.sv"], [])
-    unknown = int(summary(out, RESET_SUMMARY).group(1))
+    failures, checks, fails = 0, {}, []
+    for heads in CHAINS:
+        name = f"tb_pt_ctrl_{heads}"
+        out = outs[name]
+        m = summary(out, BENCH_SUMMARY)
+        chain_fails = [line for line in out.splitlines() if line.startswith("FAIL")]
+        if int(m.group(1)) == 0 and chain_fails:
+            raise LogicError(f"FAIL lines with a zero failure count in {name}:\n"
+                             + "\n".join(chain_fails))
+        if int(m.group(2)) == 0:
+            raise LogicError(f"the bench made no check on the chain of {heads}")
+        failures += int(m.group(1))
+        checks[heads] = int(m.group(2))
+        fails += [f"chain of {heads}: {line}" for line in chain_fails]
+
+    unknown = int(summary(outs["tb_pt_ctrl_reset"], RESET_SUMMARY).group(1))
     return failures, checks, unknown, fails
 
 
@@ -110,7 +141,8 @@ def main(argv: list[str] | None = None) -> int:
     # Only the figures go to stdout: a FAIL line may hold "name = value" of its own.
     for line in fails:
         print(line, file=sys.stderr)
-    print(f"logic bench: {checks} checks, ring model parameters {params}, logs in {work}",
+    counted = ", ".join(f"chain of {heads}: {n} checks" for heads, n in checks.items())
+    print(f"logic bench: {counted}, ring model parameters {params}, logs in {work}",
           file=sys.stderr)
     print(f"failures = {failures}")
     print(f"reset_unknown_outputs = {unknown}")

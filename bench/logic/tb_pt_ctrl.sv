@@ -1,9 +1,10 @@
 `timescale 1ns/1ps
 // ------------------------------------------------------------------------------------------
-// tb_pt_ctrl.sv   conversion control around the ring model
+// tb_pt_ctrl.sv   a chain of probes around the ring model
 // ------------------------------------------------------------------------------------------
 module tb_pt_ctrl #(
-  parameter PARAMS = "model/params/typical.par"
+  parameter PARAMS  = "model/params/typical.par",
+  parameter N_HEADS = 1     // 1: pt_probe; more: pt_ctrl with its heads, wired as a chain
 );
   // ---- Constants ----
   localparam int  RING_OFF_MIN = 128;     // review case S2: ring_en low before each rise
@@ -11,7 +12,9 @@ module tb_pt_ctrl #(
   localparam int  WIN_SHORT    = 256;
   localparam int  WIN_LONG     = 4096;
   localparam int  TIMEOUT      = 1024;
-  localparam int  SCAN_EXTRA   = 8;       // scan_in bits checked behind the frame
+  localparam int  FRAME_BITS   = 36;
+  localparam int  CHAIN_BITS   = FRAME_BITS * N_HEADS;
+  localparam int  SCAN_EXTRA   = 8;       // scan_in bits checked behind the frames
   localparam real VDD_MIN      = 1.14;
   localparam real VDD_NOM      = 1.2;
   localparam real VDD_MAX      = 1.26;
@@ -19,31 +22,135 @@ module tb_pt_ctrl #(
   localparam real TEMP_NOM     = 27.0;
   localparam real TEMP_MAX     = 125.0;
   localparam int  WRAP_STEPS   = 8;       // conversions around each wrap, 0.2 counts apart
+  localparam int  DEAD_T_HEAD  = N_HEADS / 2;
+  localparam int  DEAD_R_HEAD  = (N_HEADS - 1) / 2;
 
-  // ---- DUT and ring model ----
+  // ---- Host ----
   logic clk = 1'b0, rst_n = 1'b0, start = 1'b0, win_long = 1'b0, range_hi = 1'b0;
   logic scan_en = 1'b0, scan_in = 1'b0;
-  real  vdd = VDD_NOM, temp_c = TEMP_NOM;
-  wire  ring_en, range, busy, scan_out;
-  wire  tclk_model, rclk_model, tclk, rclk;
 
-  pt_analog_model #(.PARAMS(PARAMS)) model (
-    .vdd(vdd), .temp_c(temp_c), .range(range), .en(ring_en),
-    .tclk(tclk_model), .rclk(rclk_model));
+  // ---- Chain ----
+  wire  ring_en, range, busy, scan_out;
+  wire  win_len, clear_n, window, load;
+  wire  [N_HEADS-1:0]    clk_h, tclk, rclk, done_out, scan_next;
+  wire  [CHAIN_BITS-1:0] frames;          // head k's frame in bits 36 k + 35 down to 36 k
+  wire  [N_HEADS-1:0]    win_q_t, win_q_r, meta_t, meta_r, ack_t, ack_r;
+  wire  [N_HEADS-1:0]    cy0_t, cy1_t, cy0_r, cy1_r;
+  wire  [31:0]           dut_ring_off_min, dut_settle;
+
+  // ---- Heads' operating points and clocks ----
+  real    vdd_h     [0:N_HEADS-1];
+  real    temp_h    [0:N_HEADS-1];
+  real    f_t_now   [0:N_HEADS-1];
+  real    f_r_now   [0:N_HEADS-1];
+  integer skew_ps   [0:N_HEADS-1];        // each head's clk, a delayed copy of the host's
+  logic   [N_HEADS-1:0] dead_t = '0, dead_r = '0;
+
+  initial begin
+    for (int k = 0; k < N_HEADS; k++) begin
+      vdd_h[k]   = VDD_NOM;
+      temp_h[k]  = TEMP_NOM;
+      skew_ps[k] = 0;
+    end
+  end
 
   // The temperature ring's 1 MHz floor and the ring domain's 400 MHz lie outside what the
-  // model gives over the operating range, so those cases switch tclk to a behavioural source.
+  // model gives over the operating range, so those cases switch head 0's tclk to a
+  // behavioural source.
   logic tclk_beh = 1'b0;
   bit   beh_on   = 1'b0;
   real  f_beh    = 1.0e6;
 
-  assign tclk = beh_on ? tclk_beh : tclk_model;
-  assign rclk = rclk_model;
+  for (genvar k = 0; k < N_HEADS; k++) begin : head
+    wire  tclk_model, rclk_model;
+    logic clk_late = 1'b0;
 
-  pt_ctrl dut (.clk(clk), .rst_n(rst_n), .start(start), .win_long(win_long),
-               .range_hi(range_hi), .tclk(tclk), .rclk(rclk), .ring_en(ring_en),
-               .range(range), .busy(busy), .scan_out(scan_out), .scan_en(scan_en),
-               .scan_in(scan_in));
+    pt_analog_model #(.PARAMS(PARAMS)) model (
+      .vdd(vdd_h[k]), .temp_c(temp_h[k]), .range(range), .en(ring_en),
+      .tclk(tclk_model), .rclk(rclk_model));
+
+    always @(model.f_t_hz, model.f_r_hz) begin
+      f_t_now[k] = model.f_t_hz;
+      f_r_now[k] = model.f_r_hz;
+    end
+
+    if (k == 0) begin : beh
+      assign tclk[k] = dead_t[k] ? 1'b0 : beh_on ? tclk_beh : tclk_model;
+    end else begin : beh
+      assign tclk[k] = dead_t[k] ? 1'b0 : tclk_model;
+    end
+    assign rclk[k] = dead_r[k] ? 1'b0 : rclk_model;
+
+    always @(clk) clk_late <= #(skew_ps[k] / 1000.0) clk;
+    assign clk_h[k] = (skew_ps[k] == 0) ? clk : clk_late;
+  end
+
+  // ---- DUT ----
+  if (N_HEADS == 1) begin : chain
+    pt_probe dut (.clk(clk_h[0]), .rst_n(rst_n), .start(start), .win_long(win_long),
+                  .range_hi(range_hi), .tclk(tclk[0]), .rclk(rclk[0]), .ring_en(ring_en),
+                  .range(range), .busy(busy), .scan_out(scan_out), .scan_en(scan_en),
+                  .scan_in(scan_in));
+
+    assign win_len          = dut.win_len;
+    assign clear_n          = dut.clear_n;
+    assign window           = dut.window;
+    assign load             = dut.load;
+    assign done_out         = dut.done;
+    assign scan_next        = dut.scan_next;
+    assign dut_ring_off_min = dut.u_ctrl.RING_OFF_MIN;
+    assign dut_settle       = dut.u_ctrl.SETTLE_CYCLES;
+
+    assign frames  = dut.u_head.frame;
+    assign win_q_t = dut.u_head.u_cnt_t.win_q;
+    assign win_q_r = dut.u_head.u_cnt_r.win_q;
+    assign meta_t  = dut.u_head.u_cnt_t.u_win_sync.meta;
+    assign meta_r  = dut.u_head.u_cnt_r.u_win_sync.meta;
+    assign ack_t   = dut.u_head.u_cnt_t.ack;
+    assign ack_r   = dut.u_head.u_cnt_r.ack;
+    assign cy0_t   = dut.u_head.u_cnt_t.cy0;
+    assign cy0_r   = dut.u_head.u_cnt_r.cy0;
+    assign cy1_t   = dut.u_head.u_cnt_t.cy1;
+    assign cy1_r   = dut.u_head.u_cnt_r.cy1;
+  end else begin : chain
+    wire [N_HEADS:0]   done_link, scan_link;
+    wire [N_HEADS-1:0] head_scan_out;
+
+    // pt_ctrl on the host's clk; head 0 takes scan_in and its done_in is tied high
+    assign done_link[0] = 1'b1;
+    assign scan_link[0] = scan_in;
+
+    pt_ctrl u_ctrl (.clk(clk), .rst_n(rst_n), .start(start), .win_long(win_long),
+                    .range_hi(range_hi), .done(done_link[N_HEADS]), .ring_en(ring_en),
+                    .range(range), .win_len(win_len), .busy(busy), .clear_n(clear_n),
+                    .window(window), .load(load));
+
+    for (genvar k = 0; k < N_HEADS; k++) begin : node
+      pt_head u_head (.clk(clk_h[k]), .rst_n(rst_n), .tclk(tclk[k]), .rclk(rclk[k]),
+                      .clear_n(clear_n), .window(window), .load(load), .range(range),
+                      .win_len(win_len), .done_in(done_link[k]), .done_out(done_link[k+1]),
+                      .scan_en(scan_en), .scan_in(scan_link[k]),
+                      .scan_out(head_scan_out[k]), .scan_next(scan_link[k+1]));
+
+      assign done_out[k]  = done_link[k+1];
+      assign scan_next[k] = scan_link[k+1];
+      assign win_q_t[k]   = u_head.u_cnt_t.win_q;
+      assign win_q_r[k]   = u_head.u_cnt_r.win_q;
+      assign meta_t[k]    = u_head.u_cnt_t.u_win_sync.meta;
+      assign meta_r[k]    = u_head.u_cnt_r.u_win_sync.meta;
+      assign ack_t[k]     = u_head.u_cnt_t.ack;
+      assign ack_r[k]     = u_head.u_cnt_r.ack;
+      assign cy0_t[k]     = u_head.u_cnt_t.cy0;
+      assign cy0_r[k]     = u_head.u_cnt_r.cy0;
+      assign cy1_t[k]     = u_head.u_cnt_t.cy1;
+      assign cy1_r[k]     = u_head.u_cnt_r.cy1;
+      assign frames[FRAME_BITS*k +: FRAME_BITS] = u_head.frame;
+    end
+
+    assign scan_out         = head_scan_out[N_HEADS-1];
+    assign dut_ring_off_min = u_ctrl.RING_OFF_MIN;
+    assign dut_settle       = u_ctrl.SETTLE_CYCLES;
+  end
 
   // ---- Bookkeeping ----
   integer failures = 0, checks = 0;
@@ -84,6 +191,32 @@ module tb_pt_ctrl #(
     wait (ring_en !== 1'b1);
   end
 
+  // ---- Host's sampling point ----
+  // The host's flop takes the value held up to its clk edge: a change in the edge's own time
+  // step is taken as coming after it, because no output follows its own clock edge at once.
+  real  out_time = -1.0, latch_time = -1.0;
+  logic out_held, out_now, latch_held, latch_now;
+
+  always @(scan_out) begin
+    if ($realtime != out_time) out_held = out_now;
+    out_now  = scan_out;
+    out_time = $realtime;
+  end
+
+  always @(scan_next[N_HEADS-1]) begin
+    if ($realtime != latch_time) latch_held = latch_now;
+    latch_now  = scan_next[N_HEADS-1];
+    latch_time = $realtime;
+  end
+
+  function automatic logic sample_out();
+    return ($realtime == out_time) ? out_held : out_now;
+  endfunction
+
+  function automatic logic sample_latch();
+    return ($realtime == latch_time) ? latch_held : latch_now;
+  endfunction
+
   // ---- Monitor: ring_en low time before every rise (clk cycles) ----
   integer off_cycles = 0, on_cycles = 0, rises = 0, min_off = 1 << 30;
 
@@ -106,50 +239,145 @@ module tb_pt_ctrl #(
   // ---- Monitor: conversion records ----
   // Count modes: 0 = f * window within one edge, 1 = exactly 0, 2 = not judged. A ring whose
   // model frequency is zero or less is dead: count 0 and the time-out.
-  integer exp_t_mode = 0, exp_r_mode = 0;
-  bit     exp_timeout = 1'b0;
+  integer exp_t_mode  [0:N_HEADS-1];
+  integer exp_r_mode  [0:N_HEADS-1];
+  bit     exp_timeout [0:N_HEADS-1];
+
+  initial begin
+    for (int k = 0; k < N_HEADS; k++) begin
+      exp_t_mode[k]  = 0;
+      exp_r_mode[k]  = 0;
+      exp_timeout[k] = 1'b0;
+    end
+  end
+
+  task automatic expect_clean();
+    for (int k = 0; k < N_HEADS; k++) begin
+      exp_t_mode[k]  = 0;
+      exp_r_mode[k]  = 0;
+      exp_timeout[k] = 1'b0;
+    end
+  endtask
+
   bit     aborted = 1'b0;
   bit     cur_valid = 1'b0;
-  bit     cur_range, cur_wl, cur_to;
-  integer cur_t_mode, cur_r_mode, cur_len;
-  real    cur_f_t, cur_f_r, cur_e_t, cur_e_r, cur_vdd, cur_temp;
-  integer conversions = 0, frames_checked = 0, resets_mid_window = 0;
+  bit     cur_range, cur_wl;
+  integer cur_len;
+  bit     cur_to     [0:N_HEADS-1];
+  integer cur_t_mode [0:N_HEADS-1];
+  integer cur_r_mode [0:N_HEADS-1];
+  real    cur_f_t    [0:N_HEADS-1];
+  real    cur_f_r    [0:N_HEADS-1];
+  real    cur_e_t    [0:N_HEADS-1];
+  real    cur_e_r    [0:N_HEADS-1];
+  real    cur_vdd    [0:N_HEADS-1];
+  real    cur_temp   [0:N_HEADS-1];
+  integer conversions = 0, frames_checked = 0, resets_mid_window = 0, reads_by_case = 0;
   bit     range_moved = 1'b0, point_moved = 1'b0;
 
   // busy rises on a clk edge that latches range and the window; read them 1 ns later, clear
-  // of that edge's updates and of the model's response to the new range
+  // of that edge's updates and of the models' response to the new range
   always @(posedge busy) begin
     #1;
-    cur_valid   = 1'b1;
-    cur_range   = range;
-    cur_wl      = win_long;
-    cur_len     = win_long ? WIN_LONG : WIN_SHORT;
-    cur_f_t     = beh_on ? f_beh : model.rings.f_t_hz;
-    cur_f_r     = model.rings.f_r_hz;
-    cur_vdd     = vdd;
-    cur_temp    = temp_c;
-    cur_e_t     = cur_f_t * cur_len * clk_ns * 1e-9;
-    cur_e_r     = cur_f_r * cur_len * clk_ns * 1e-9;
-    cur_t_mode  = (cur_f_t > 0.0) ? exp_t_mode : 1;
-    cur_r_mode  = (cur_f_r > 0.0) ? exp_r_mode : 1;
-    cur_to      = exp_timeout || cur_f_t <= 0.0 || cur_f_r <= 0.0;
+    cur_valid = 1'b1;
+    cur_range = range;
+    cur_wl    = win_long;
+    cur_len   = win_long ? WIN_LONG : WIN_SHORT;
+    for (int k = 0; k < N_HEADS; k++) begin
+      cur_f_t[k]    = (beh_on && k == 0) ? f_beh : f_t_now[k];
+      cur_f_r[k]    = f_r_now[k];
+      cur_vdd[k]    = vdd_h[k];
+      cur_temp[k]   = temp_h[k];
+      cur_e_t[k]    = cur_f_t[k] * cur_len * clk_ns * 1e-9;
+      cur_e_r[k]    = cur_f_r[k] * cur_len * clk_ns * 1e-9;
+      cur_t_mode[k] = (cur_f_t[k] > 0.0) ? exp_t_mode[k] : 1;
+      cur_r_mode[k] = (cur_f_r[k] > 0.0) ? exp_r_mode[k] : 1;
+      cur_to[k]     = exp_timeout[k] || cur_f_t[k] <= 0.0 || cur_f_r[k] <= 0.0;
+    end
     aborted     = 1'b0;
     range_moved = 1'b0;
     point_moved = 1'b0;
     conversions = conversions + 1;
   end
 
-  // range, supply and temperature steady while busy; ring_en only while busy
+  // range, supplies and temperatures steady while busy; ring_en only while busy
   always @(negedge clk) begin
     if (busy === 1'b1 && range !== cur_range) range_moved = 1'b1;
-    if (busy === 1'b1 && (vdd != cur_vdd || temp_c != cur_temp)) point_moved = 1'b1;
+    if (busy === 1'b1)
+      for (int k = 0; k < N_HEADS; k++)
+        if (vdd_h[k] != cur_vdd[k] || temp_h[k] != cur_temp[k]) point_moved = 1'b1;
     if (ring_en === 1'b1 && busy !== 1'b1) check(1'b0, "ring_en high while busy is low");
   end
 
   always @(negedge rst_n) aborted = 1'b1;
 
-  // ---- Frame scan and check, started when busy falls ----
-  bit scanning = 1'b0;
+  // ---- Chain read ----
+  // scan_out is sampled at each falling clk edge, half a cycle after each shifting edge
+  // (before the first one, it shows the last head's frame MSB); scan_in is set for the next
+  // edge. Every bit read must be the bit loaded, and the pattern driven on scan_in must follow
+  // the chain's frames. Each bit is sampled at the host's falling edge and again at the last
+  // head's, and the last head's lock-up latch is sampled at the same points: a chain whose
+  // scan_out came through it would have read those bits.
+  localparam int STREAM_BITS = CHAIN_BITS + SCAN_EXTRA;
+
+  bit     scanning = 1'b0;
+  integer latch_misreads [0:1] = '{0, 0};   // at the host's falling edge, at the last head's
+
+  task automatic read_chain(output bit [CHAIN_BITS-1:0] got);
+    bit [STREAM_BITS-1:0] expected, out_at [0:1], latch_at [0:1];
+    bit [CHAIN_BITS-1:0]  loaded;
+    bit [SCAN_EXTRA-1:0]  pat;
+    integer bad [0:1];
+    scanning = 1'b1;
+    pat = SCAN_EXTRA'($random(seed));
+    @(negedge clk);
+    loaded  = frames;
+    scan_en = 1'b1;
+    for (int i = 0; i < STREAM_BITS; i++) begin
+      out_at[0][STREAM_BITS - 1 - i]   = sample_out();
+      latch_at[0][STREAM_BITS - 1 - i] = sample_latch();
+      scan_in = (i < SCAN_EXTRA) ? pat[SCAN_EXTRA - 1 - i] : 1'b0;
+      if (skew_ps[N_HEADS-1] != 0) @(negedge clk_h[N_HEADS-1]);
+      out_at[1][STREAM_BITS - 1 - i]   = sample_out();
+      latch_at[1][STREAM_BITS - 1 - i] = sample_latch();
+      if (i < STREAM_BITS - 1) @(negedge clk);
+    end
+    @(negedge clk);
+    scan_en  = 1'b0;
+    scan_in  = 1'b0;
+    scanning = 1'b0;
+
+    expected = {loaded, pat};
+    got      = out_at[0][STREAM_BITS-1 -: CHAIN_BITS];
+    for (int p = 0; p < 2; p++) begin
+      bad[p] = 0;
+      for (int i = 0; i < STREAM_BITS; i++) begin
+        if (out_at[p][i] !== expected[i]) bad[p] = bad[p] + 1;
+        if (latch_at[p][i] !== expected[i]) latch_misreads[p] = latch_misreads[p] + 1;
+      end
+    end
+    check(got === loaded, "bits read at the host's falling edge differ from the frames loaded");
+    check(out_at[0][SCAN_EXTRA-1:0] === pat,
+          $sformatf("scan_in behind the frames: got %b, drove %b", out_at[0][SCAN_EXTRA-1:0],
+                    pat));
+    check(bad[0] == 0 && bad[1] == 0,
+          $sformatf("%0d and %0d of %0d bits misread at the host's and the last head's %s",
+                    bad[0], bad[1], STREAM_BITS, "falling edge"));
+  endtask
+
+  // ---- Frame check, started when busy falls ----
+  bit     c_range, c_wl, c_to_any;
+  integer c_len;
+  bit     c_to     [0:N_HEADS-1];
+  integer c_t_mode [0:N_HEADS-1];
+  integer c_r_mode [0:N_HEADS-1];
+  real    c_f_t    [0:N_HEADS-1];
+  real    c_f_r    [0:N_HEADS-1];
+  real    c_e_t    [0:N_HEADS-1];
+  real    c_e_r    [0:N_HEADS-1];
+  real    c_vdd    [0:N_HEADS-1];
+  real    c_temp   [0:N_HEADS-1];
+  bit     read_by_case = 1'b0;   // the case reads this conversion's chain itself
 
   task automatic check_count(input string name, input integer mode, input real e,
                              input integer got);
@@ -178,103 +406,110 @@ module tb_pt_ctrl #(
     return 2;
   endfunction
 
+  task automatic check_frame(input integer k, input bit [FRAME_BITS-1:0] f);
+    integer got_t, got_r, ov_t, ov_r, ov_exp;
+    string  what;
+    got_t = f[35:20];
+    got_r = f[19:4];
+    what  = $sformatf("head %0d", k);
+    $display({"frame %0d head %0d (%s, %0.4f V, %0.2f C, f_t %0.4f MHz, f_r %0.4f MHz): ",
+              "count_t=%0d (expected %0.2f) count_r=%0d (expected %0.2f) ",
+              "range=%0b win_long=%0b overflow=%0b timeout=%0b"},
+             frames_checked, k, case_name, c_vdd[k], c_temp[k], c_f_t[k] / 1e6,
+             c_f_r[k] / 1e6, got_t, c_e_t[k], got_r, c_e_r[k], f[3], f[2], f[1], f[0]);
+    check_count({what, " count_t"}, c_t_mode[k], c_e_t[k], got_t);
+    check_count({what, " count_r"}, c_r_mode[k], c_e_r[k], got_r);
+    check(f[3] == c_range, $sformatf("%s: frame range bit %0b, latched %0b", what, f[3],
+                                     c_range));
+    check(f[2] == c_wl, $sformatf("%s: frame win_long bit %0b, latched %0b", what, f[2], c_wl));
+    check(f[0] == c_to[k], $sformatf("%s: frame timeout bit %0b, expected %0b", what, f[0],
+                                     c_to[k]));
+    ov_t = ovf_expect(c_t_mode[k], c_e_t[k]);
+    ov_r = ovf_expect(c_r_mode[k], c_e_r[k]);
+    if (ov_t == 1 || ov_r == 1)      ov_exp = 1;
+    else if (ov_t == 2 || ov_r == 2) ov_exp = 2;
+    else                             ov_exp = 0;
+    if (ov_exp != 2)
+      check(f[1] == ov_exp[0], $sformatf("%s: frame overflow bit %0b, expected %0d", what,
+                                         f[1], ov_exp));
+    else
+      check(f[1] == 1'b0 || got_t == 65535 || got_r == 65535,
+            $sformatf("%s: overflow bit set without a saturated count", what));
+  endtask
+
   always @(negedge busy) begin : scan_check
-    bit     c_range, c_wl, c_to;
-    integer c_t_mode, c_r_mode, c_len, i, got_t, got_r, ov_t, ov_r, ov_exp;
-    real    c_e_t, c_e_r, c_f_t, c_f_r, c_vdd, c_temp;
-    bit [35:0] f;
-    bit [SCAN_EXTRA-1:0] pat, behind;
-    if (cur_valid && !aborted && busy === 1'b0) begin
+    bit [CHAIN_BITS-1:0] got;
+    if (cur_valid && !aborted && busy === 1'b0 && read_by_case) begin
+      cur_valid     = 1'b0;
+      reads_by_case = reads_by_case + 1;
+    end else if (cur_valid && !aborted && busy === 1'b0) begin
       cur_valid = 1'b0;
-      c_range  = cur_range;  c_wl     = cur_wl;     c_to  = cur_to;   c_len = cur_len;
-      c_t_mode = cur_t_mode; c_r_mode = cur_r_mode; c_e_t = cur_e_t;  c_e_r = cur_e_r;
-      c_f_t    = cur_f_t;    c_f_r    = cur_f_r;    c_vdd = cur_vdd;  c_temp = cur_temp;
+      c_range   = cur_range;
+      c_wl      = cur_wl;
+      c_len     = cur_len;
+      c_to_any  = 1'b0;
+      for (int k = 0; k < N_HEADS; k++) begin
+        c_to[k]     = cur_to[k];
+        c_t_mode[k] = cur_t_mode[k];
+        c_r_mode[k] = cur_r_mode[k];
+        c_f_t[k]    = cur_f_t[k];
+        c_f_r[k]    = cur_f_r[k];
+        c_e_t[k]    = cur_e_t[k];
+        c_e_r[k]    = cur_e_r[k];
+        c_vdd[k]    = cur_vdd[k];
+        c_temp[k]   = cur_temp[k];
+        c_to_any    = c_to_any | cur_to[k];
+      end
       check(!range_moved, "range output moved while busy");
       check(!point_moved, "supply or temperature moved while busy");
 
       // ring_en's high time: settle + window + the drain (or the full time-out)
       check(on_cycles >= SETTLE + c_len && on_cycles <= SETTLE + c_len + TIMEOUT + 8,
             $sformatf("ring_en high for %0d clk cycles (window %0d)", on_cycles, c_len));
-      if (c_to)
+      if (c_to_any)
         check(on_cycles >= SETTLE + c_len + TIMEOUT,
               $sformatf("timed-out conversion ended after %0d cycles, before the time-out",
                         on_cycles));
 
-      // scan_out is sampled half a cycle after each shifting edge (before the first one, it
-      // shows the frame's MSB); scan_in is set for the next edge
-      scanning = 1'b1;
-      pat = SCAN_EXTRA'($random(seed));
-      @(negedge clk);
-      scan_en = 1'b1;
-      for (i = 0; i < 36 + SCAN_EXTRA; i = i + 1) begin
-        if (i < 36) f[35 - i] = scan_out;
-        else        behind[SCAN_EXTRA - 1 - (i - 36)] = scan_out;
-        scan_in = (i < SCAN_EXTRA) ? pat[SCAN_EXTRA - 1 - i] : 1'b0;
-        if (i < 36 + SCAN_EXTRA - 1) @(negedge clk);
-      end
-      @(negedge clk);
-      scan_en  = 1'b0;
-      scan_in  = 1'b0;
-      scanning = 1'b0;
+      read_chain(got);
       frames_checked = frames_checked + 1;
-
-      got_t = f[35:20];
-      got_r = f[19:4];
-      $display({"frame %0d (%s, %0.4f V, %0.2f C, f_t %0.4f MHz, f_r %0.4f MHz): ",
-                "count_t=%0d (expected %0.2f) count_r=%0d (expected %0.2f) ",
-                "range=%0b win_long=%0b overflow=%0b timeout=%0b"},
-               frames_checked, case_name, c_vdd, c_temp, c_f_t / 1e6, c_f_r / 1e6,
-               got_t, c_e_t, got_r, c_e_r, f[3], f[2], f[1], f[0]);
-      check_count("count_t", c_t_mode, c_e_t, got_t);
-      check_count("count_r", c_r_mode, c_e_r, got_r);
-      check(f[3] == c_range, $sformatf("frame range bit %0b, latched %0b", f[3], c_range));
-      check(f[2] == c_wl, $sformatf("frame win_long bit %0b, latched %0b", f[2], c_wl));
-      check(f[0] == c_to, $sformatf("frame timeout bit %0b, expected %0b", f[0], c_to));
-      ov_t = ovf_expect(c_t_mode, c_e_t);
-      ov_r = ovf_expect(c_r_mode, c_e_r);
-      if (ov_t == 1 || ov_r == 1)      ov_exp = 1;
-      else if (ov_t == 2 || ov_r == 2) ov_exp = 2;
-      else                             ov_exp = 0;
-      if (ov_exp != 2)
-        check(f[1] == ov_exp[0], $sformatf("frame overflow bit %0b, expected %0d", f[1], ov_exp));
-      else
-        check(f[1] == 1'b0 || got_t == 65535 || got_r == 65535,
-              "overflow bit set without a saturated count");
-      check(behind == pat, $sformatf("scan_in behind the frame: got %b, drove %b", behind, pat));
+      for (int k = N_HEADS - 1; k >= 0; k--)
+        check_frame(k, got[FRAME_BITS*k +: FRAME_BITS]);
     end
   end
+
+  // A new load must find the last read finished, start held high included
+  always @(posedge load) check(!scanning, "frames loaded while the chain was being read");
 
   // ---- R5 coverage: a registered carry landing after the window has closed in the ring
   // domain, out of the low stage (cy0) and out of the middle stage (cy1) ----
   integer wrap_hits_t = 0, wrap_hits_r = 0, wrap1_hits_t = 0, wrap1_hits_r = 0;
 
-  always @(posedge tclk) begin
-    if (dut.u_cnt_t.cy0 === 1'b1 && dut.u_cnt_t.win_q === 1'b0) wrap_hits_t = wrap_hits_t + 1;
-    if (dut.u_cnt_t.cy1 === 1'b1 && dut.u_cnt_t.win_q === 1'b0) wrap1_hits_t = wrap1_hits_t + 1;
-  end
-
-  always @(posedge rclk) begin
-    if (dut.u_cnt_r.cy0 === 1'b1 && dut.u_cnt_r.win_q === 1'b0) wrap_hits_r = wrap_hits_r + 1;
-    if (dut.u_cnt_r.cy1 === 1'b1 && dut.u_cnt_r.win_q === 1'b0) wrap1_hits_r = wrap1_hits_r + 1;
-  end
-
   // R5 invariant: a ring domain never reports closed (ack low) with a carry still to land;
   // read on each ring edge before that edge's updates
   integer early_closed = 0;
 
-  always @(posedge tclk)
-    if (dut.u_cnt_t.ack === 1'b0 && (dut.u_cnt_t.cy0 !== 1'b0 || dut.u_cnt_t.cy1 !== 1'b0))
-      early_closed = early_closed + 1;
+  for (genvar k = 0; k < N_HEADS; k++) begin : carry_monitor
+    always @(posedge tclk[k]) begin
+      if (cy0_t[k] === 1'b1 && win_q_t[k] === 1'b0) wrap_hits_t = wrap_hits_t + 1;
+      if (cy1_t[k] === 1'b1 && win_q_t[k] === 1'b0) wrap1_hits_t = wrap1_hits_t + 1;
+      if (ack_t[k] === 1'b0 && (cy0_t[k] !== 1'b0 || cy1_t[k] !== 1'b0))
+        early_closed = early_closed + 1;
+    end
 
-  always @(posedge rclk)
-    if (dut.u_cnt_r.ack === 1'b0 && (dut.u_cnt_r.cy0 !== 1'b0 || dut.u_cnt_r.cy1 !== 1'b0))
-      early_closed = early_closed + 1;
+    always @(posedge rclk[k]) begin
+      if (cy0_r[k] === 1'b1 && win_q_r[k] === 1'b0) wrap_hits_r = wrap_hits_r + 1;
+      if (cy1_r[k] === 1'b1 && win_q_r[k] === 1'b0) wrap1_hits_r = wrap1_hits_r + 1;
+      if (ack_r[k] === 1'b0 && (cy0_r[k] !== 1'b0 || cy1_r[k] !== 1'b0))
+        early_closed = early_closed + 1;
+    end
+  end
 
   // ---- Operating points from the model's own equations ----
   function automatic real count_of(input bit temp_ring, input bit hi, input integer cycles,
                                    input real v, input real t);
     real f;
-    f = temp_ring ? model.rings.temp_ring(v, t, hi) : model.rings.ref_ring(v, t);
+    f = temp_ring ? head[0].model.rings.temp_ring(v, t, hi) : head[0].model.rings.ref_ring(v, t);
     return f * cycles * clk_ns * 1e-9;
   endfunction
 
@@ -342,7 +577,8 @@ module tb_pt_ctrl #(
   // ---- Test helpers ----
   // Icarus 13's $isunknown reports 1 for a concatenation of known wires: reduce instead
   function automatic bit outputs_known();
-    return (^{ring_en, range, busy, scan_out}) !== 1'bx;
+    return (^{ring_en, range, busy, scan_out, win_len, clear_n, window, load, done_out,
+              scan_next}) !== 1'bx;
   endfunction
 
   task automatic wait_idle(input integer max_cycles, input string what);
@@ -379,16 +615,62 @@ module tb_pt_ctrl #(
   endtask
 
   task automatic set_point(input real v, input real t);
-    vdd    = v;
-    temp_c = t;
+    for (int k = 0; k < N_HEADS; k++) begin
+      vdd_h[k]  = v;
+      temp_h[k] = t;
+    end
+  endtask
+
+  // Each head at its own point: 1.2 V from -40 to 125 C, or mixed supplies and temperatures
+  task automatic set_spread(input integer which);
+    real v [0:3], t [0:3];
+    if (which == 0) begin
+      v[0] = VDD_NOM; v[1] = VDD_NOM; v[2] = VDD_NOM; v[3] = VDD_NOM;
+      t[0] = TEMP_MIN; t[1] = TEMP_NOM; t[2] = 85.0; t[3] = TEMP_MAX;
+    end else begin
+      v[0] = VDD_MIN; v[1] = VDD_MAX; v[2] = VDD_MIN; v[3] = VDD_MAX;
+      t[0] = TEMP_MAX; t[1] = TEMP_MIN; t[2] = TEMP_NOM; t[3] = 85.0;
+    end
+    for (int k = 0; k < N_HEADS; k++) begin
+      vdd_h[k]  = v[k % 4];
+      temp_h[k] = t[k % 4];
+    end
+  endtask
+
+  // the probe at the nominal point, a chain with its heads spread
+  task automatic set_home();
+    if (N_HEADS == 1) set_point(VDD_NOM, TEMP_NOM);
+    else              set_spread(0);
+  endtask
+
+  // Skews change while the chain is idle and both copies of clk are low
+  task automatic set_skew(input integer first_ps, input integer step_ps, input integer odd_ps);
+    @(negedge clk);
+    #(0.49 * clk_ns);
+    for (int k = 0; k < N_HEADS; k++) skew_ps[k] = first_ps + k * step_ps + (k % 2) * odd_ps;
+    repeat (2) @(negedge clk);
   endtask
 
   // ---- Cases ----
+  string  section_name  = "";
+  integer section_first = 0;
+
+  // each case's checks, monitors' included, are counted under its name
+  task automatic section(input string name);
+    if (section_name != "")
+      $display("   %0d checks: %s", checks - section_first, section_name);
+    section_name  = name;
+    section_first = checks;
+    if (name != "") $display("-- %s", name);
+  endtask
+
   task automatic back_to_back();
     bit [1:0] seq [0:4];
-    $display("-- back-to-back, start held high");
+    integer   read_before;
+    section("back-to-back, start held high");
     case_name = "back-to-back";
-    set_point(VDD_NOM, TEMP_NOM);
+    set_home();
+    read_before = frames_checked;
     seq[0] = 2'b00; seq[1] = 2'b10; seq[2] = 2'b01; seq[3] = 2'b11; seq[4] = 2'b00;
     @(negedge clk);
     {range_hi, win_long} = seq[0];
@@ -404,10 +686,12 @@ module tb_pt_ctrl #(
     wait_idle(20000, "back-to-back");
     repeat (10) @(negedge clk);
     check(busy === 1'b0, "a conversion started with start low");
+    check(frames_checked - read_before == 5,
+          $sformatf("%0d of 5 back-to-back conversions read", frames_checked - read_before));
   endtask
 
   task automatic start_while_busy();
-    $display("-- start while busy");
+    section("start while busy");
     case_name = "start while busy";
     @(negedge clk);
     range_hi = 1'b1; win_long = 1'b0; start = 1'b1;
@@ -423,7 +707,7 @@ module tb_pt_ctrl #(
   endtask
 
   task automatic operating_corners();
-    $display("-- corners of the operating range");
+    section("corners of the operating range");
     for (int k = 0; k < 4; k++) begin
       set_point((k % 2) ? VDD_MAX : VDD_MIN, (k / 2) ? TEMP_MAX : TEMP_MIN);
       convert(1'b0, 1'b0, "corner, low range");
@@ -432,6 +716,17 @@ module tb_pt_ctrl #(
     set_point(VDD_MAX, TEMP_MAX);
     convert(1'b1, 1'b1, "corner, high range, long window");
     set_point(VDD_NOM, TEMP_NOM);
+  endtask
+
+  task automatic heads_spread();
+    section("each head at its own point");
+    for (int s = 0; s < 2; s++) begin
+      set_spread(s);
+      convert(1'b0, 1'b0, "heads spread, low range");
+      convert(1'b1, 1'b0, "heads spread, high range");
+    end
+    convert(1'b1, 1'b1, "heads spread, high range, long window");
+    set_home();
   endtask
 
   // Conversions whose model count steps through -0.8 to +0.6 around a stage's wrap: with the
@@ -459,7 +754,7 @@ module tb_pt_ctrl #(
   endtask
 
   task automatic windows_at_wraps();
-    $display("-- window closing at a carry (R5)");
+    section("window closing at a carry (R5)");
     wrap_hits_t = 0; wrap_hits_r = 0; wrap1_hits_t = 0; wrap1_hits_r = 0;
     window_at_wrap(1'b1, 1'b0, 1'b0, 16,   "temperature ring, low-stage wrap");
     window_at_wrap(1'b0, 1'b0, 1'b0, 16,   "reference ring, low-stage wrap");
@@ -474,7 +769,7 @@ module tb_pt_ctrl #(
   endtask
 
   task automatic behavioural_rings();
-    $display("-- behavioural temperature ring: 1.0 and 1.5 MHz, 400 MHz");
+    section("behavioural temperature ring: 1.0 and 1.5 MHz, 400 MHz");
     beh_on = 1'b1;
     f_beh  = 1.5e6;
     convert(1'b0, 1'b0, "behavioural 1.5 MHz");
@@ -489,22 +784,22 @@ module tb_pt_ctrl #(
   // the supply with no edge from either ring: searched down from the operating range
   task automatic dead_rings();
     real v;
-    $display("-- dead rings");
-    force tclk_model = 1'b0;
-    exp_t_mode = 1; exp_timeout = 1'b1;
+    section("dead rings");
+    dead_t[0] = 1'b1;
+    exp_t_mode[0] = 1; exp_timeout[0] = 1'b1;
     convert(1'b0, 1'b0, "temperature ring held low");
-    release tclk_model;
-    exp_t_mode = 0;
-    force rclk_model = 1'b0;
-    exp_r_mode = 1;
+    dead_t[0] = 1'b0;
+    exp_t_mode[0] = 0;
+    dead_r[0] = 1'b1;
+    exp_r_mode[0] = 1;
     convert(1'b1, 1'b0, "reference ring held low");
-    release rclk_model;
-    exp_r_mode = 0; exp_timeout = 1'b0;
+    dead_r[0] = 1'b0;
+    expect_clean();
 
     v = VDD_MIN;
-    while (v > 0.0 && (model.rings.temp_ring(v, TEMP_NOM, 1'b0) > 0.0 ||
-                       model.rings.temp_ring(v, TEMP_NOM, 1'b1) > 0.0 ||
-                       model.rings.ref_ring(v, TEMP_NOM) > 0.0))
+    while (v > 0.0 && (head[0].model.rings.temp_ring(v, TEMP_NOM, 1'b0) > 0.0 ||
+                       head[0].model.rings.temp_ring(v, TEMP_NOM, 1'b1) > 0.0 ||
+                       head[0].model.rings.ref_ring(v, TEMP_NOM) > 0.0))
       v = v - 0.01;
     check(v > 0.0, "the model gives edges down to 0 V");
     $display("both rings without an edge at %0.2f V", v);
@@ -515,45 +810,62 @@ module tb_pt_ctrl #(
     convert(1'b0, 1'b0, "after dead rings");
   endtask
 
+  // One head's ring held low in a chain: that head's frame alone times out
+  task automatic dead_ring_in_chain();
+    section("dead ring in one head");
+    set_home();
+    dead_t[DEAD_T_HEAD] = 1'b1;
+    exp_t_mode[DEAD_T_HEAD] = 1; exp_timeout[DEAD_T_HEAD] = 1'b1;
+    convert(1'b0, 1'b0, $sformatf("head %0d's temperature ring held low", DEAD_T_HEAD));
+    dead_t[DEAD_T_HEAD] = 1'b0;
+    expect_clean();
+    dead_r[DEAD_R_HEAD] = 1'b1;
+    exp_r_mode[DEAD_R_HEAD] = 1; exp_timeout[DEAD_R_HEAD] = 1'b1;
+    convert(1'b1, 1'b1, $sformatf("head %0d's reference ring held low, long window",
+                                  DEAD_R_HEAD));
+    dead_r[DEAD_R_HEAD] = 1'b0;
+    expect_clean();
+    convert(1'b0, 1'b0, "after a dead ring in one head");
+  endtask
+
   // a ring that stops in mid-window: its window flops stay high until the next clear
   task automatic ring_stopping();
-    $display("-- ring stopping in mid-window");
+    section("ring stopping in mid-window");
     case_name = "temperature ring stopping in mid-window";
-    exp_t_mode = 2; exp_timeout = 1'b1;
+    exp_t_mode[0] = 2; exp_timeout[0] = 1'b1;
     @(negedge clk);
     range_hi = 1'b1; win_long = 1'b0; start = 1'b1;
     @(negedge clk);
     start = 1'b0;
     @(posedge ring_en);
     repeat (SETTLE + 100) @(negedge clk);
-    force tclk_model = 1'b0;
+    dead_t[0] = 1'b1;
     wait_idle(SETTLE + WIN_SHORT + TIMEOUT + 100, "ring stopped in mid-window");
-    release tclk_model;
-    exp_t_mode = 0; exp_timeout = 1'b0;
+    dead_t[0] = 1'b0;
+    expect_clean();
     convert(1'b1, 1'b0, "after a ring stopped in mid-window");
   endtask
 
   // review case R4: reset in mid-window, then clean conversions
   task automatic reset_mid_window();
-    $display("-- reset in mid-window");
+    section("reset in mid-window");
     case_name = "reset in mid-window";
+    set_home();
     @(negedge clk);
     range_hi = 1'b1; win_long = 1'b1; start = 1'b1;
     @(negedge clk);
     start = 1'b0;
     @(posedge ring_en);
     repeat (SETTLE + 1000) @(negedge clk);
-    check(dut.u_cnt_t.win_q === 1'b1 && dut.u_cnt_r.win_q === 1'b1,
-          "ring-domain windows not open in mid-window");
+    check(&{win_q_t, win_q_r} === 1'b1, "ring-domain windows not open in mid-window");
     #(0.37 * clk_ns);
     rst_n = 1'b0;
     resets_mid_window = resets_mid_window + 1;
     #0.5;
-    check(busy === 1'b0 && ring_en === 1'b0 && range === 1'b0 && scan_out === 1'b0,
+    check(busy === 1'b0 && ring_en === 1'b0 && range === 1'b0 && scan_out === 1'b0 &&
+          {win_len, window, load, clear_n} === 4'b0 && done_out === '0,
           "outputs not cleared at once by reset");
-    check(dut.u_cnt_t.win_q === 1'b0 && dut.u_cnt_r.win_q === 1'b0 &&
-          dut.u_cnt_t.u_win_sync.meta === 1'b0 && dut.u_cnt_r.u_win_sync.meta === 1'b0 &&
-          dut.u_cnt_t.ack === 1'b0 && dut.u_cnt_r.ack === 1'b0,
+    check({win_q_t, win_q_r, meta_t, meta_r, ack_t, ack_r} === '0,
           "ring-domain window flops still high after reset (R4)");
     repeat (3) @(negedge clk);
     rst_n = 1'b1;
@@ -563,27 +875,110 @@ module tb_pt_ctrl #(
     convert(1'b1, 1'b1, "after reset in mid-window, long");
   endtask
 
+  // Reset two thirds into a read, with scan_en and scan_in held high through it: the chain
+  // clears at once, and after the release a read gives every frame bit 0, then scan_in.
+  task automatic reset_during_scan();
+    bit [CHAIN_BITS-1:0] got;
+    section("reset during a scan");
+    set_home();
+    read_by_case = 1'b1;
+    convert(1'b1, 1'b0, "reset during a scan");
+    read_by_case = 1'b0;
+    @(negedge clk);
+    scan_en = 1'b1;
+    scan_in = 1'b1;
+    repeat (CHAIN_BITS * 2 / 3) @(negedge clk);
+    check(frames !== '0, "the chain holds no frame bit 1 before the reset");
+    $display("reset after %0d of the chain's %0d bits, scan_en and scan_in high",
+             CHAIN_BITS * 2 / 3, CHAIN_BITS);
+    #(0.37 * clk_ns);
+    rst_n = 1'b0;
+    #0.5;
+    check(outputs_known(), "unknown output at reset during a scan");
+    check(busy === 1'b0 && ring_en === 1'b0 && scan_out === 1'b0 && scan_next === '0 &&
+          done_out === '0 && frames === '0, "chain not cleared at once by reset during a scan");
+    repeat (3) @(negedge clk);
+    rst_n   = 1'b1;
+    scan_in = 1'b0;
+    repeat (4) @(negedge clk);
+    check(outputs_known(), "unknown output after reset during a scan");
+    check(frames === '0, "frame bits other than 0 shifted in after reset");
+    read_chain(got);
+    check(got === '0, "a frame bit other than 0 read after reset during a scan");
+    convert(1'b0, 1'b0, "after reset during a scan");
+    convert(1'b1, 1'b1, "after reset during a scan, long");
+  endtask
+
+  // Review R19: each head's clk a delayed copy of the host's, the host sampling scan_out at
+  // its own falling edge and at the last head's. The last head's lock-up latch read at the same
+  // points must misread bits, which a latch on scan_out itself would have passed on.
+  task automatic skewed_chain(input integer first_ps, input integer step_ps,
+                              input integer odd_ps, input string what);
+    integer host_before, head_before;
+    set_skew(first_ps, step_ps, odd_ps);
+    $write("%s: head clk delays", what);
+    for (int k = 0; k < N_HEADS; k++) $write(" %0d", skew_ps[k]);
+    $display(" ps");
+    host_before = latch_misreads[0];
+    head_before = latch_misreads[1];
+    set_home();
+    convert(1'b0, 1'b0, what);
+    convert(1'b1, 1'b0, what);
+    set_spread(1);
+    convert(1'b0, 1'b1, what);
+    set_home();
+    $display("%s: through the last head's lock-up latch, %0d bits misread at %s, %0d at %s",
+             what, latch_misreads[0] - host_before, "the host's falling edge",
+             latch_misreads[1] - head_before, "the last head's");
+    check(latch_misreads[0] > host_before && latch_misreads[1] > head_before,
+          $sformatf("%s: the last head's latch read every bit right, so R19 is not shown",
+                    what));
+  endtask
+
+  task automatic skewed_scans();
+    section("clk skew, scan_out sampled on the falling clk edge (R19)");
+    if (N_HEADS == 1) begin
+      skewed_chain(0,    0,     0,    "probe on the host's clk");
+      skewed_chain(4000, 0,     0,    "probe 4 ns late");
+    end else begin
+      skewed_chain(0,    0,     0,    "heads on the host's clk");
+      skewed_chain(400,  1200,  0,    "later heads late");
+      skewed_chain(4000, -1200, 0,    "later heads early");
+      skewed_chain(0,    0,     4000, "odd heads 4 ns late");
+    end
+    set_skew(0, 0, 0);
+  endtask
+
   task automatic run_pass(input real period_ns);
     set_clk(period_ns);
+    section("");
     $display("== clk %0.1f MHz", 1.0e3 / clk_ns);
     back_to_back();
     start_while_busy();
-    operating_corners();
-    windows_at_wraps();
-    behavioural_rings();
-    dead_rings();
-    ring_stopping();
+    if (N_HEADS == 1) begin
+      operating_corners();
+      windows_at_wraps();
+      behavioural_rings();
+      dead_rings();
+      ring_stopping();
+    end else begin
+      heads_spread();
+      dead_ring_in_chain();
+    end
     reset_mid_window();
+    reset_during_scan();
   endtask
 
   // The slow clk is set from the model's fastest high-range point, so that the long window
   // passes 65535 counts whatever the fitted parameters.
   task automatic overflow_at_slow_clk(input real period_ns);
     real f_t, f_r, f_max;
+    section("");
     $display("== slow clk: overflow at the long window");
+    section("overflow at a slow clk");
     set_point(VDD_MAX, TEMP_MAX);
-    f_t   = model.rings.temp_ring(vdd, temp_c, 1'b1);
-    f_r   = model.rings.ref_ring(vdd, temp_c);
+    f_t   = head[0].model.rings.temp_ring(VDD_MAX, TEMP_MAX, 1'b1);
+    f_r   = head[0].model.rings.ref_ring(VDD_MAX, TEMP_MAX);
     f_max = (f_t > f_r) ? f_t : f_r;
     set_clk(65530.0e9 / (WIN_LONG * f_max));
     $display("clk %0.4f MHz: faster ring counts 65530", 1.0e3 / clk_ns);
@@ -602,11 +997,15 @@ module tb_pt_ctrl #(
   // ---- Sequence ----
   initial begin
     if ($test$plusargs("vcd")) begin
-      $dumpfile("tb_pt_ctrl.vcd");
+      $dumpfile($sformatf("tb_pt_ctrl_%0d.vcd", N_HEADS));
       $dumpvars(0, tb_pt_ctrl);
     end
-    check(dut.RING_OFF_MIN == RING_OFF_MIN, "pt_ctrl's RING_OFF_MIN is not 128");
-    check(dut.SETTLE_CYCLES == SETTLE, "pt_ctrl's SETTLE_CYCLES is not 128");
+    if (N_HEADS == 1) $display("chain of 1 head (pt_probe)");
+    else              $display("chain of %0d heads", N_HEADS);
+    #0;
+    section("parameters, reset, outputs known");
+    check(dut_ring_off_min == RING_OFF_MIN, "pt_ctrl's RING_OFF_MIN is not 128");
+    check(dut_settle == SETTLE, "pt_ctrl's SETTLE_CYCLES is not 128");
 
     // reset, then all outputs known
     repeat (5) @(negedge clk);
@@ -616,22 +1015,25 @@ module tb_pt_ctrl #(
     check(outputs_known(), "unknown output after reset");
     check(busy === 1'b0 && ring_en === 1'b0, "busy or ring_en high after reset");
     $display("model at %0.2f V, %0.1f C: f_t %0.3f MHz low, %0.3f MHz high, f_r %0.3f MHz",
-             vdd, temp_c, model.rings.temp_ring(vdd, temp_c, 1'b0) / 1e6,
-             model.rings.temp_ring(vdd, temp_c, 1'b1) / 1e6,
-             model.rings.ref_ring(vdd, temp_c) / 1e6);
+             VDD_NOM, TEMP_NOM, head[0].model.rings.temp_ring(VDD_NOM, TEMP_NOM, 1'b0) / 1e6,
+             head[0].model.rings.temp_ring(VDD_NOM, TEMP_NOM, 1'b1) / 1e6,
+             head[0].model.rings.ref_ring(VDD_NOM, TEMP_NOM) / 1e6);
 
     run_pass(10.0);
+    skewed_scans();
     run_pass(20.0);
-    overflow_at_slow_clk(20.0);
+    if (N_HEADS == 1) overflow_at_slow_clk(20.0);
 
     // summary
+    section("summary: R5 invariant, every conversion read");
     repeat (20) @(negedge clk);
     check(early_closed == 0, $sformatf("%0d ring edges with ack low and a carry pending (R5)",
                                        early_closed));
-    check(frames_checked == conversions - resets_mid_window,
-          $sformatf("%0d frames checked for %0d conversions, %0d of them cut by reset",
-                    frames_checked, conversions, resets_mid_window));
-    $display("conversions %0d, frames checked %0d, ring_en rises %0d, %s %0d clk cycles",
+    check(frames_checked == conversions - resets_mid_window - reads_by_case,
+          $sformatf("%0d frames checked for %0d conversions, %0d cut by reset, %0d read by %s",
+                    frames_checked, conversions, resets_mid_window, reads_by_case, "the case"));
+    section("");
+    $display("conversions %0d, chains read %0d, ring_en rises %0d, %s %0d clk cycles",
              conversions, frames_checked, rises, "shortest ring_en low time", min_off);
     $display("logic: failures = %0d checks = %0d", failures, checks);
     $finish;

@@ -78,7 +78,7 @@ The ports of pt_ctrl are constrained as listed below.
 | port | constraint |
 |---|---|
 | start, range_hi, win_long | 2 ns after clk |
-| ring_en, range, win_len, busy, clear_n, window, load | 2 ns before clk |
+| ring_en, range, win_len, busy, clear_n, window, load | 2 ns before clk (load launched on the falling edge) |
 | done | at most 2 ns to the first flop of its synchroniser, no hold check |
 
 done is the heads' AND chain, which runs across the die between heads whose clocks are skewed
@@ -93,7 +93,8 @@ The clocks and ports of pt_head are constrained as listed below.
 |---|---|
 | tclk, rclk | 2.5 ns (400 MHz) each |
 | clock groups | clk, tclk and rclk asynchronous to each other |
-| clear_n, window, load, range, win_len (flops of pt_ctrl) | 2 ns after clk |
+| clear_n, window, range, win_len (flops of pt_ctrl) | 2 ns after clk |
+| load (a falling-edge flop of pt_ctrl) | 2 ns after the falling edge of clk |
 | scan_en | 2 ns after clk |
 | scan_in | 2 ns after the rising edge of clk (the host, at head 0) and 1 ns after the falling edge (the previous head's lock-up latch) |
 | scan_out (a flop, to the host) | 2 ns before clk |
@@ -109,8 +110,10 @@ timed as usual.
 
 The lock-up latch (sg13g2_dllrq_1, open on clk low) launches scan_next on the falling edge of
 clk, so the next head's scan flop sees it change half a period after its own rising edge. The
-head's done_out is one link of the AND chain that pt_ctrl reads through two flops, so the
-link is bounded like pt_ctrl's done input.
+head takes load from a falling-edge flop of pt_ctrl, so that every head, whatever its clk skew
+within half a period, loads its frame on the same rising edge. The head's done_out is one link
+of the AND chain that pt_ctrl reads through two flops, so the link is bounded like pt_ctrl's
+done input.
 
 ## 4. Results
 
