@@ -341,3 +341,16 @@ all are schematic simulations (no layout is drawn yet).
    job folder, so the kit's device models were never loaded. Fix: the folder is passed as an
    absolute path. The same fresh clone then split 16 samples at typical: 3.38 / 2.31 % in all,
    of which the mirror alone 2.75 / 2.62 % (low / high range, extracted cells).
+
+## The chained scan path (logic bench on the model, two-probe run on transistors)
+
+39. **A skewed head could load part of its frame on the wrong edge** (found by reading the
+   heads' load path while the logic bench's chain of four was built on commit 6a95622).
+   Cause: load was a rising-edge flop of pt_ctrl, taken by every head on its own rising edge. A
+   head whose clk lags pt_ctrl's by about the flop's clock-to-output delay (a few hundred
+   picoseconds, a skew that a chain across the die can have) sees load change at its own edge,
+   so each of the frame's 36 flops could take it on one edge, the next, or neither, and a frame
+   could be loaded in part. The bench, with whole-nanosecond skews and no gate delays, could not
+   show it. Fix: load leaves pt_ctrl from a falling-edge flop, steady for half a period either
+   side of every head's rising edge; the single probe loads on the same edge as before, and the
+   logic bench still gives 0 failures.

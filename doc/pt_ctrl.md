@@ -1,11 +1,23 @@
-# pt_ctrl: conversion control
+# pt_ctrl and pt_head: conversion control
 
-Synthesisable SystemVerilog for sg13g2_stdcell: `rtl/pt_ctrl.sv` (top), `rtl/pt_ring_counter.sv`
-(one per ring), `rtl/pt_sync.sv` (two-flop synchroniser). Benches: `bench/logic/tb_pt_ctrl.sv`
-(self-checking, on the real-number ring model) and `bench/logic/tb_pt_ctrl_reset.sv` (reset
-test), compiled and run by `bench/logic/run_logic.py` as the sign-off bench `logic`.
+Synthesisable SystemVerilog for sg13g2_stdcell. The conversion control is split in two, so that
+several probes can be read by one controller over one scan chain, as MultiProbe chains its
+probes (The paper on MultiProbe, section III):
+
+| module | one per | holds |
+|---|---|---|
+| `rtl/pt_ctrl.sv` | chain | the sequence (start, ring-off time, settle, window, drain with time-out, load), ring_en, range, busy |
+| `rtl/pt_head.sv` | probe, beside its pt_analog | both ring counters (`rtl/pt_ring_counter.sv`) with their window synchronisers, the probe's 36-bit frame, its done flag and the lock-up latch to the next head |
+| `rtl/pt_probe.sv` | single probe | pt_ctrl with one pt_head, with the port list of a single probe |
+
+`rtl/pt_sync.sv` is the two-flop synchroniser that both use. One probe is pt_ctrl with one
+pt_head (pt_probe), and its frame and timing are those of the single probe. Benches:
+`bench/logic/` (self-checking, on the real-number ring model, chains of one and four heads, and
+the reset test), compiled and run by `bench/logic/run_logic.py` as the sign-off bench `logic`.
 
 ## Ports
+
+The ports of pt_ctrl are listed below.
 
 | port | dir | meaning |
 |---|---|---|
@@ -14,19 +26,38 @@ test), compiled and run by `bench/logic/run_logic.py` as the sign-off bench `log
 | start | in | level: a conversion starts on a rising clk edge with start high and busy low |
 | win_long | in | window: 0 = 256 clk cycles, 1 = 4096; latched at start |
 | range_hi | in | bias range of the temperature ring; latched at start |
-| tclk, rclk | in | temperature and reference ring clocks |
-| ring_en | out | enable of both rings |
-| range | out | latched range_hi, steady while busy |
+| done | in | the chain's done, the last head's done_out; taken through two flops |
+| ring_en | out | enable of both rings of every probe |
+| range | out | latched range_hi, steady while busy, to every pt_analog and pt_head |
+| win_len | out | latched win_long, to every pt_head for its frame |
 | busy | out | high from the accepted start until ring_en has dropped |
-| scan_out | out | the frame register's MSB (a flop output) |
+| clear_n | out | a flop: clears every head's ring domains asynchronously and its done flag on clk |
+| window | out | a flop: the counting window, to every head's ring-domain synchronisers |
+| load | out | a flop, high for one clk cycle: every head loads its frame |
+
+The ports of pt_head are listed below.
+
+| port | dir | meaning |
+|---|---|---|
+| clk, rst_n | in | as at pt_ctrl; each head has its own reset synchroniser |
+| tclk, rclk | in | this probe's temperature and reference ring clocks |
+| clear_n, window, load, range, win_len | in | from pt_ctrl |
+| done_in | in | the done of the heads before this one (tied high at head 0) |
+| done_out | out | done_in AND this head's done flag |
 | scan_en | in | shift the frame on each rising clk edge |
-| scan_in | in | enters the frame's LSB (for a chained path) |
+| scan_in | in | from the host (head 0) or the previous head's scan_next |
+| scan_out | out | the frame register's MSB (a flop output); the chain's scan_out at the last head |
+| scan_next | out | scan_out through a lock-up latch open on clk low, to the next head's scan_in |
+
+pt_probe has the ports clk, rst_n, start, win_long, range_hi, tclk, rclk, ring_en, range, busy,
+scan_out, scan_en and scan_in, with the meanings above.
 
 ## Sequence (clk cycles)
 
-1. Idle, start high: busy rises; range_hi and win_long are latched; the ring domains' clear is
-   asserted (both counters, their carries, flags and window synchronisers, asynchronously: with
-   the rings stopped a synchronous clear would never act).
+1. Idle, start high: busy rises; range_hi and win_long are latched; clear_n falls. In every
+   head it clears the ring domains (both counters, their carries, flags and window
+   synchronisers) asynchronously, because with the rings stopped a synchronous clear would
+   never act, and the done flag on clk.
 2. The clear is held until ring_en has been low for `RING_OFF_MIN` = 128 cycles (counted from
    ring_en's fall, or from reset release), then released; ring_en rises on the next edge. The
    ring domains are thus released while their rings are stopped, and ring_en is low for at
@@ -41,16 +72,19 @@ test), compiled and run by `bench/logic/run_logic.py` as the sign-off bench `log
    slow_cold settles well inside it (section "Settle wait" below).
 4. The window is open for exactly 256 or 4096 cycles (a clk-domain flop).
 5. Drain: each ring domain reports (ack) from the time it sees the window open until it has
-   seen it closed and its last registered carry has landed; pt_ctrl waits, through a two-flop
-   synchroniser per ring, for each report to have risen and fallen again. After
-   `TIMEOUT_CYCLES` = 1024 cycles (10.24 us at 100 MHz) without both, the timeout bit is set (dead ring,
-   or a ring that stopped in mid-window).
-6. The frame loads from the counters, which are still by then.
+   seen it closed and its last registered carry has landed. Each head takes both reports
+   through a two-flop synchroniser per ring, and its done flag (a flop) rises once both have
+   risen and fallen again. pt_ctrl waits for the chain's done, the AND of every head's flag,
+   through two flops. After `TIMEOUT_CYCLES` = 1024 cycles (10.24 us at 100 MHz) without it,
+   the frames load anyway, and every head whose flag is still low (a dead ring, or a ring
+   that stopped in mid-window) sets its own frame's timeout bit.
+6. load is high for one cycle, and every head's frame loads from its counters, which are
+   still by then.
 7. ring_en and busy drop together on the next edge. With start still high, the next conversion
    is accepted on the edge after and goes on with step 1.
 
-Short-window conversion at 100 MHz with live rings: about 130 + 1 + 128 + 256 + 5 to 10 + 2
-cycles, about 5.2 us from start to the end of busy, with 128 more cycles of ring_en low before
+Short-window conversion at 100 MHz with live rings: about 130 + 1 + 128 + 256 + 8 to 13 + 2
+cycles, about 5.3 us from start to the end of busy, with 128 more cycles of ring_en low before
 the next rise. start is ignored while busy; range and win_long changes while busy wait for the
 next start.
 
@@ -99,24 +133,64 @@ falling edge, or 5 ns before the rising one): sample n (n = 0 before the first s
 bit 35 - n, for n = 0 to 35; sample 36 + j is the scan_in value taken at shifting edge j + 1.
 The frame is not restored by shifting: read it once, or chain it back through scan_in.
 
+## Chained scan path
+
+Several probes share one pt_ctrl. Each probe's pt_head sits beside its pt_analog, and the
+heads are wired as below (N heads, numbered 0 to N-1).
+
+| signal | from, to |
+|---|---|
+| clk, rst_n | host to pt_ctrl and every head |
+| ring_en, range | pt_ctrl to every pt_analog; range also to every head |
+| clear_n, window, load, win_len | pt_ctrl to every head |
+| done | head 0's done_in tied high; head k's done_out to head k+1's done_in; head N-1's done_out to pt_ctrl's done |
+| scan_en | host to every head |
+| scan chain | host scan_in to head 0's scan_in; head k's scan_next to head k+1's scan_in; head N-1's scan_out to the host |
+
+A chain of N heads shifts N x 36 bits. Head N-1, nearest the host's scan_out, comes first:
+sample n (n = 0 before the first shift) is bit 35 - (n mod 36) of head N-1 - floor(n / 36),
+for n = 0 to 36 N - 1, and sample 36 N + j is the scan_in value taken at shifting edge j + 1.
+Every head's frame is loaded on the same edge and names its own head's range, window,
+overflow and timeout. load leaves pt_ctrl from a falling-edge flop, so a head whose clk is
+skewed by up to half a period either way still takes it on that edge, and never on the edge
+before or after (design failure 39).
+
+Between two heads the bit passes a lock-up latch open on clk low (scan_next), clocked by the
+sending head's clk. The next head's flop therefore sees the bit change half a cycle after the
+sending head's edge, so a clk skew of up to about 4 ns either way at 100 MHz breaks neither
+hold nor setup. The host's scan_out is the last head's flop, with no latch (review R19): a
+latch there would change scan_out just after each falling edge, the host's sampling point,
+and its valid window would no longer be that of a single probe. The host samples scan_out as
+above, on the falling edge or 5 ns before the rising one at 100 MHz, measured at the last
+head's clk.
+
+The done chain is a combinational AND of the heads' done flags, each a flop that only rises
+during the drain, so the chain's output rises once and never pulses. pt_ctrl takes it through
+two flops, so the chain's length across the die and the heads' clk skew are not timed. The drain
+takes three cycles more than a single probe without a head would (the head's done flop and
+pt_ctrl's two flops).
+
 ## Bench around the ring model
 
-The self-checking bench drives pt_ctrl from `pt_analog_model`, the real-number model of
-pt_analog. ring_en enables both model rings, range selects the temperature ring's bias range,
-and the model's tclk and rclk clock the counters. Each case sets the model's supply and
-temperature. A ring's expected count is its model frequency at the start of the conversion
+The self-checking bench is compiled twice, for a chain of one head (pt_probe) and for a chain
+of four (pt_ctrl with four pt_head, wired as in section "Chained scan path"). Each head is
+driven by its own `pt_analog_model`, the real-number model of pt_analog, at its own supply and
+temperature, and its clk can be a delayed copy of the host's. ring_en enables the model rings,
+range selects the temperature rings' bias range, and each model's tclk and rclk clock its
+head's counters. A ring's expected count is its model frequency at the start of the conversion
 times the window (cycles times the clk period), met within one edge. A count past 65535 must
 read 65535 with the overflow bit set, and a ring that the model gives no edge must read 0 with
-the timeout bit set. Every frame is shifted out with a known pattern behind it on scan_in,
-which must follow the 36 frame bits.
+the timeout bit set. Every chain is shifted out after every conversion, with a known pattern
+behind it on scan_in, which must follow the N x 36 frame bits.
 
 Monitors run through every case: ring_en is low for at least 128 cycles before each rise,
 range, supply and temperature stay steady while busy, ring_en is high only while busy and for
 settle, window and drain (or the full time-out), and no ring domain reports closed with a
 carry still to land (R5).
 
-The cases are listed in the table below. Every case but the overflow runs at a 100 MHz clk,
-the clock that the flow times, and again at 50 MHz.
+The cases are listed in the table below, for the chain of one unless a chain is named. Every
+case but the overflow and the clk skew runs at a 100 MHz clk, the clock that the flow times,
+and again at 50 MHz. The clk skew runs at 100 MHz only, where half a period is shortest.
 
 | case | conditions | shows |
 |---|---|---|
@@ -129,6 +203,11 @@ the clock that the flow times, and again at 50 MHz.
 | reset in mid-window | reset 1000 cycles into a long window | R4: ring domains cleared at once |
 | overflow | slow clk set from the model's fastest high-range point (1.26 V, 125 C) so that the faster ring counts 65530, then each ring 81920 | saturation and the overflow bit |
 | behavioural ring | tclk from a behavioural source at 1.0, 1.5 and 400 MHz | the floor and the ring domain's top rate, which the model does not reach |
+| chain of four: back-to-back, start while busy, reset in mid-window | as for the chain of one, the chain read between conversions | every frame of every head, each head against its own model counts |
+| chain of four: heads at their own points | the four heads spread over supply and temperature, both ranges | each frame names its own head's counts |
+| chain of four: dead ring in one head | head 2's tclk, then head 1's rclk, held low | only that head's frame has count 0 and the timeout bit, the others are intact; the conversion ends by the time-out |
+| reset during a scan (both chains) | rst_n asserted two thirds into a read, scan_en and scan_in high | outputs known at once, a read of all zeros and the pattern, clean conversions after |
+| clk skew (both chains) | each head's clk delayed: 0, the single head 4 ns late; in the chain of four later heads late (0.4 to 4 ns), later heads early (4 to 0.4 ns), alternate heads 4 ns late | R19: every bit of scan_out read at the host's falling edge and at the last head's; the last head's lock-up latch, sampled at the same points, must misread |
 
 The wrap cases' operating points and the overflow case's clk are solved during the run from
 the model's own equations (the wrap points along the operating range's temperature and supply
@@ -136,11 +215,23 @@ axes and its diagonals), so the cases follow the parameter file. A wrap that the
 range can't reach fails a check. The fitted `model/params/typical.par` is the default.
 Another file can be given with `--params` or the environment variable `PT_PARAMS`.
 
-With the fitted `model/params/typical.par` of commit 50a19c1 (`make model`) and the settle
-wait at 128 cycles, `python3 bench/logic/run_logic.py` printed `failures = 0` (1697 checks) and
-`reset_unknown_outputs = 0` in about 6 s. These figures come from the model. The planted fault
+With the fitted `model/params/typical.par` of commit 50a19c1 (`make model`), `python3
+bench/logic/run_logic.py` on commit b0d669c printed `failures = 0` (3928 checks, 2259 on the
+chain of one and 1669 on the chain of four) and `reset_unknown_outputs = 0` in about 6 s, the
+three benches running side by side. These figures come from the model. In the clk skew cases
+the last head's lock-up latch, sampled where the host samples scan_out, misread 50 to 166 bits
+in every skew profile while scan_out read every bit. With pt_probe's scan_out taken from its
+latch instead, the bench failed 836 checks, and with the lock-up latches removed, 75 on the
+chain of four (scratch copies, not kept). The planted fault
 `tests/faults/carry_gated_by_window.patch` lets the window gate the middle stage's carry, and
-the same bench on a patched copy failed 38 checks.
+the same bench on a patched copy failed 44 checks (38 on the chain of one, 6 on the chain of
+four).
+
+The reset test (`bench/logic/tb_pt_ctrl_reset.sv`) holds a chain of four heads and a pt_probe.
+It looks at pt_ctrl's seven outputs, every head's done_out, scan_out and scan_next, and
+pt_probe's four outputs, before the first clk edge, during and after reset, and through a
+conversion with every input high, and counts each output found unknown. scan_next, a latch
+with no reset, follows scan_out from the first low phase of clk.
 
 ## Timing assumptions
 
