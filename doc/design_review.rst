@@ -172,10 +172,13 @@ table with their runs.
      - A lock-up latch at the end of a chain of heads moves scan_out's change onto the host's
        sampling point.
      - medium
-     - Open: the chained scan path is not built (signoff/pending). The plan keeps lock-up
-       latches between heads only, with scan_out the last head's flop.
-     - none yet: a logic-bench case sampling scan_out at the documented point in chains of 1
-       and 4 heads
+     - Covered: each pt_head's lock-up latch (scan_next, open on clk low, clocked by the
+       sending head) feeds only the next head's scan_in, and the chain's scan_out is the last
+       head's flop, so hosts sample it on the falling clk edge as for a single probe.
+     - logic bench case "clk skew, scan_out sampled on the falling clk edge (R19)" (row
+       logic_bench; bench/logic/tb_pt_ctrl.sv, task skewed_scans): chains of one and four
+       heads at 100 MHz, head clocks skewed both ways, every bit of scan_out sampled on the
+       falling edge; the last head's latch, sampled there, must misread
    * - R20
      - The joint two-range calibration's t0 scale follows the range ratio's bend, not t0.
      - low
