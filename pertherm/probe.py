@@ -93,13 +93,47 @@ def ring_expectation(edges: np.ndarray, t_open: float, t_close: float, name: str
     return freq * (t_close - t_open)
 
 
-def measure(sig: dict[str, np.ndarray], vdd: float, open_cycles: int, window_cycles: int,
-            setup: float = 1e-9) -> list[Conversion]:
-    need = ["time", "v(clk)", "v(tclk)", "v(rclk)", "v(ring_en)", "v(scan_en)", "v(scan_out)",
-            "v(busy)"]
+def check_signals(sig: dict[str, np.ndarray], need: list[str]) -> None:
     missing = [n for n in need if n not in sig]
     if missing:
         raise ProbeError(f"signals missing from the run: {', '.join(missing)}")
+
+
+def window_times(clk: np.ndarray, t_en: float, open_cycles: int,
+                 window_cycles: int) -> tuple[float, float]:
+    """Opening and closing of the window of the conversion whose ring_en rose at t_en."""
+    k = int(np.searchsorted(clk, t_en)) - 1  # the clk edge that raised ring_en
+    if k < 0 or k + open_cycles + window_cycles >= len(clk):
+        raise ProbeError(f"conversion at {t_en * 1e6:.3f} us has no complete window in the run")
+    return clk[k + open_cycles], clk[k + open_cycles + window_cycles]
+
+
+def scan_runs(sig: dict[str, np.ndarray], clk: np.ndarray, vdd: float,
+              setup: float = 1e-9) -> list[tuple[np.ndarray, list[int]]]:
+    """Each run of consecutive clk edges that see scan_en high: its sampling times and bits."""
+    t = sig["time"]
+    runs: list[tuple[list[float], list[int]]] = []
+    times: list[float] = []
+    bits: list[int] = []
+    for te in clk:
+        if te - setup < t[0]:
+            continue
+        en = level_at(t, sig["v(scan_en)"], te - setup, vdd, "scan_en")
+        if en:
+            times.append(te - setup)
+            bits.append(level_at(t, sig["v(scan_out)"], te - setup, vdd, "scan_out"))
+        elif bits:
+            runs.append((times, bits))
+            times, bits = [], []
+    if bits:
+        runs.append((times, bits))
+    return [(np.array(ts), bs) for ts, bs in runs]
+
+
+def measure(sig: dict[str, np.ndarray], vdd: float, open_cycles: int, window_cycles: int,
+            setup: float = 1e-9) -> list[Conversion]:
+    check_signals(sig, ["time", "v(clk)", "v(tclk)", "v(rclk)", "v(ring_en)", "v(scan_en)",
+                        "v(scan_out)", "v(busy)"])
     t = sig["time"]
     half = vdd / 2
     clk = rising_edges(t, sig["v(clk)"], half)
@@ -110,33 +144,14 @@ def measure(sig: dict[str, np.ndarray], vdd: float, open_cycles: int, window_cyc
     rclk = rising_edges(t, sig["v(rclk)"], half)
     convs: list[Conversion] = []
     for t_en in en_up:
-        k = int(np.searchsorted(clk, t_en)) - 1  # the clk edge that raised ring_en
-        if k < 0 or k + open_cycles + window_cycles >= len(clk):
-            raise ProbeError(f"conversion at {t_en * 1e6:.3f} us has no complete window in the run")
-        t_open = clk[k + open_cycles]
-        t_close = clk[k + open_cycles + window_cycles]
+        t_open, t_close = window_times(clk, t_en, open_cycles, window_cycles)
         convs.append(Conversion(t_open, t_close,
                                 ring_expectation(tclk, t_open, t_close, "tclk"),
                                 ring_expectation(rclk, t_open, t_close, "rclk")))
-    # frames: clk edges that see scan_en high, in runs of consecutive edges
-    frames: list[list[int]] = []
-    starts: list[float] = []
-    current: list[int] = []
-    for te in clk:
-        if te - setup < t[0]:
-            continue
-        en = level_at(t, sig["v(scan_en)"], te - setup, vdd, "scan_en")
-        if en:
-            if not current:
-                starts.append(te - setup)
-            current.append(level_at(t, sig["v(scan_out)"], te - setup, vdd, "scan_out"))
-        elif current:
-            frames.append(current)
-            current = []
-    if current:
-        frames.append(current)
+    scans = scan_runs(sig, clk, vdd, setup)
+    starts = [times[0] for times, _ in scans]
     decoded = []
-    for bits in frames:
+    for _, bits in scans:
         if len(bits) < FRAME_BITS:
             raise ProbeError(f"a scan of {len(bits)} clk edges is shorter than a frame")
         decoded.append(Frame.from_bits(bits[:FRAME_BITS]))

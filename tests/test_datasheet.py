@@ -2,6 +2,7 @@
 # test_datasheet.py   noise conversion and the datasheet's sources
 # ------------------------------------------------------------------------------------------
 import math
+import re
 import shutil
 from pathlib import Path
 
@@ -117,16 +118,16 @@ def test_the_layout_areas_are_read_with_their_run():
 
 def test_the_pin_tables_hold_every_port():
     ports = (datasheet.analog_ports((ROOT / "spice/pt_analog.spice").read_text())
-             + datasheet.ctrl_ports((ROOT / "rtl/pt_ctrl.sv").read_text()))
-    assert "TCLK" in ports and "scan_in" in ports
+             + datasheet.logic_ports())
+    assert "TCLK" in ports and "scan_in" in ports and "scan_next" in ports and "done" in ports
     datasheet.check_pins((ROOT / "doc/datasheet.md.in").read_text(), ports)
 
 
 def test_conversion_time_of_the_long_window():
     text = datasheet.conversion_times({"RING_OFF_MIN": 128, "SETTLE_CYCLES": 256,
                                        "WIN_SHORT": 256, "WIN_LONG": 4096})
-    # 130 + 1 + 256 + 4096 + (5 to 10) + 2 cycles
-    assert "| long (4096 cycles) | 4490 to 4495 | 89.80 to 89.90 | 44.90 to 44.95 |" in text
+    # 130 + 1 + 256 + 4096 + (8 to 13) + 2 cycles
+    assert "| long (4096 cycles) | 4493 to 4498 | 89.86 to 89.96 | 44.93 to 44.98 |" in text
 
 
 def test_agreement_reads_the_sweeps_points(tmp_path):
@@ -149,7 +150,7 @@ def test_agreement_reads_the_sweeps_points(tmp_path):
 def test_missing_port_in_the_pin_tables_fails():
     text = (ROOT / "doc/datasheet.md.in").read_text().replace("| scan_in |", "| scan_inp |")
     ports = (datasheet.analog_ports((ROOT / "spice/pt_analog.spice").read_text())
-             + datasheet.ctrl_ports((ROOT / "rtl/pt_ctrl.sv").read_text()))
+             + datasheet.logic_ports())
     with pytest.raises(DatasheetError, match="scan_in"):
         datasheet.check_pins(text, ports)
 
@@ -189,3 +190,35 @@ def test_garbled_sweep_points_fail(tmp_path):
 def test_missing_noise_run_fails(tmp_path):
     with pytest.raises(NoiseError):
         datasheet.noise_figures(tmp_path)
+
+
+# ---- The chain record ----
+
+def test_the_chain_record_is_read_with_its_run():
+    prose, caption = datasheet.chain()
+    assert "make chain" in prose and "signoff sim" in caption
+    assert "| head | temperature (C) | count_t error (LSB) |" in prose
+    assert "| 1 |" in prose and "| 0 |" in prose
+
+
+def test_a_chain_record_without_its_generator_fails(tmp_path):
+    record = tmp_path / "chain.md"
+    record.write_text((ROOT / "doc" / "chain.md").read_text().split("\n", 1)[1])
+    with pytest.raises(DatasheetError, match="no generator line"):
+        datasheet.chain(record)
+
+
+def test_a_chain_record_naming_no_run_fails(tmp_path):
+    record = tmp_path / "chain.md"
+    record.write_text(re.sub(r"scan_out\s+by", "scan_out from",
+                             (ROOT / "doc" / "chain.md").read_text()))
+    with pytest.raises(DatasheetError):
+        datasheet.chain(record)
+
+
+def test_a_chain_record_without_its_errors_fails(tmp_path):
+    record = tmp_path / "chain.md"
+    record.write_text(re.sub(r"The\s+worst\s+count", "The count",
+                             (ROOT / "doc" / "chain.md").read_text()))
+    with pytest.raises(DatasheetError, match="no count errors"):
+        datasheet.chain(record)

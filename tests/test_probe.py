@@ -147,3 +147,23 @@ def test_frame_scanned_before_its_conversion_ended_fails(tmp_path, capsys):
     sig["v(busy)"][-10:] = 0.0
     rc, _, err = run(tmp_path, sig, "0", capsys)
     assert rc == 1 and "scanned" in err
+
+
+def test_scan_runs_gives_each_runs_sampling_times_and_bits():
+    sig = probe_run(21.3e6, 80.1e6, [0, 1])
+    clk = probe.rising_edges(sig["time"], sig["v(clk)"], VDD / 2)
+    runs = probe.scan_runs(sig, clk, VDD)
+    assert len(runs) == 2
+    for (times, bits), rng in zip(runs, (0, 1)):
+        assert len(times) == len(bits) == probe.FRAME_BITS
+        assert np.allclose(np.diff(times), 20e-9)
+        assert bits[32] == rng
+
+
+def test_window_times_count_from_the_edge_that_raised_ring_en():
+    clk = np.arange(1, 1000) * 10e-9
+    t_open, t_close = probe.window_times(clk, 100.3e-9, 128, 256)
+    assert t_open == pytest.approx(100e-9 + 128 * 10e-9)
+    assert t_close == pytest.approx(100e-9 + (128 + 256) * 10e-9)
+    with pytest.raises(probe.ProbeError, match="no complete window"):
+        probe.window_times(clk, 9000.3e-9, 128, 256)

@@ -12,18 +12,24 @@ supply. A real-number SystemVerilog model of both rings, fitted per corner to bl
 simulations, carries the records that are too long for transistors.
 
 ```
- VDD ─┬──────────────┬───────────────────────────────┬──────────────────┐
-      │              │                               │                  │
-  pt_bias ─VX─► pt_mirror ─VBP,VBN─► pt_tring ─► pt_buf ─TCLK─┐        │
-  (diode PMOS    (input leg copies    (5 pt_tcell: two         │  pt_ctrl (SystemVerilog,
-   on diode       the bias PMOS;       inverters on one        │  sg13g2_stdcell):
-   NMOS)          4 diode units,       starving pair;          │  2 x 16-bit counters,
-                  3 out by RANGE)      + starved pt_tnand)     │  window 256 / 4096 clk,
-                    ▲ RANGE              ▲ EN                  │  36-bit scan-out frame
-                    │               pt_rring ─► pt_buf ─RCLK───┘  ◄─ clk rst_n start
-                    │               (pt_rcell: inverter + MIM)       win_long range_hi
-                    └──────── RANGE, EN from pt_ctrl ◄──────────┘  ─► busy scan_out
+ VDD ─┬──────────────┬───────────────────────────────┬────────┐
+      │              │                               │        │
+  pt_bias ─VX─► pt_mirror ─VBP,VBN─► pt_tring ─► pt_buf ─TCLK─┐   pt_head (one per probe):
+  (diode PMOS    (input leg copies    (5 pt_tcell: two         ├─► 2 x 16-bit counters,
+   on diode       the bias PMOS;       inverters on one        │   36-bit frame, done flag,
+   NMOS)          4 diode units,       starving pair;          │   scan_in ─► scan_out/next
+                  3 out by RANGE)      + starved pt_tnand)     │     ▲ clear_n     │ done
+                    ▲ RANGE              ▲ EN                  │     │ window load ▼
+                    │               pt_rring ─► pt_buf ─RCLK───┘   pt_ctrl (one per chain):
+                    │               (pt_rcell: inverter + MIM)     window 256 / 4096 clk
+                    └──────── RANGE, EN from pt_ctrl ◄──────────── ◄─ clk rst_n start
+                                                                   win_long range_hi ─► busy
 ```
+
+The conversion control is SystemVerilog on sg13g2_stdcell in two parts: pt_ctrl sequences a
+conversion, and one pt_head beside each probe's analog blocks counts its rings and holds its
+frame. Several probes placed at a die's hot spots share one pt_ctrl and one scan chain, and a
+single probe is pt_probe, pt_ctrl with one pt_head.
 
 Leaf cells are xschem schematics (`xschem/`); the levels above them are hand-written SPICE
 (`spice/`); the drawn core is written in Magic Tcl (`layout/`: pt_bias with the mirror's input
@@ -137,7 +143,8 @@ reason, and every part of the specification not built yet.
   d_cosim; one high-range conversion at a 100 MHz clk, its frame decoded from scan_out).
 - `make check`: the test command. It builds the netlists and the logic, runs the project's own
   tests (pytest: the measurement scripts, the model's equations, the estimator, the logic
-  bench's command script and the own rule script), runs
+  bench's command script, the chain's decoding, a chain of four model probes read through
+  pt_ctrl in Icarus and estimated head by head, and the own rule script), runs
   `signoff run signoff/pertherm_core.toml` (the drawn core) and `signoff run
   signoff/pertherm.toml` whole side by side (the core's report is printed after the whole
   probe's), and prints `signoff/pending`. `.ci/run` installs what
@@ -148,22 +155,25 @@ mismatch bench over 30 samples), `make mc-split` (its spread split by cell, 16 s
 netlist`, `make layout` (draws the core with Magic and extracts it, capacitance only, then joins
 pt_bias's parallel fingers for the whole-probe benches), `make layout-png` (the layout plots in
 doc/, from pertherm/layout_png.py), `make crossings` (the corner crossings, outside CI). `make
-model` fits the ring model's parameters at the three corners (`model/params/*.par`, generated
-and committed; bench `model_shape`, about 15 minutes on 3 cores): a dc sweep of the starve
-current and fifteen ring points over temperature and supply at each corner (the Model note,
-doc/model.md). `make flow` runs pt_ctrl through the kit's OpenROAD flow (doc/flow.md). `make
-datasheet` writes the datasheet from `doc/datasheet.md.in`, with the noise bench run at the
-three corners (seconds) and the model's figures and plots computed from `model/params`. `make
-sweep` writes the model's surface over supply and temperature at every corner (`doc/sweep.csv`),
-the model bench's transistor points beside it (`doc/sweep_points.csv`, about 3 minutes on 3
-cores) and their summary (`doc/sweep.md`). `make accuracy` reads the estimate on transistors
-over more points than CI's bench (pertherm/accuracy.py, bench `accuracy_record`): at typical,
-slow_cold and fast_hot, 1.2 V from -40 to 125 C in steps of 15 C and 1.14 to 1.26 V in steps of
-20 mV at five temperatures, 44 points a corner, and nine points of each of three mismatch
-samples at fast_hot, each part calibrated from its own counts at 25 C and 100 C, 1.2 V. It
-writes the accuracy record, `doc/accuracy.md` with `doc/accuracy_points.csv` and
-`doc/accuracy_error.png` (generated, committed), and fails where a point failed; ACCURACY_JOBS
-(8) sets its parallel runs (the committed record took 574 s with 8 on a fresh clone, alone on the
-machine, its netlists and layout built first).
+model` fits the ring model's parameters at the three corners (`model/params/*.par`, generated and
+committed; bench `model_shape`, about 15 minutes on 3 cores): a dc sweep of the starve current and
+fifteen ring points over temperature and supply at each corner (the Model note, doc/model.md). `make
+flow` runs pt_ctrl and pt_head, side by side, through the kit's OpenROAD flow (doc/flow.md). `make
+chain` reads two probes in one chain at typical (bench `chain`: two pt_analog in transistors, each
+with its own pt_head, under one pt_ctrl, head 1 at 50 K above head 0, one conversion and the 72-bit
+read) and writes `doc/chain.md` and `doc/chain_scan.png` (generated, committed), in about 15 minutes
+of one core. `make datasheet` writes the datasheet from `doc/datasheet.md.in`, with the noise bench
+run at the three corners (seconds) and the model's figures and plots computed from `model/params`.
+`make sweep` writes the model's surface over supply and temperature at every corner
+(`doc/sweep.csv`), the model bench's transistor points beside it (`doc/sweep_points.csv`, about 3
+minutes on 3 cores) and their summary (`doc/sweep.md`). `make accuracy` reads the estimate on
+transistors over more points than CI's bench (pertherm/accuracy.py, bench `accuracy_record`): at
+typical, slow_cold and fast_hot, 1.2 V from -40 to 125 C in steps of 15 C and 1.14 to 1.26 V in
+steps of 20 mV at five temperatures, 44 points a corner, and nine points of each of three mismatch
+samples at fast_hot, each part calibrated from its own counts at 25 C and 100 C, 1.2 V. It writes
+the accuracy record, `doc/accuracy.md` with `doc/accuracy_points.csv` and `doc/accuracy_error.png`
+(generated, committed), and fails where a point failed; ACCURACY_JOBS (8) sets its parallel runs
+(the committed record took 574 s with 8 on a fresh clone, alone on the machine, its netlists and
+layout built first).
 
 The datasheet is `doc/datasheet.md`.
