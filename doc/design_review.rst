@@ -2,16 +2,16 @@
 .. design_review.rst   review findings, their fixes and their tests
 .. ------------------------------------------------------------------------------------------
 
-=====================
+======================
 Pertherm design review
-=====================
+======================
 
 1. Findings
 ===========
 
 The table below holds every finding of the review of the plan (R1 to R9), of the review of the
-first cut (R10 to R15), of the second review of the plan (S1 and S2) and of the review of the
-next stage (R16 to R21). Severity is high where a locked row fails without the fix, medium where
+first cut (R10 to R15), of the second review of the plan (S1 and S2), of the review of the
+next stage (R16 to R21) and of the review of the chained scan path (C1 to C5). Severity is high where a locked row fails without the fix, medium where
 a row's margin or a figure's meaning is at stake, and low where only time or cost is. The last
 column names the bench, row or test that covers the finding; figures are in the README's results
 table with their runs.
@@ -178,7 +178,8 @@ table with their runs.
      - logic bench case "clk skew, scan_out sampled on the falling clk edge (R19)" (row
        logic_bench; bench/logic/tb_pt_ctrl.sv, task skewed_scans): chains of one and four
        heads at 100 MHz, head clocks skewed both ways, every bit of scan_out sampled on the
-       falling edge; the last head's latch, sampled there, must misread
+       falling edge; the last head's latch, sampled there, must misread (a scratch copy with
+       scan_out taken from that latch misread 836 bits)
    * - R20
      - The joint two-range calibration's t0 scale follows the range ratio's bend, not t0.
      - low
@@ -199,3 +200,42 @@ table with their runs.
        `make accuracy` reads 44 points a corner and three mismatch samples at fast_hot.
      - project rows estimate_1v2_transistor and estimate_supply_transistor (bench accuracy at
        three corners); the accuracy record
+   * - C1
+     - pt_ctrl's load reaches heads whose clk is skewed, so heads load their frames on
+       different edges.
+     - high
+     - Fixed: load leaves pt_ctrl from a falling-edge flop, so every head skewed by less than
+       half a period takes it on the same rising edge (design failure 39).
+     - logic bench case "clk skew" (row logic_bench): chains of one and four heads, later
+       heads late, early and alternately late by up to 4 ns at 100 MHz, every frame checked
+   * - C2
+     - A dead ring in one head stalls the chain's done or shows in another head's frame.
+     - medium
+     - Covered: the done chain is the AND of the heads' flags and pt_ctrl ends the drain by
+       its time-out, and each head's timeout bit is its own done flag at load.
+     - logic bench case "chain of four: dead ring in one head" (row logic_bench)
+   * - C3
+     - The done chain runs across the die through every head, so its arrival at pt_ctrl is
+       not timed.
+     - medium
+     - Fixed: pt_ctrl takes done through two flops (pt_sync), and each head's done flag only
+       rises during the drain, so the chain's output never pulses. The drain takes 8 to 13
+       cycles.
+     - logic bench (every conversion of the chain of four, drain checked); flow of pt_ctrl
+       and pt_head (rows flow_setup_slack and flow_hold_slack)
+   * - C4
+     - ngspice's temperature is global, so a two-probe transistor run holds both probes at
+       one temperature and can't show that their frames come out in order.
+     - medium
+     - Fixed: head 1's devices are given +50 K after parsing (the PSP model's DTA on each MOS,
+       dtemp on each capacitor and resistor), and the bench fails if head 1's temperature
+       ring is not the faster.
+     - chain bench (make chain, the chain record doc/chain.md): both frames decoded from one
+       72-bit scan at typical, each within 1.5 LSB of its own rings
+   * - C5
+     - A reset during a scan leaves a head's scan flop or lock-up latch unknown.
+     - medium
+     - Covered: every head is reset asynchronously through its own reset synchroniser, and
+       its lock-up latch follows its reset scan flop while clk is low.
+     - logic bench case "reset during a scan (both chains)"; reset test (row logic_reset,
+       bench/logic/tb_pt_ctrl_reset.sv: chain of four and pt_probe)
