@@ -166,7 +166,9 @@ table with their runs.
        pause where their last edge is due. The settle wait is 128 cycles (R15), the core's
        sign-off simulates the bias cell with its fingers joined, and the restart and startup
        runs end where their figures are taken. CI on a clean clone of e6f0d74 took 1281 s
-       and about 124 run-minutes, against 3088 s and 306 run-minutes on ba6928a.
+       and about 124 run-minutes, against 3088 s and 306 run-minutes on ba6928a. With the
+       chained scan path, 7b54392 took 1417 s and about 139 run-minutes on a machine that ran
+       b2aacbb in 1384 s the same evening.
      - CI wall time in the README, with each bench's time
    * - R19
      - A lock-up latch at the end of a chain of heads moves scan_out's change onto the host's

@@ -44,10 +44,10 @@ crossings, the design review table (doc/design_review.rst) and the design failur
 
 The table gives the worst figure over the three corners (typical tt 1.2 V 27 C; slow_cold ss 1.14
 V -40 C; fast_hot ff 1.26 V 125 C) and, where the row says so, over -40, 27 and 125 C at each
-corner. Every figure comes from one run, CI on a clean clone of commit e6f0d74 (`.ci/run`, which
+corner. Every figure comes from one run, CI on a clean clone of commit 7b54392 (`.ci/run`, which
 runs `make check`: `signoff run signoff/pertherm.toml` and `signoff run
-signoff/pertherm_core.toml` side by side). The commits after it change documents and a reason in
-signoff/pending only. In that run the bias cell, mirror and temperature ring are their extracted
+signoff/pertherm_core.toml` side by side). The commits after it change documents and the
+datasheet generator's reading of a record only. In that run the bias cell, mirror and temperature ring are their extracted
 layouts (Magic, capacitance only, the bias cell with its parallel fingers joined by
 pertherm/merge_fingers.py) and the reference ring and buffers are schematic. The model rows read
 the model's parameter files of `make model` at commit e18ac94, fitted per sample to the run's own
@@ -66,19 +66,19 @@ block simulations.
 | tring_mismatch_low / _high | <= 4 % | 2.97 % / 2.35 % (30 samples at typical) | extracted | tmc |
 | idd_sampling_high | <= 150 uA at typical | 87.2 uA | extracted | supply |
 | startup | <= 10 us | 0.96 us at slow_cold (typical and fast_hot 0.087 us) | extracted | startup |
-| function_typical | <= 1.5 LSB | 0.21 LSB (one high-range conversion at 100 MHz) | extracted + pt_ctrl RTL | probe |
-| function_corners | <= 1.5 LSB | 0.58 LSB at fast_hot; slow_cold 0.45, typical 0.21 | extracted + pt_ctrl RTL | probe |
-| frame_flags / frame_flags_restart | 0 / 0 | 0 / 0 at every corner | extracted + pt_ctrl RTL | probe, restart |
-| restart (project row) | <= 1.5 LSB | 0.74 LSB at typical; fast_hot 0.70, slow_cold 0.23 | extracted + pt_ctrl RTL | restart |
+| function_typical | <= 1.5 LSB | 0.21 LSB (one high-range conversion at 100 MHz) | extracted + pt_probe RTL | probe |
+| function_corners | <= 1.5 LSB | 0.58 LSB at fast_hot; slow_cold 0.45, typical 0.21 | extracted + pt_probe RTL | probe |
+| frame_flags / frame_flags_restart | 0 / 0 | 0 / 0 at every corner | extracted + pt_probe RTL | probe, restart |
+| restart (project row) | <= 1.5 LSB | 0.74 LSB at typical; fast_hot 0.70, slow_cold 0.23 | extracted + pt_probe RTL | restart |
 | estimate_1v2 | <= 5 C | 4.62 C at fast_hot (sample 4); slow_cold 2.63, typical 0.28 (10 samples each) | model, fitted to block runs (bias cell, mirror, ring extracted; reference ring schematic) | model |
 | estimate_supply | <= 10 C | 7.29 C at slow_cold (sample 5); fast_hot 5.06, typical 0.86 | model, as above | model |
 | estimate_1v2_stretch | <= 3 C | 4.62 C at fast_hot, missed (stretch, gates nothing) | model | model |
 | model_agreement | <= 2 % | 1.76 % at slow_cold; fast_hot 0.68, typical 0.62 | model against extracted rings at six unfitted points | model (unseeded) |
 | estimate_1v2_transistor (project row) | <= 5 C | 2.84 C at fast_hot (high range, -40 C); slow_cold 1.90, typical 0.97 | extracted core rings, each corner's part calibrated at 25 C and 100 C | accuracy |
 | estimate_supply_transistor (project row) | <= 10 C | 8.71 C at fast_hot (high range, 125 C, 1.26 V); slow_cold 7.00, typical 3.16 | as above | accuracy |
-| logic_bench / logic_reset | 0 / 0 | 0 failures of 1697 checks / 0 unknown outputs | pt_ctrl RTL around the model | logic |
-| flow_routed | 0 | 0 violations (router check and antennas of the final design) | pt_ctrl through the kit's OpenROAD flow | flow |
-| flow_setup_slack / flow_hold_slack | >= 0 ns | 0.9515 ns (slow) / 0.1016 ns (fast), 5 % derate | as above | flow |
+| logic_bench / logic_reset | 0 / 0 | 0 failures of 3928 checks (2259 in a chain of one head, 1669 in a chain of four) / 0 unknown outputs of 23 | pt_ctrl and pt_head RTL around the model | logic |
+| flow_routed | 0 | 0 violations in either design (router check and antennas of the final design) | pt_ctrl and pt_head, each through the kit's OpenROAD flow | flow |
+| flow_setup_slack / flow_hold_slack | >= 0 ns | 1.0717 ns (pt_head, slow) / 0.1143 ns (pt_head, fast), 5 % derate; pt_ctrl 1.7129 / 0.1183 ns | as above | flow |
 | flow_ring_clock / flow_derate | <= 2.5 ns / >= 5 % | 2.5 ns / 5 % | read back from the flow's timer | flow |
 
 The model bench also prints the estimate with the transistor-minus-model residual at its six
@@ -87,6 +87,13 @@ supply, 3.96 / 7.22 C at slow_cold and 2.73 / 3.82 C at typical (the same run). 
 reading on the transistors, which the rows take, is lower at 1.2 V. The accuracy record (`make
 accuracy`, doc/accuracy.md) reads 44 points a corner: its worst errors at 1.2 V are those of
 the CI bench, and over supply 7.00 C at slow_cold and 8.71 C at fast_hot (design failure 35).
+
+Two probes in one chain were read on transistors at typical by `make chain` (outside CI, on a fresh
+clone of commit d8e1aa7; the chain record, doc/chain.md), with the bias cell, mirror and temperature
+ring extracted, head 0 at 27 C and head 1 at 77 C. Both frames came out of one 72-bit scan in head
+order, each within 0.49 LSB of its own probe's rings, with no flag bit wrong. Four model probes in
+one chain, each calibrated from its own frames (`python3 -m pertherm.model_chain` at d8e1aa7, run by
+the tests), were estimated within 0.09 C at -40 to 125 C.
 
 The drawn core: pt_bias 2980.6 um2, pt_mirror 1189.2 um2, pt_tring 768.0 um2 (signoff run
 signoff/pertherm_core.toml in CI on a clean clone of commit e6f0d74), each with zero DRC errors in
@@ -97,34 +104,40 @@ doc/crossings.md.
 Four planted faults, each a patch in tests/faults/ applied to a copy, are [[fault]] entries of
 the two configurations, and the same run caught all four. A range switch's gate on VDD failed
 range_ratio (1.00 at typical, -40 C), a starver drawn at 1.3 um failed the drawn core's LVS, the
-window gating the ring counter's middle carry failed logic_bench (38 failures), and the
+window gating the ring counter's middle carry failed logic_bench (44 failures), and the
 reference inverters' NMOS stack at twice its length failed model_agreement (8.0 % at typical).
 
-CI wall time: 1281 s (commit e6f0d74, `.ci/run`'s last line, 8 cores, nothing else running on the
-machine). The whole probe's spec check took 935 s and its fault run 334 s, with the drawn core's
-sign-off (80 s over its checks, 66 s of them its spec check) beside them. The runs add up to
-about 124 run-minutes (103 in the whole probe's spec check, 2.7 in the core's, 18 in the faults).
-The following table gives each bench's runs in that CI run, the time of one run (from its run
-folder's first and last file times, with the other runs sharing the 8 cores) and its run-minutes.
+CI wall time: 1417 s (commit 7b54392, `.ci/run`'s last line, 8 cores, nothing else running on the
+machine). That misses the 1281 s of commit e6f0d74. The landed commit b2aacbb, run again by
+`.ci/run` on a clean clone straight after, on the same machine, took 1384 s, so this machine ran
+about 8 % slower that evening than when 1281 s was recorded, and the chained scan path adds
+about 33 s (2.4 %): pt_head's place and route beside pt_ctrl's (flow 91 s against 79 s) and
+pt_probe's head in the probe and restart co-simulations, within the spread of the other
+benches' times between the two runs. The whole probe's spec check took 1043 s and its fault
+run 352 s, with the drawn core's sign-off (100 s over its checks, 80 s of them its spec check)
+beside them. The runs add up to about 139 run-minutes (116 in the whole probe's spec check, 3.4
+in the core's, 19 in the faults). The following table gives each bench's runs in that CI run,
+the time of one run (from its run folder's first and last file times, with the other runs
+sharing the 8 cores) and its run-minutes.
 
 | bench | runs | time of one run | run-minutes |
 |---|---|---|---|
-| tsense | 3 | 32 s at fast_hot, 65 s at slow_cold, 48 s at typical | 2.4 |
-| rings | 9 | 24 to 85 s | 7.9 |
-| tratio | 3 | 46 s at fast_hot, 94 s at slow_cold, 70 s at typical | 3.5 |
-| tmc | 30 | 13 to 15 s | 7.1 |
-| supply | 1 | 70 s | 1.2 |
-| startup | 3 | 87 s at fast_hot, 64 s at slow_cold, 73 s at typical | 3.7 |
-| probe | 3 | 485 s at fast_hot, 191 s at slow_cold, 266 s at typical | 15.7 |
-| restart | 3 | 538 s at fast_hot, 404 s at slow_cold, 444 s at typical | 23.1 |
-| model | 33 | 26 to 42 s a seeded sample, 148 to 254 s an unseeded run | 26.3 |
-| accuracy | 3 | 172 s at fast_hot, 301 s at slow_cold, 202 s at typical | 11.2 |
-| logic | 1 | 5 s | 0.1 |
-| flow | 1 | 75 s | 1.2 |
-| tsense (core) | 3 | 33 s at fast_hot, 65 s at slow_cold, 64 s at typical | 2.7 |
+| tsense | 3 | 40 s at fast_hot, 74 s at slow_cold, 74 s at typical | 3.1 |
+| rings | 9 | 26 to 107 s | 9.1 |
+| tratio | 3 | 47 s at fast_hot, 100 s at slow_cold, 75 s at typical | 3.7 |
+| tmc | 30 | 16 to 19 s | 8.2 |
+| supply | 1 | 84 s | 1.4 |
+| startup | 3 | 101 s at fast_hot, 79 s at slow_cold, 86 s at typical | 4.4 |
+| probe | 3 | 541 s at fast_hot, 212 s at slow_cold, 296 s at typical | 17.5 |
+| restart | 3 | 591 s at fast_hot, 443 s at slow_cold, 481 s at typical | 25.2 |
+| model | 33 | 32 to 42 s a seeded sample, 176 to 292 s an unseeded run | 29.3 |
+| accuracy | 3 | 193 s at fast_hot, 333 s at slow_cold, 220 s at typical | 12.4 |
+| logic | 1 | 7 s | 0.1 |
+| flow | 1 | 91 s (pt_ctrl and pt_head side by side) | 1.5 |
+| tsense (core) | 3 | 54 s at fast_hot, 78 s at slow_cold, 72 s at typical | 3.4 |
 
-The planted faults add the rings at every corner and temperature (9 runs, 8.1 run-minutes),
-the unseeded model runs (3 runs, 9.6 run-minutes) and the logic bench, each after a rebuild of
+The planted faults add the rings at every corner and temperature (9 runs, 8.7 run-minutes),
+the unseeded model runs (3 runs, 10.2 run-minutes) and the logic bench, each after a rebuild of
 the netlists and layout.
 
 ## Sign-off

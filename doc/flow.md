@@ -118,10 +118,9 @@ done input.
 ## 4. Results
 
 The figures below come from the routed layouts with extracted parasitics, in the bench `flow`
-run by `signoff sim signoff/pertherm.toml flow --corner typical` on the RTL of commit 6a95622
-with the two-design flow of this note. The bench took 65 s of wall time there (76 s in an
-earlier run of the same RTL), on a machine whose 8 cores other runs shared, and `make flow`
-took 63 s with the same figures. Route violations are summed over both designs, and each slack and the derate are the
+of CI on a clean clone of commit 7b54392 (`.ci/run`, which runs `signoff run
+signoff/pertherm.toml`). The bench took 91 s of wall time there, both designs side by side, on
+a machine whose 8 cores the other runs shared. Route violations are summed over both designs, and each slack and the derate are the
 smaller of the two designs'. The ring clock period is the longer of pt_head's two ring clocks,
 since pt_ctrl has none.
 
@@ -142,23 +141,25 @@ The slack of each design at each corner, from the same run, is given below.
 
 | design | corner | setup slack (ns) | hold slack (ns) |
 |---|---|---|---|
-| pt_ctrl | slow | 1.7192 | 0.2707 |
-| pt_ctrl | fast | 1.8871 | 0.1146 |
+| pt_ctrl | slow | 1.7129 | 0.2773 |
+| pt_ctrl | fast | 1.8848 | 0.1183 |
 | pt_head | slow | 1.0717 | 0.2720 |
 | pt_head | fast | 1.7548 | 0.1143 |
 
-pt_ctrl's worst setup slack is the 2 ns bound on its done input; its worst path timed
-against clk (to the output win_len) has 7.04 ns at the slow corner. pt_head's worst setup paths
-lie in the ring counters' carry stages at the slow corner (rclk, to the top stage). The worst
-hold paths of both designs are the synchronisers' second stages at the fast corner.
+The worst paths were listed in an earlier run of the bench (RTL of commit 6a95622, before load
+came from a falling-edge flop), and not again for this one. There, pt_ctrl's worst setup slack
+was the 2 ns bound on its done input, and its worst path timed against clk (to the output
+win_len) had 7.04 ns at the slow corner. pt_head's worst setup paths lay in the ring counters'
+carry stages at the slow corner (rclk, to the top stage). The worst hold paths of both designs
+were the synchronisers' second stages at the fast corner.
 
 The cells of each final design, fill cells aside, are given below (same run).
 
 | design | route violations | cells | area (um2) | flops | latches | clock tree cells | fill cells |
 |---|---|---|---|---|---|---|---|
-| pt_ctrl | 0 | 206 | 3472.8 | 38 | none | 11 | 613 |
+| pt_ctrl | 0 | 207 | 3521.8 | 39 | none | 12 | 618 |
 | pt_head | 0 | 406 | 7346.5 | 89 | 1 (sg13g2_dllrq_1, scan_next) | 26 | 757 |
 
 Timing repair found no setup or hold violation in either design. The other buffers are one at
 every port but the clocks (12 in each design) and those that repair_design added for
-Liberty's fanout limit of 8 (10 in pt_ctrl, 34 in pt_head).
+Liberty's fanout limit of 8 (9 in pt_ctrl, 34 in pt_head).
