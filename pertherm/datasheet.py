@@ -337,6 +337,11 @@ def accuracy(path: Path = ACCURACY) -> tuple[str, str]:
     return match.group(1), table(header, kept)
 
 
+def flag_text(count: int) -> str:
+    return {0: "no flag bit differs", 1: "one flag bit differs"}.get(count,
+                                                                      f"{count} flag bits differ")
+
+
 def chain(path: Path = CHAIN) -> tuple[str, str]:
     """The two-probe run of the chain record, its heads' figures, and the scan plot's caption."""
     text, run = record_run(path, "chain", "1. Run")
@@ -371,8 +376,9 @@ def chain(path: Path = CHAIN) -> tuple[str, str]:
              f"typical corner, with the bias cell, mirror and temperature ring from their "
              f"extracted layouts, and pt_ctrl with two pt_head ran in Icarus. Both frames were "
              f"decoded from the one scan stream. The worst count error is {worst.group(1)} LSB, "
-             f"{worst.group(2)} the 1.5 LSB of the function rows, and {flags.group(1)} flag "
-             f"bits differ from the conversion as started. Each estimate is the estimator's, "
+             f"{worst.group(2)} the 1.5 LSB of the function rows, and "
+             f"{flag_text(int(flags.group(1)))} from the conversion as started. Each estimate "
+             f"is the estimator's, "
              f"from the head's own frame with the typical nominal part's calibration.")
     caption = f"transistors at typical, from `{command}` on {source}"
     return prose + "\n\n" + table(["head", "temperature (C)", "count_t error (LSB)",
