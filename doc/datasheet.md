@@ -13,7 +13,8 @@ temperature, so the stack's current rises steeply with it. A mirror copies that 
 or 4x by pin, into the starving devices of a current-starved ring, whose frequency then carries
 the temperature. A second ring of plain inverters loaded with the kit's MIM capacitors carries
 the supply. The conversion control counts both rings over one window and shifts the counts out,
-and an estimator calibrated per part turns the two counts into a temperature and a supply.
+several probes can share one controller and one scan chain, and an estimator calibrated per part
+turns the two counts into a temperature and a supply.
 
 The blocks are listed in the table below.
 
@@ -24,7 +25,8 @@ The blocks are listed in the table below.
 | pt_tring | five pt_tcell stages (two inverters on one shared starving pair each) and the starved enable NAND pt_tnand, 11 inversions | SPICE level over xschem leaves, drawn by abutment |
 | pt_rring | four pt_rcell stages (inverters of the bias pair's device types at 0.13 um, MIM-loaded) and an enable NAND, 5 inversions | SPICE level over an xschem leaf |
 | pt_buf | two inverters that square up a ring's edge and drive its counter's clock net (20 fF) | xschem schematic |
-| pt_ctrl | conversion control: two 16-bit ring counters, the window, the 36-bit frame and its scan-out | SystemVerilog on sg13g2_stdcell, placed and routed by the kit's OpenROAD flow |
+| pt_ctrl | conversion sequence, one per chain of probes: ring enable, range, window, drain with time-out, frame load | SystemVerilog on sg13g2_stdcell, placed and routed by the kit's OpenROAD flow |
+| pt_head | one per probe: both 16-bit ring counters, the 36-bit frame, its done flag and its place in the scan chain | SystemVerilog on sg13g2_stdcell, placed and routed by the kit's OpenROAD flow |
 
 In pt_tring each starver serves one edge of one inverter. The edge that leaves the enable stage
 rising runs through 11 starved inversions, and the other edge returns unstarved in a few hundred
@@ -44,8 +46,8 @@ The ports of pt_analog, the analog blocks as one subcircuit, are listed below.
 | TCLK | out | temperature ring clock, to pt_ctrl's tclk |
 | RCLK | out | reference ring clock, to pt_ctrl's rclk |
 
-The ports of pt_ctrl are listed below. start, range_hi, win_long, scan_en and scan_in are
-synchronous to clk, and tclk and rclk are asynchronous to clk and to each other.
+The ports of pt_ctrl, one per chain of probes, are listed below. start, range_hi, win_long and
+done are taken on clk, done through two flops.
 
 | port | direction | function |
 |---|---|---|
@@ -54,14 +56,34 @@ synchronous to clk, and tclk and rclk are asynchronous to clk and to each other.
 | start | in | a conversion starts on a rising clk edge with start high and busy low |
 | win_long | in | window of 256 (0) or 4096 (1) clk cycles, latched at start |
 | range_hi | in | bias range of the temperature ring, latched at start |
+| done | in | the chain's done, from the last head's done_out |
+| ring_en | out | enable of both rings of every probe, to EN |
+| range | out | latched range_hi, steady while busy, to RANGE and to every head |
+| win_len | out | latched win_long, to every head |
+| busy | out | high from the accepted start until ring_en has dropped |
+| clear_n | out | clears every head's counters and done flag |
+| window | out | the counting window, to every head |
+| load | out | high for one clk cycle, every head loads its frame |
+
+The ports of pt_head, one per probe beside its pt_analog, are listed below. tclk and rclk are
+asynchronous to clk and to each other, and the other inputs are synchronous to clk.
+
+| port | direction | function |
+|---|---|---|
+| clk, rst_n | in | as at pt_ctrl |
 | tclk | in | temperature ring clock, from TCLK |
 | rclk | in | reference ring clock, from RCLK |
-| ring_en | out | enable of both rings, to EN |
-| range | out | latched range_hi, steady while busy, to RANGE |
-| busy | out | high from the accepted start until ring_en has dropped |
-| scan_out | out | the frame register's most significant bit (a flop output) |
+| clear_n, window, load, range, win_len | in | from pt_ctrl |
+| done_in | in | done of the heads before this one, tied high at the first head |
+| done_out | out | done_in and this head's done flag |
 | scan_en | in | shifts the frame on each rising clk edge |
-| scan_in | in | enters at the frame's least significant bit, for a chained path |
+| scan_in | in | enters at the frame's least significant bit, from the host or the previous head |
+| scan_out | out | the frame register's most significant bit (a flop output), to the host at the last head |
+| scan_next | out | scan_out through a lock-up latch open on clk low, to the next head's scan_in |
+
+A single probe is pt_probe, pt_ctrl with one pt_head. Its ports are clk, rst_n, start, win_long,
+range_hi, tclk, rclk, ring_en, range, busy, scan_out, scan_en and scan_in, with the functions
+above.
 
 ## 3. Operating conditions
 
@@ -95,20 +117,22 @@ A conversion runs as follows (clk cycles).
 3. The rings run for 128 cycles with the window shut, so that the mirror settles after a range
    change.
 4. The window is open for exactly 256 or 4096 cycles.
-5. Each ring domain reports the window closed once its last carry has landed. After 1024 cycles
-   without both reports, the timeout bit is set.
-6. The frame is loaded from the counters, which are still by then.
+5. Each ring domain reports the window closed once its last carry has landed, and each head
+   raises its done flag once both of its rings have reported. pt_ctrl waits for the chain's
+   done, the AND of every head's flag. After 1024 cycles without it, the frames are loaded
+   anyway, and every head whose flag is still low sets its own timeout bit.
+6. Every head's frame is loaded from its counters, which are still by then.
 7. ring_en and busy drop together on the next edge. With start still high, the next conversion
    is accepted on the edge after.
 
 The time from start to the end of busy is given below for a conversion started as soon as the
 previous one has ended, which waits the whole ring-off time of step 2. The drain of step 5 takes
-5 to 10 cycles with live rings.
+8 to 13 cycles with live rings.
 
 | window | clk cycles | at 50 MHz (us) | at 100 MHz (us) |
 |---|---|---|---|
-| short (256 cycles) | 522 to 527 | 10.44 to 10.54 | 5.22 to 5.27 |
-| long (4096 cycles) | 4362 to 4367 | 87.24 to 87.34 | 43.62 to 43.67 |
+| short (256 cycles) | 525 to 530 | 10.50 to 10.60 | 5.25 to 5.30 |
+| long (4096 cycles) | 4365 to 4370 | 87.30 to 87.40 | 43.65 to 43.70 |
 
 The frame holds 36 bits and is shifted out most significant bit first. Its fields are listed
 below.
@@ -120,12 +144,56 @@ below.
 | 3 | range_hi of the conversion |
 | 2 | win_long of the conversion |
 | 1 | overflow, either counter saturated at 65535 |
-| 0 | timeout, a ring gave no report within the time-out |
+| 0 | timeout, a ring of this probe gave no report within the time-out |
 
 scan_out shows bit 35 as soon as the frame is loaded. Each rising clk edge that samples scan_en
 high shifts the frame by one bit, so scan_out is sampled before each rising edge (on the falling
 edge, for example). The frame is not restored by shifting, so it must be read once or chained
 back through scan_in.
+
+### 4.1 Chained scan path
+
+Several probes are read by one pt_ctrl over one scan chain. Each probe's pt_head sits beside its
+pt_analog, and the heads are wired as listed below (N heads, numbered 0 to N-1).
+
+| signal | from, to |
+|---|---|
+| clk, rst_n | host to pt_ctrl and every head |
+| ring_en, range | pt_ctrl to every pt_analog, and range to every head |
+| clear_n, window, load, win_len | pt_ctrl to every head |
+| done_in, done_out | tied high at head 0, then head k's done_out to head k+1's done_in, and head N-1's done_out to pt_ctrl's done |
+| scan_en | host to every head |
+| scan_in, scan_next, scan_out | host scan_in to head 0's scan_in, head k's scan_next to head k+1's scan_in, and head N-1's scan_out to the host |
+
+A chain of N heads shifts N x 36 bits, the frame of head N-1 (nearest the host's scan_out)
+first. Every frame is loaded on the same edge and names its own probe's range, window, overflow
+and timeout, so a dead ring shows as the timeout bit of its own probe's frame. The host samples
+scan_out exactly as for a single probe, on the falling clk edge at the last head, because
+scan_out is the last head's flop. Between two heads the bit passes a lock-up latch clocked by
+the sending head, so clk skew between heads of up to about 4 ns either way at 100 MHz breaks
+neither hold nor setup. The done chain is the AND of every head's done flag, and pt_ctrl takes
+it through two flops, so neither its length nor the heads' skew is timed. It adds three cycles
+to the drain of step 5.
+
+The figure and the table below come from the chain record (Two-probe chain on transistors,
+sections 1 to 3), made by `make chain`, which ran `signoff sim signoff/pertherm.toml chain
+--corner typical --out build/signoff/chain` on commit d8e1aa7 in 858 s. Both pt_analog were
+simulated in transistors at the typical corner, with the bias cell, mirror and temperature ring
+from their extracted layouts, and pt_ctrl with two pt_head ran in Icarus. Both frames were
+decoded from the one scan stream. The worst count error is 0.49 LSB, within the 1.5 LSB of the
+function rows, and no flag bit differs from the conversion as started. Each estimate is the
+estimator's, from the head's own frame with the typical nominal part's calibration.
+
+| head | temperature (C) | count_t error (LSB) | count_r error (LSB) | flag errors | estimate (C) |
+|---|---|---|---|---|---|
+| 1 | 77 | 0.49 | 0.07 | 0 | 76.99 |
+| 0 | 27 | 0.15 | 0.06 | 0 | 26.57 |
+
+![Two-probe read](chain_scan.png)
+
+Figure 1. Scan-out of a chain of two probes after one conversion, transistors at typical, from
+`signoff sim signoff/pertherm.toml chain --corner typical --out build/signoff/chain` on commit
+d8e1aa7.
 
 ## 5. Results
 
@@ -136,14 +204,14 @@ Results). They were made as follows.
 
 The table gives the worst figure over the three corners (typical tt 1.2 V 27 C; slow_cold ss
 1.14 V -40 C; fast_hot ff 1.26 V 125 C) and, where the row says so, over -40, 27 and 125 C at
-each corner. Every figure comes from one run, CI on a clean clone of commit e6f0d74 (`.ci/run`,
+each corner. Every figure comes from one run, CI on a clean clone of commit 7b54392 (`.ci/run`,
 which runs `make check`: `signoff run signoff/pertherm.toml` and `signoff run
-signoff/pertherm_core.toml` side by side). The commits after it change documents and a reason in
-signoff/pending only. In that run the bias cell, mirror and temperature ring are their extracted
-layouts (Magic, capacitance only, the bias cell with its parallel fingers joined by
-pertherm/merge_fingers.py) and the reference ring and buffers are schematic. The model rows read
-the model's parameter files of `make model` at commit e18ac94, fitted per sample to the run's
-own block simulations.
+signoff/pertherm_core.toml` side by side). The commits after it change documents and the
+datasheet generator's reading of a record only. In that run the bias cell, mirror and
+temperature ring are their extracted layouts (Magic, capacitance only, the bias cell with its
+parallel fingers joined by pertherm/merge_fingers.py) and the reference ring and buffers are
+schematic. The model rows read the model's parameter files of `make model` at commit e18ac94,
+fitted per sample to the run's own block simulations.
 
 The figures are given in the table below with the limit of each row and the netlist that each
 run simulated.
@@ -161,37 +229,41 @@ run simulated.
 | tring_mismatch_low / _high | <= 4 % | 2.97 % / 2.35 % (30 samples at typical) | extracted | tmc |
 | idd_sampling_high | <= 150 uA at typical | 87.2 uA | extracted | supply |
 | startup | <= 10 us | 0.96 us at slow_cold (typical and fast_hot 0.087 us) | extracted | startup |
-| function_typical | <= 1.5 LSB | 0.21 LSB (one high-range conversion at 100 MHz) | extracted + pt_ctrl RTL | probe |
-| function_corners | <= 1.5 LSB | 0.58 LSB at fast_hot; slow_cold 0.45, typical 0.21 | extracted + pt_ctrl RTL | probe |
-| frame_flags / frame_flags_restart | 0 / 0 | 0 / 0 at every corner | extracted + pt_ctrl RTL | probe, restart |
-| restart (project row) | <= 1.5 LSB | 0.74 LSB at typical; fast_hot 0.70, slow_cold 0.23 | extracted + pt_ctrl RTL | restart |
+| function_typical | <= 1.5 LSB | 0.21 LSB (one high-range conversion at 100 MHz) | extracted + pt_probe RTL | probe |
+| function_corners | <= 1.5 LSB | 0.58 LSB at fast_hot; slow_cold 0.45, typical 0.21 | extracted + pt_probe RTL | probe |
+| frame_flags / frame_flags_restart | 0 / 0 | 0 / 0 at every corner | extracted + pt_probe RTL | probe, restart |
+| restart (project row) | <= 1.5 LSB | 0.74 LSB at typical; fast_hot 0.70, slow_cold 0.23 | extracted + pt_probe RTL | restart |
 | estimate_1v2 | <= 5 C | 4.62 C at fast_hot (sample 4); slow_cold 2.63, typical 0.28 (10 samples each) | model, fitted to block runs (bias cell, mirror, ring extracted; reference ring schematic) | model |
 | estimate_supply | <= 10 C | 7.29 C at slow_cold (sample 5); fast_hot 5.06, typical 0.86 | model, as above | model |
 | estimate_1v2_stretch | <= 3 C | 4.62 C at fast_hot, missed (stretch, gates nothing) | model | model |
 | model_agreement | <= 2 % | 1.76 % at slow_cold; fast_hot 0.68, typical 0.62 | model against extracted rings at six unfitted points | model (unseeded) |
 | estimate_1v2_transistor (project row) | <= 5 C | 2.84 C at fast_hot (high range, -40 C); slow_cold 1.90, typical 0.97 | extracted core rings, each corner's part calibrated at 25 C and 100 C | accuracy |
 | estimate_supply_transistor (project row) | <= 10 C | 8.71 C at fast_hot (high range, 125 C, 1.26 V); slow_cold 7.00, typical 3.16 | as above | accuracy |
-| logic_bench / logic_reset | 0 / 0 | 0 failures of 1697 checks / 0 unknown outputs | pt_ctrl RTL around the model | logic |
-| flow_routed | 0 | 0 violations (router check and antennas of the final design) | pt_ctrl through the kit's OpenROAD flow | flow |
-| flow_setup_slack / flow_hold_slack | >= 0 ns | 0.9515 ns (slow) / 0.1016 ns (fast), 5 % derate | as above | flow |
+| logic_bench / logic_reset | 0 / 0 | 0 failures of 3928 checks (2259 in a chain of one head, 1669 in a chain of four) / 0 unknown outputs of 23 | pt_ctrl and pt_head RTL around the model | logic |
+| flow_routed | 0 | 0 violations in either design (router check and antennas of the final design) | pt_ctrl and pt_head, each through the kit's OpenROAD flow | flow |
+| flow_setup_slack / flow_hold_slack | >= 0 ns | 1.0717 ns (pt_head, slow) / 0.1143 ns (pt_head, fast), 5 % derate; pt_ctrl 1.7129 / 0.1183 ns | as above | flow |
 | flow_ring_clock / flow_derate | <= 2.5 ns / >= 5 % | 2.5 ns / 5 % | read back from the flow's timer | flow |
 
 The row ratio_bow is still open on the sign-off's pending list.
 
-The conversion control was taken through the kit's OpenROAD flow. Its figures are those of the
-flow note (pt_ctrl: place and route, section 4), where they were given as follows.
+The conversion control, pt_ctrl and pt_head each, was taken through the kit's OpenROAD flow. Its
+figures are those of the flow note (pt_ctrl and pt_head: place and route, section 4), where they
+were given as follows.
 
-The figures below come from the routed layout with extracted parasitics, in the flow bench of CI
-on a clean clone of commit e6f0d74 (`signoff run signoff/pertherm.toml`). The bench took 75 s of
-wall time there, with other runs sharing the 8 cores.
+The figures below come from the routed layouts with extracted parasitics, in the bench `flow` of
+CI on a clean clone of commit 7b54392 (`.ci/run`, which runs `signoff run
+signoff/pertherm.toml`). The bench took 91 s of wall time there, both designs side by side, on a
+machine whose 8 cores the other runs shared. Route violations are summed over both designs, and
+each slack and the derate are the smaller of the two designs'. The ring clock period is the
+longer of pt_head's two ring clocks, since pt_ctrl has none.
 
 | figure | value | limit | read from |
 |---|---|---|---|
-| route_violations | 0 | at most 0 | router's rule check (router and final design), antenna check of the final design |
-| setup_slack_ns | 0.9515 | at least 0 | worst setup slack over both corners |
-| hold_slack_ns | 0.1016 | at least 0 | worst hold slack over both corners |
-| ring_clock_period_ns | 2.5 | at most 2.5 | report_clock_properties on the final design |
-| derate_pct | 5 | at least 5 | the timer's write_sdc of the final design |
+| route_violations | 0 | at most 0 | router's rule check (router and final design), antenna check of the final design, both designs |
+| setup_slack_ns | 1.0717 | at least 0 | worst setup slack over both corners and both designs |
+| hold_slack_ns | 0.1143 | at least 0 | worst hold slack over both corners and both designs |
+| ring_clock_period_ns | 2.5 | at most 2.5 | report_clock_properties on pt_head's final design |
+| derate_pct | 5 | at least 5 | the timer's write_sdc of both final designs |
 
 ### 5.2 Ring model
 
@@ -211,7 +283,7 @@ the low range's frequency change from -40 to 125 C over 165 K and over its frequ
 
 ![Ring frequencies at 1.2 V against temperature](datasheet_rings.png)
 
-Figure 1. Both rings in both ranges against temperature at 1.2 V, each corner's nominal part.
+Figure 2. Both rings in both ranges against temperature at 1.2 V, each corner's nominal part.
 From the model (model/params at commit e18ac94), plotted by pertherm/datasheet.py.
 
 Each nominal part is calibrated as a part would be (section 8), and its counts are the whole
@@ -231,7 +303,7 @@ run.
 
 ![Estimate error against temperature](datasheet_error.png)
 
-Figure 2. Estimate error against temperature of each corner's nominal part, calibrated at 25 C
+Figure 3. Estimate error against temperature of each corner's nominal part, calibrated at 25 C
 and 100 C. The lines are at 1.2 V, and the shaded band spans 1.14 to 1.26 V. From the model
 (model/params at commit e18ac94), plotted by pertherm/datasheet.py.
 
@@ -276,7 +348,7 @@ range and for the mismatch samples in both ranges together.
 
 ![Estimate error on transistors at 1.2 V](accuracy_error.png)
 
-Figure 3. Estimate error against temperature at 1.2 V on transistors, each corner's nominal part
+Figure 4. Estimate error against temperature at 1.2 V on transistors, each corner's nominal part
 in both ranges, calibrated at 25 C and 100 C. From the accuracy record, plotted by
 pertherm/accuracy.py.
 
@@ -297,15 +369,15 @@ extraction of `make layout` writes.
 
 ![pt_bias](layout_pt_bias.png)
 
-Figure 4. pt_bias, the bias stack with the mirror's input leg interleaved.
+Figure 5. pt_bias, the bias stack with the mirror's input leg interleaved.
 
 ![pt_mirror](layout_pt_mirror.png)
 
-Figure 5. pt_mirror.
+Figure 6. pt_mirror.
 
 ![pt_tring](layout_pt_tring.png)
 
-Figure 6. pt_tring, five pt_tcell stages and pt_tnand by abutment.
+Figure 7. pt_tring, five pt_tcell stages and pt_tnand by abutment.
 
 ## 7. Conversion noise
 
@@ -326,7 +398,7 @@ the PMOS starvers on VBP are taken to carry the same relative noise as the NMOS 
 count's quantisation is not included (up to one LSB).
 
 The figures are given below at each corner's own supply and temperature. They come from the run
-`signoff sim signoff/pertherm.toml noise -j 3 --out build/signoff/noise` on commit b33993c. The
+`signoff sim signoff/pertherm.toml noise -j 3 --out build/signoff/noise` on commit b6ed2e1. The
 count and the temperature slopes come from the model (model/params at commit e18ac94). The last
 column gives the temperature noise from the ring's own slope at a held supply, for comparison.
 
