@@ -65,3 +65,13 @@ def probe_run(ft, fr, conversions, open_cycles=130, window=256, fclk=50e6, step=
             scan_out[(t >= lo) & (t < lo + tclk_per)] = VDD * bit
     return {"time": t, "v(clk)": clk, "v(tclk)": tclk, "v(rclk)": rclk, "v(ring_en)": ring_en,
             "v(scan_en)": scan_en, "v(scan_out)": scan_out, "v(busy)": busy}
+
+
+def printed_figures(text: str) -> dict[str, float]:
+    """The 'name = value' lines that a measurement script prints."""
+    figures = {}
+    for line in text.splitlines():
+        if " = " in line:
+            key, value = line.split(" = ")
+            figures[key.strip()] = float(value)
+    return figures

@@ -12,7 +12,7 @@ from pertherm.chain import ChainError, HeadFrame
 from pertherm.estimator import RangeCal
 from pertherm.model_fit import read_params
 from pertherm.probe import Frame
-from synth import VDD, frame_bits, square, write_raw
+from synth import VDD, frame_bits, printed_figures, square, write_raw
 
 CASES = Path(__file__).parent / "cases"
 
@@ -244,12 +244,7 @@ def run_bench(tmp_path, sig, capsys, log="warm_devices = 532\nwarm_k = 50\n", wa
         argv += ["--warm-head", "1", "--warm-log", str(tmp_path / "run.log")]
     rc = chain.main(argv)
     out = capsys.readouterr()
-    figures = {}
-    for line in out.out.splitlines():
-        if " = " in line:
-            key, value = line.split(" = ")
-            figures[key.strip()] = float(value)
-    return rc, figures, out.err, out.out
+    return rc, printed_figures(out.out), out.err, out.out
 
 
 def test_both_frames_read_within_one_lsb(tmp_path, capsys):

@@ -7,7 +7,7 @@ import pytest
 
 from pertherm import probe
 from pertherm.raw import RawError, read_raw
-from synth import VDD, frame_bits, probe_run, write_raw
+from synth import VDD, frame_bits, printed_figures, probe_run, write_raw
 
 ARGS = ["--vdd", "1.2", "--open-cycles", "130", "--window-cycles", "256"]
 
@@ -17,12 +17,7 @@ def run(tmp_path, sig, ranges, capsys, restart=0):
     write_raw(path, sig)
     rc = probe.main([str(path), *ARGS, "--ranges", ranges, "--restart", str(restart)])
     out = capsys.readouterr()
-    figures = {}
-    for line in out.out.splitlines():
-        if " = " in line:
-            k, v = line.split(" = ")
-            figures[k.strip()] = float(v)
-    return rc, figures, out.err
+    return rc, printed_figures(out.out), out.err
 
 
 def test_known_counts_within_one_lsb(tmp_path, capsys):
