@@ -37,8 +37,9 @@ leg interleaved, pt_mirror, and the ring pt_tring assembled by abutment from pt_
 pt_tnand); the logic is `rtl/`; benches are plain ngspice decks (`bench/`); the measurement
 scripts and the project's own rule script (LU.b and wide-metal spacing) are `pertherm/`; tests
 are `tests/`. Documents in `doc/`: the stage note (the ring's stage, its shared starving pair and
-its sensitivity), the device characterisation note, the conversion control note, the corner
-crossings, the design review table (doc/design_review.rst) and the design failures.
+its sensitivity), the device characterisation note, the conversion control note, the place and
+route note (doc/flow.md), the two-probe chain record (doc/chain.md, written by `make chain`), the
+corner crossings, the design review table (doc/design_review.rst) and the design failures.
 
 ## Results
 
