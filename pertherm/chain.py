@@ -1,14 +1,7 @@
 # ------------------------------------------------------------------------------------------
 # chain.py   chained probes' frames, counts and temperatures
 # ------------------------------------------------------------------------------------------
-"""Chain bench measurement: the frames of a chain of pt_head decoded from one scan stream,
-each held against its own probe's rings, and each head's temperature estimate.
-
-A chain of N heads shifts N x 36 bits out of scan_out, head N-1's frame first because it is
-nearest scan_out, down to head 0's; scan_in follows them. Each frame is checked as the probe
-bench checks its one frame: its counts against its own rings' frequencies times the window,
-and its flag bits against the conversion as started.
-"""
+"""Chain bench: a chain's frames from one scan stream, each against its own rings."""
 from __future__ import annotations
 
 import argparse
@@ -21,7 +14,8 @@ from pathlib import Path
 
 import numpy as np
 
-from pertherm import estimator
+from pertherm import accuracy, estimator
+from pertherm.accuracy import fill, table
 from pertherm.estimator import EstimatorError, RangeCal
 from pertherm.model_fit import ROOT, FitError, tree_source
 from pertherm.probe import (FRAME_BITS, Frame, ProbeError, check_signals, falling_edges,
@@ -56,19 +50,6 @@ class ChainError(ValueError):
 class HeadFrame:
     head: int
     frame: Frame
-
-
-def levels_to_bits(levels, vdd: float) -> list[int]:
-    """Logic levels of scan_out samples; one between 20 % and 80 % of vdd is unknown."""
-    bits = []
-    for index, volts in enumerate(levels):
-        if volts < 0.2 * vdd:
-            bits.append(0)
-        elif volts > 0.8 * vdd:
-            bits.append(1)
-        else:
-            raise ChainError(f"bit {index} is unknown ({volts:.3f} V)")
-    return bits
 
 
 def decode_chain(stream, heads: int) -> list[HeadFrame]:
@@ -331,8 +312,6 @@ def warm(args: argparse.Namespace) -> int:
 
 def nominal_calibration(path: Path = ACCURACY_FILE) -> tuple[str, dict[int, RangeCal]]:
     """The typical nominal part's calibration from the accuracy record's own points."""
-    from pertherm import accuracy
-
     try:
         comment, points = accuracy.read_points(path)
         mine = [p for p in points if p.corner == CORNER and p.sample == accuracy.NOMINAL]
@@ -351,15 +330,6 @@ def read_run(folder: Path) -> tuple[dict, dict[str, np.ndarray], Path]:
                          "or failed")
     summary = json.loads(summary_path.read_text())
     return summary, read_raw(str(run_dir / RAW_NAME)), run_dir
-
-
-def fill(paragraph: str) -> str:
-    return textwrap.fill(" ".join(paragraph.split()), 96)
-
-
-def table(header: list[str], rows: list[list[str]]) -> list[str]:
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    return lines + ["| " + " | ".join(row) + " |" for row in rows]
 
 
 def record_commit(comment: str) -> str:

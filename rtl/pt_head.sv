@@ -2,11 +2,6 @@
 // ------------------------------------------------------------------------------------------
 // pt_head.sv   one probe's counters, done flag and scan-out frame
 // ------------------------------------------------------------------------------------------
-// One pt_head sits beside each pt_analog. pt_ctrl, one per chain, sequences every head through
-// clear_n, window and load; the heads' done flags form an AND chain back to pt_ctrl, and their
-// frames form one scan path. In a chain of N heads, head 0 takes the host's scan_in and head
-// N-1 drives the host's scan_out; head k's scan_next feeds head k+1's scan_in, and head k's
-// done_out feeds head k+1's done_in (head 0's done_in is tied high).
 module pt_head (
   input  logic clk,        // host clock, as at pt_ctrl (skew between heads allowed, see scan_next)
   input  logic rst_n,      // asynchronous reset, active low

@@ -2,8 +2,6 @@
 // ------------------------------------------------------------------------------------------
 // pt_probe.sv   the logic of one probe: pt_ctrl with one pt_head
 // ------------------------------------------------------------------------------------------
-// A chain of one: the port list, frame and timing of a single probe. A chain of several probes
-// wires pt_ctrl and its heads itself (see the conversion control note, "Chained scan path").
 module pt_probe (
   input  logic clk,       // 50 MHz nominal, timed for 100 MHz, from the host
   input  logic rst_n,     // asynchronous reset, active low

@@ -74,12 +74,6 @@ def test_an_unknown_level_fails(unknown):
         chain.decode_chain(bits, 2)
 
 
-def test_an_unknown_voltage_fails():
-    assert chain.levels_to_bits([0.0, 1.2, 0.1, 1.1], VDD) == [0, 1, 0, 1]
-    with pytest.raises(ChainError, match="bit 2 is unknown"):
-        chain.levels_to_bits([0.0, 1.2, 0.6, 1.2], VDD)
-
-
 @pytest.mark.parametrize("heads", [0, -1, 1.5, True])
 def test_a_chain_has_one_head_or_more(heads):
     with pytest.raises(ChainError):
