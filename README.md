@@ -90,10 +90,10 @@ accuracy`, doc/accuracy.md) reads 44 points a corner: its worst errors at 1.2 V 
 the CI bench, and over supply 7.00 C at slow_cold and 8.71 C at fast_hot (design failure 35).
 
 Two probes in one chain were read on transistors at typical by `make chain` (outside CI, on a fresh
-clone of commit d8e1aa7; the chain record, doc/chain.md), with the bias cell, mirror and temperature
+clone of commit f1f3402; the chain record, doc/chain.md), with the bias cell, mirror and temperature
 ring extracted, head 0 at 27 C and head 1 at 77 C. Both frames came out of one 72-bit scan in head
 order, each within 0.49 LSB of its own probe's rings, with no flag bit wrong. Four model probes in
-one chain, each calibrated from its own frames (`python3 -m pertherm.model_chain` at d8e1aa7, run by
+one chain, each calibrated from its own frames (`python3 -m pertherm.model_chain` at f1f3402, run by
 the tests), were estimated within 0.09 C at -40 to 125 C.
 
 The drawn core: pt_bias 2980.6 um2, pt_mirror 1189.2 um2, pt_tring 768.0 um2 (signoff run

@@ -174,7 +174,7 @@ The ring model and the estimator read a chain's frames as a host would (pertherm
 bench/model/tb_model_chain.sv). Four model probes at 1.2 V share one pt_ctrl in Icarus at a
 50 MHz clk with the long window. Each head is calibrated from its own frames at 25 C and 100 C
 in both ranges, and then the heads are read at -40, 27, 85 and 125 C and in the reverse order.
-In `python3 -m pertherm.model_chain` on commit d8e1aa7 (model, typical parameters) the worst
+In `python3 -m pertherm.model_chain` on commit f1f3402 (model, typical parameters) the worst
 estimate error was 0.09 C over both ranges and both orders, and every frame came out in head
 order. Every head runs the typical part's model, because the model's parameter file is shared
 by every instance, so the run shows each head's frame and calibration path but no spread
@@ -182,7 +182,7 @@ between parts. The tests (tests/test_model_chain.py) run it and hold it to the m
 5 C.
 
 On transistors, two pt_analog with their own pt_head share one pt_ctrl in the chain bench
-(`make chain`, the chain record doc/chain.md). In its run at typical on commit d8e1aa7 (bias
+(`make chain`, the chain record doc/chain.md). In its run at typical on commit f1f3402 (bias
 cell, mirror and temperature ring extracted, logic in Icarus at 100 MHz), head 1 ran 50 K above
 head 0, and both frames were decoded from one 72-bit scan sampled on the falling clk edge. The
 counts were within 0.49 LSB of each probe's own rings (the function rows allow 1.5 LSB), no
