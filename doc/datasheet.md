@@ -177,7 +177,7 @@ to the drain of step 5.
 
 The figure and the table below come from the chain record (Two-probe chain on transistors,
 sections 1 to 3), made by `make chain`, which ran `signoff sim signoff/pertherm.toml chain
---corner typical --out build/signoff/chain` on commit d8e1aa7 in 858 s. Both pt_analog were
+--corner typical --out build/signoff/chain` on commit f1f3402 in 812 s. Both pt_analog were
 simulated in transistors at the typical corner, with the bias cell, mirror and temperature ring
 from their extracted layouts, and pt_ctrl with two pt_head ran in Icarus. Both frames were
 decoded from the one scan stream. The worst count error is 0.49 LSB, within the 1.5 LSB of the
@@ -193,7 +193,7 @@ estimator's, from the head's own frame with the typical nominal part's calibrati
 
 Figure 1. Scan-out of a chain of two probes after one conversion, transistors at typical, from
 `signoff sim signoff/pertherm.toml chain --corner typical --out build/signoff/chain` on commit
-d8e1aa7.
+f1f3402.
 
 ## 5. Results
 
@@ -398,7 +398,7 @@ the PMOS starvers on VBP are taken to carry the same relative noise as the NMOS 
 count's quantisation is not included (up to one LSB).
 
 The figures are given below at each corner's own supply and temperature. They come from the run
-`signoff sim signoff/pertherm.toml noise -j 3 --out build/signoff/noise` on commit b6ed2e1. The
+`signoff sim signoff/pertherm.toml noise -j 3 --out build/signoff/noise` on commit c9ddd62. The
 count and the temperature slopes come from the model (model/params at commit e18ac94). The last
 column gives the temperature noise from the ring's own slope at a held supply, for comparison.
 
