@@ -167,7 +167,7 @@ table with their runs.
        sign-off simulates the bias cell with its fingers joined, and the restart and startup
        runs end where their figures are taken. CI on a clean clone of e6f0d74 took 1281 s
        and about 124 run-minutes, against 3088 s and 306 run-minutes on ba6928a. With the
-       chained scan path, 7b54392 took 1417 s and about 139 run-minutes on a machine that ran
+       chained scan path, 7a4f0fe took 1425 s and about 138 run-minutes on a machine that ran
        b2aacbb in 1384 s the same evening.
      - CI wall time in the README, with each bench's time
    * - R19

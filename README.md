@@ -43,16 +43,15 @@ corner crossings, the design review table (doc/design_review.rst) and the design
 
 ## Results
 
-The table gives the worst figure over the three corners (typical tt 1.2 V 27 C; slow_cold ss 1.14
-V -40 C; fast_hot ff 1.26 V 125 C) and, where the row says so, over -40, 27 and 125 C at each
-corner. Every figure comes from one run, CI on a clean clone of commit 7b54392 (`.ci/run`, which
-runs `make check`: `signoff run signoff/pertherm.toml` and `signoff run
-signoff/pertherm_core.toml` side by side). The commits after it change documents and the
-datasheet generator's reading of a record only. In that run the bias cell, mirror and temperature ring are their extracted
-layouts (Magic, capacitance only, the bias cell with its parallel fingers joined by
-pertherm/merge_fingers.py) and the reference ring and buffers are schematic. The model rows read
-the model's parameter files of `make model` at commit e18ac94, fitted per sample to the run's own
-block simulations.
+The table gives the worst figure over the three corners (typical tt 1.2 V 27 C; slow_cold ss 1.14 V
+-40 C; fast_hot ff 1.26 V 125 C) and, where the row says so, over -40, 27 and 125 C at each corner.
+Every figure comes from one run, CI on a clean clone of commit 7a4f0fe (`.ci/run`, which runs `make
+check`: `signoff run signoff/pertherm.toml` and `signoff run signoff/pertherm_core.toml` side by
+side). The commits after it change documents only. In that run the bias cell, mirror and temperature
+ring are their extracted layouts (Magic, capacitance only, the bias cell with its parallel fingers
+joined by pertherm/merge_fingers.py) and the reference ring and buffers are schematic. The model
+rows read the model's parameter files of `make model` at commit e18ac94, fitted per sample to the
+run's own block simulations.
 
 | row | limit | figure | netlist | bench |
 |---|---|---|---|---|
@@ -108,37 +107,37 @@ range_ratio (1.00 at typical, -40 C), a starver drawn at 1.3 um failed the drawn
 window gating the ring counter's middle carry failed logic_bench (44 failures), and the
 reference inverters' NMOS stack at twice its length failed model_agreement (8.0 % at typical).
 
-CI wall time: 1417 s (commit 7b54392, `.ci/run`'s last line, 8 cores, nothing else running on the
-machine). That misses the 1281 s of commit e6f0d74. The landed commit b2aacbb, run again by
-`.ci/run` on a clean clone straight after, on the same machine, took 1384 s, so this machine ran
-about 8 % slower that evening than when 1281 s was recorded, and the chained scan path adds
-about 33 s (2.4 %): pt_head's place and route beside pt_ctrl's (flow 91 s against 79 s) and
-pt_probe's head in the probe and restart co-simulations, within the spread of the other
-benches' times between the two runs. The whole probe's spec check took 1043 s and its fault
-run 352 s, with the drawn core's sign-off (100 s over its checks, 80 s of them its spec check)
-beside them. The runs add up to about 139 run-minutes (116 in the whole probe's spec check, 3.4
-in the core's, 19 in the faults). The following table gives each bench's runs in that CI run,
-the time of one run (from its run folder's first and last file times, with the other runs
-sharing the 8 cores) and its run-minutes.
+CI wall time: 1425 s (commit 7a4f0fe, `.ci/run`'s last line, 8 cores, nothing else running on the
+machine; 1417 s on 7b54392 earlier the same evening). That misses the 1281 s of commit e6f0d74.
+The landed commit b2aacbb, run again by `.ci/run` on a clean clone between those two runs, on
+the same machine, took 1384 s, so this machine ran about 8 % slower that evening than when 1281 s
+was recorded, and the chained scan path adds about 33 to 41 s (2.4 to 3 %): pt_head's place and
+route beside pt_ctrl's (flow 88 s against 79 s) and pt_probe's head in the probe and restart
+co-simulations, within the spread of the other benches' times between the runs. The whole
+probe's spec check took 1034 s and its fault run 372 s, with the drawn core's sign-off (85 s over
+its checks, 72 s of them its spec check) beside them. The runs add up to about 138 run-minutes
+(115 in the whole probe's spec check, 2.8 in the core's, 20 in the faults). The following table
+gives each bench's runs in that CI run, the time of one run (from its run folder's first and
+last file times, with the other runs sharing the 8 cores) and its run-minutes.
 
 | bench | runs | time of one run | run-minutes |
 |---|---|---|---|
-| tsense | 3 | 40 s at fast_hot, 74 s at slow_cold, 74 s at typical | 3.1 |
-| rings | 9 | 26 to 107 s | 9.1 |
-| tratio | 3 | 47 s at fast_hot, 100 s at slow_cold, 75 s at typical | 3.7 |
-| tmc | 30 | 16 to 19 s | 8.2 |
-| supply | 1 | 84 s | 1.4 |
-| startup | 3 | 101 s at fast_hot, 79 s at slow_cold, 86 s at typical | 4.4 |
-| probe | 3 | 541 s at fast_hot, 212 s at slow_cold, 296 s at typical | 17.5 |
-| restart | 3 | 591 s at fast_hot, 443 s at slow_cold, 481 s at typical | 25.2 |
-| model | 33 | 32 to 42 s a seeded sample, 176 to 292 s an unseeded run | 29.3 |
-| accuracy | 3 | 193 s at fast_hot, 333 s at slow_cold, 220 s at typical | 12.4 |
+| tsense | 3 | 44 s at fast_hot, 70 s at slow_cold, 57 s at typical | 2.9 |
+| rings | 9 | 24 to 97 s | 8.7 |
+| tratio | 3 | 48 s at fast_hot, 102 s at slow_cold, 75 s at typical | 3.8 |
+| tmc | 30 | 16 to 17 s | 8.2 |
+| supply | 1 | 78 s | 1.3 |
+| startup | 3 | 100 s at fast_hot, 75 s at slow_cold, 83 s at typical | 4.3 |
+| probe | 3 | 534 s at fast_hot, 210 s at slow_cold, 288 s at typical | 17.2 |
+| restart | 3 | 595 s at fast_hot, 440 s at slow_cold, 480 s at typical | 25.2 |
+| model | 33 | 31 to 45 s a seeded sample, 174 to 290 s an unseeded run | 28.9 |
+| accuracy | 3 | 193 s at fast_hot, 340 s at slow_cold, 221 s at typical | 12.6 |
 | logic | 1 | 7 s | 0.1 |
-| flow | 1 | 91 s (pt_ctrl and pt_head side by side) | 1.5 |
-| tsense (core) | 3 | 54 s at fast_hot, 78 s at slow_cold, 72 s at typical | 3.4 |
+| flow | 1 | 88 s (pt_ctrl and pt_head side by side) | 1.5 |
+| tsense (core) | 3 | 39 s at fast_hot, 71 s at slow_cold, 57 s at typical | 2.8 |
 
-The planted faults add the rings at every corner and temperature (9 runs, 8.7 run-minutes),
-the unseeded model runs (3 runs, 10.2 run-minutes) and the logic bench, each after a rebuild of
+The planted faults add the rings at every corner and temperature (9 runs, 9.4 run-minutes),
+the unseeded model runs (3 runs, 10.9 run-minutes) and the logic bench, each after a rebuild of
 the netlists and layout.
 
 ## Sign-off

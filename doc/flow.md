@@ -118,9 +118,9 @@ done input.
 ## 4. Results
 
 The figures below come from the routed layouts with extracted parasitics, in the bench `flow`
-of CI on a clean clone of commit 7b54392 (`.ci/run`, which runs `signoff run
-signoff/pertherm.toml`). The bench took 91 s of wall time there, both designs side by side, on
-a machine whose 8 cores the other runs shared. Route violations are summed over both designs, and each slack and the derate are the
+of CI on a clean clone of commit 7a4f0fe (`.ci/run`, which runs `signoff run
+signoff/pertherm.toml`), the same as in CI on 7b54392. The bench took 88 s of wall time there,
+both designs side by side, on a machine whose 8 cores the other runs shared. Route violations are summed over both designs, and each slack and the derate are the
 smaller of the two designs'. The ring clock period is the longer of pt_head's two ring clocks,
 since pt_ctrl has none.
 
