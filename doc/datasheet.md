@@ -204,14 +204,13 @@ Results). They were made as follows.
 
 The table gives the worst figure over the three corners (typical tt 1.2 V 27 C; slow_cold ss
 1.14 V -40 C; fast_hot ff 1.26 V 125 C) and, where the row says so, over -40, 27 and 125 C at
-each corner. Every figure comes from one run, CI on a clean clone of commit 7b54392 (`.ci/run`,
+each corner. Every figure comes from one run, CI on a clean clone of commit 7a4f0fe (`.ci/run`,
 which runs `make check`: `signoff run signoff/pertherm.toml` and `signoff run
-signoff/pertherm_core.toml` side by side). The commits after it change documents and the
-datasheet generator's reading of a record only. In that run the bias cell, mirror and
-temperature ring are their extracted layouts (Magic, capacitance only, the bias cell with its
-parallel fingers joined by pertherm/merge_fingers.py) and the reference ring and buffers are
-schematic. The model rows read the model's parameter files of `make model` at commit e18ac94,
-fitted per sample to the run's own block simulations.
+signoff/pertherm_core.toml` side by side). The commits after it change documents only. In that
+run the bias cell, mirror and temperature ring are their extracted layouts (Magic, capacitance
+only, the bias cell with its parallel fingers joined by pertherm/merge_fingers.py) and the
+reference ring and buffers are schematic. The model rows read the model's parameter files of
+`make model` at commit e18ac94, fitted per sample to the run's own block simulations.
 
 The figures are given in the table below with the limit of each row and the netlist that each
 run simulated.
@@ -251,11 +250,11 @@ figures are those of the flow note (pt_ctrl and pt_head: place and route, sectio
 were given as follows.
 
 The figures below come from the routed layouts with extracted parasitics, in the bench `flow` of
-CI on a clean clone of commit 7b54392 (`.ci/run`, which runs `signoff run
-signoff/pertherm.toml`). The bench took 91 s of wall time there, both designs side by side, on a
-machine whose 8 cores the other runs shared. Route violations are summed over both designs, and
-each slack and the derate are the smaller of the two designs'. The ring clock period is the
-longer of pt_head's two ring clocks, since pt_ctrl has none.
+CI on a clean clone of commit 7a4f0fe (`.ci/run`, which runs `signoff run
+signoff/pertherm.toml`), the same as in CI on 7b54392. The bench took 88 s of wall time there,
+both designs side by side, on a machine whose 8 cores the other runs shared. Route violations
+are summed over both designs, and each slack and the derate are the smaller of the two designs'.
+The ring clock period is the longer of pt_head's two ring clocks, since pt_ctrl has none.
 
 | figure | value | limit | read from |
 |---|---|---|---|
@@ -398,7 +397,7 @@ the PMOS starvers on VBP are taken to carry the same relative noise as the NMOS 
 count's quantisation is not included (up to one LSB).
 
 The figures are given below at each corner's own supply and temperature. They come from the run
-`signoff sim signoff/pertherm.toml noise -j 3 --out build/signoff/noise` on commit c9ddd62. The
+`signoff sim signoff/pertherm.toml noise -j 3 --out build/signoff/noise` on commit 7e2f5b9. The
 count and the temperature slopes come from the model (model/params at commit e18ac94). The last
 column gives the temperature noise from the ring's own slope at a held supply, for comparison.
 
