@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PYTHON  ?= python3
 CONFIG  := signoff/pertherm.toml
-LEAVES  := pt_bias pt_mirror pt_tcell pt_tnand pt_rcell pt_buf
+LEAVES  := pt_bias pt_mirror pt_tcell pt_tnand pt_rcell pt_buf pt_tbuf pt_pdn pt_start
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/pt_tring.spice
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 RANGE   ?= lo

@@ -16,7 +16,7 @@ ven  en_s 0 pwl(0 0 0.2u 0 0.2002u {vdd})
 ren  en_s en 2k
 
 * ---- Probe and counter clock loads ----
-xdut vdd 0 rg en tclk rclk pt_analog
+xdut vdd 0 vdd rg en tclk rclk pt_analog
 xct  tclk 0 cparasitic c=20f
 xcr  rclk 0 cparasitic c=20f
 

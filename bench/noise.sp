@@ -13,14 +13,19 @@ vsel  sel   0  0
 brg   rg    0  v = v(sel) * v(vdd)
 
 * ---- Bias cell and mirror ----
-xbias vdd 0 vx vbn pt_bias
-xmir  vdd 0 rg vbp vbn pt_mirror
+xbias vddb 0 vx vbn pt_bias
+xmir  vdd 0 rg vbp vbn t pt_mirror
 
 * ---- Starve-current probe ----
 emid  mid   0  vdd 0 0.5
 vpn   mid   dn 0  ac 1                                  ; .noise needs an input with an ac value
 xpn   dn vbn 0 0 sg13_lv_nmos w=2.8u l=1.4u ng=1 m=1      ; one ring starver
 hout  inoise 0 vpn 1
+
+* ---- Power-down cell and start-up leg, BIAS_EN held high ----
+* Last, so that the other blocks' mismatch draws stay those they were before it.
+xpdn  vdd 0 vdd benb vddb vx vbn vbp pt_pdn
+xsu   vdd 0 benb t vbp vbn pt_start
 
 .control
 option sparse

@@ -20,7 +20,7 @@ vrg   rg_s  0  {range*vdd}
 rrg   rg_s  rg 2k
 
 * ---- Probe, ring clocks loaded by their counters' clock nets ----
-xdut  vdd 0 rg en tclk rclk pt_analog
+xdut  vdd 0 vdd rg en tclk rclk pt_analog
 xct   tclk 0 cparasitic c=20f
 xcr   rclk 0 cparasitic c=20f
 

@@ -21,7 +21,7 @@ ven   en_s  0  pwl(0 0 1.03u 0 1.0302u {vdd})
 ren   en_s  en 2k
 
 * ---- Probe, ring clocks loaded by their counters' clock nets ----
-xdut  vdd 0 rg en tclk rclk pt_analog
+xdut  vdd 0 vdd rg en tclk rclk pt_analog
 xct   tclk 0 cparasitic c=20f
 xcr   rclk 0 cparasitic c=20f
 

@@ -16,7 +16,7 @@ vmid mid 0 {vdd/2}
 v90  v90 0 {0.9*vdd}
 ren  vdd en 2k
 rrg  rg 0 2k
-xdut vdd 0 rg en tclk rclk pt_analog
+xdut vdd 0 vdd rg en tclk rclk pt_analog
 xct  tclk 0 cparasitic c=20f
 xcr  rclk 0 cparasitic c=20f
 .control

@@ -15,7 +15,7 @@ ren  en_s en 2k
 
 * ---- Probe and counter clock loads ----
 * The counter clock nets hang on the buffers, which draw from VDD, so their charge is counted.
-xdut vdd 0 rg en tclk rclk pt_analog
+xdut vdd 0 vdd rg en tclk rclk pt_analog
 xct  tclk 0 cparasitic c=20f
 xcr  rclk 0 cparasitic c=20f
 

@@ -20,11 +20,16 @@ vrg   rg_s  0  {range*vdd}
 rrg   rg_s  rg 2k
 
 * ---- Temperature path of pt_analog ----
-xbias vdd 0 vx vbn pt_bias
-xmir  vdd 0 rg vbp vbn pt_mirror
-xtr   vdd 0 vbp vbn en tosc pt_tring
-xbt   vdd 0 tosc tclk pt_buf
+xbias vddb 0 vx vbn pt_bias
+xmir  vdd 0 rg vbp vbn t pt_mirror
+xtr   vdd 0 vbp vbn en tap pt_tring
+xbt   vdd 0 vdd tap tclk pt_tbuf
 xct   tclk 0 cparasitic c=20f
+
+* ---- Power-down cell and start-up leg, BIAS_EN held high ----
+* Last, so that the other blocks' mismatch draws stay those they were before it.
+xpdn  vdd 0 vdd benb vddb vx vbn vbp pt_pdn
+xsu   vdd 0 benb t vbp vbn pt_start
 
 .control
 save v(tclk) v(mid)

@@ -3,8 +3,8 @@
 * tsense_core.sp   sensitivity of the drawn core alone
 * ------------------------------------------------------------------------------------------
 * The drawn core (bias cell, mirror, ring) without the reference ring and buffers, which are
-* not drawn: the ring output carries the input devices of pt_buf as its load, and the ring's
-* own edge at TOSC is timed.
+* not drawn: the ring's tap carries the input devices of pt_tbuf as its load, and the ring's
+* own edge at the tap is timed.
 .include spice/pt_tring.spice
 
 * ---- Supply and timing level ----
@@ -18,13 +18,13 @@ rrg   rg    0  2k
 
 * ---- Drawn core, loaded by the buffer's input devices ----
 xbias vdd 0 vx vbn pt_bias
-xmir  vdd 0 rg vbp vbn pt_mirror
-xtr   vdd 0 vbp vbn en tosc pt_tring
-xlp   vdd tosc vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
-xln   0   tosc 0   0   sg13_lv_nmos w=0.5u  l=0.13u ng=1 m=1
+xmir  vdd 0 rg vbp vbn t pt_mirror
+xtr   vdd 0 vbp vbn en tap pt_tring
+xlp   vdd tap vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
+xln   0   tap 0   0   sg13_lv_nmos w=0.5u  l=0.13u ng=1 m=1
 
 .control
-save v(tosc) v(mid)
+save v(tap) v(mid)
 
 * The window opens halfway between the ring's third and fourth rising edges after EN, three
 * laps clear of its start, or 0.5 us after EN where that comes first. The ring is timed over as
@@ -56,13 +56,13 @@ foreach temp_c -40 27 125
   while t_check < win_end
     let n_pts = length(time)
     let t_now = time[n_pts-1]
-    let up    = v(tosc) gt v(mid)
+    let up    = v(tap) gt v(mid)
     let rises = up[1,n_pts-1] gt up[0,n_pts-2]
     if opened eq 0
       let n_en = floor(mean(rises*(time[1,n_pts-1] gt t_en))*(n_pts-1) + 0.5)
       if n_en >= 4
-        meas tran t_lap3 when v(tosc)=v(mid) rise=3 from=$&t_en
-        meas tran t_lap4 when v(tosc)=v(mid) rise=4 from=$&t_en
+        meas tran t_lap3 when v(tap)=v(mid) rise=3 from=$&t_en
+        meas tran t_lap4 when v(tap)=v(mid) rise=4 from=$&t_en
         if t_lap4 < win_late
           let win_start = (t_lap3 + t_lap4)/2
         end
@@ -77,8 +77,8 @@ foreach temp_c -40 27 125
       let late = time[1,n_pts-1] gt win_start
       let n_up = floor(mean(rises*late)*(n_pts-1) + 0.5)
       if n_up >= 2
-        meas tran ta when v(tosc)=v(mid) rise=1 from=$&win_start
-        meas tran tb when v(tosc)=v(mid) rise=2 from=$&win_start
+        meas tran ta when v(tap)=v(mid) rise=1 from=$&win_start
+        meas tran tb when v(tap)=v(mid) rise=2 from=$&win_start
         let n_fit = floor(win_span/(tb - ta))
         if n_fit < 1
           let n_fit = 1
@@ -106,8 +106,8 @@ foreach temp_c -40 27 125
   end
   delete all
 
-  meas tran t1 when v(tosc)=v(mid) rise=1 from=$&win_start to=$&win_end
-  meas tran t2 when v(tosc)=v(mid) rise=2 from=$&win_start to=$&win_end
+  meas tran t1 when v(tap)=v(mid) rise=1 from=$&win_start to=$&win_end
+  meas tran t2 when v(tap)=v(mid) rise=2 from=$&win_start to=$&win_end
   let n = floor(win_span/(t2 - t1))
   if n < 1
     let n = 1
@@ -119,7 +119,7 @@ foreach temp_c -40 27 125
     let n = n_max
   end
   let k = n + 1
-  meas tran tn when v(tosc)=v(mid) rise=$&k from=$&win_start to=$&win_end
+  meas tran tn when v(tap)=v(mid) rise=$&k from=$&win_start to=$&win_end
   let f = n/(tn - t1)
   set f_list = ( $f_list $&f )
 end

@@ -453,6 +453,7 @@ m4_to_track VBN $x0 $bar
 lappend arrive(VBP_U) [expr {$x_right + 1.6}]
 lappend arrive(VBN)   [expr {$x_right + 1.6}]
 lappend arrive(RANGE) [expr {$x_right + 1.6}]
+lappend arrive(T)     [expr {$x_right + 1.6}]
 foreach net [array names tracks] {
     if {[llength $arrive($net)] == 0} continue
     set xs [lsort -real $arrive($net)]
@@ -473,6 +474,7 @@ port_label VSS   metal1 [lindex $vss_label 0] [lindex $vss_label 1] 0.08
 port_label RANGE metal3 $x_port $tracks(RANGE) [expr {$track_h / 2}]
 port_label VBP   metal3 $x_port $tracks(VBP_U) [expr {$track_h / 2}]
 port_label VBN   metal3 $x_port $tracks(VBN)   [expr {$track_h / 2}]
+port_label T     metal3 $x_port $tracks(T)     [expr {$track_h / 2}]
 
 select top cell
 writeall force

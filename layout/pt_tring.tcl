@@ -3,9 +3,10 @@
 # ------------------------------------------------------------------------------------------
 
 # ---- Device sizes (um) ----
-set load_pw 0.75 ;  set load_pl 0.13   ;# dummy load, pt_buf's input PMOS
-set load_nw 0.5  ;  set load_nl 0.13   ;# dummy load, pt_buf's input NMOS
+set load_pw 0.75 ;  set load_pl 0.13   ;# dummy load, pt_tbuf's input PMOS
+set load_nw 0.5  ;  set load_nl 0.13   ;# dummy load, pt_tbuf's input NMOS
 set stages  5
+set tap_stage 2                       ;# stage whose output is OUT
 
 # ---- Floorplan and drawing procedures ----
 source layout/pt_ringplan.tcl
@@ -57,7 +58,7 @@ set stage_width [lindex [box values] 2]
 select clear
 
 # ---- Dummy load cell ----
-# The stage nets N1 to N5 carry pt_buf's input as a dummy load, drawn as a narrow cell of
+# Every stage net but the tap carries the tap buffer's input as a dummy load, drawn as a narrow cell of
 # the ring's pitch behind each stage.
 load pt_tload -force
 set half       [expr {max($load_pl, $load_nl) / 2.0 + 0.34}]
@@ -88,14 +89,21 @@ port_label VSS metal1 0.3 [expr {$rail / 2.0}] 2
 port_label N   metal2 0.2 $y_sig 3
 
 # ---- Assembly ----
+# The tap is stage 2's output (spice/pt_tring.spice), so the load cell that stage 2 would
+# carry stands behind the enable stage instead: every stage net still carries one load.
 load pt_tring
 select cell XS1
-move to ${nand_width}um 0um
+move to [expr {$nand_width + $load_width}]um 0um
 select clear
-set x $nand_width
+place pt_tload XL0 $nand_width
+set x [expr {$nand_width + $load_width}]
 for {set i 1} {$i <= $stages} {incr i} {
     if {$i > 1} { place pt_tcell XS$i $x }
     set x [expr {$x + $stage_width}]
+    if {$i == $tap_stage} {
+        set x_tap $x
+        continue
+    }
     place pt_tload XL$i $x
     set x [expr {$x + $load_width}]
 }
@@ -118,13 +126,13 @@ rect metal1 0 $top_rail 0.6 $height
 rect metal2 0 [expr {$y_vbp - 0.1}] 0.4 [expr {$y_vbp + 0.1}]
 rect metal2 0 [expr {$y_vbn - 0.1}] 0.4 [expr {$y_vbn + 0.1}]
 rect metal2 0 [expr {$y_mid - 0.1}] 0.4 [expr {$y_mid + 0.1}]
-rect metal2 [expr {$nand_width - 0.3}] [expr {$y_sig - 0.1}] [expr {$nand_width + 0.3}] [expr {$y_sig + 0.1}]
+rect metal2 [expr {$x_tap - 0.3}] [expr {$y_sig - 0.1}] [expr {$x_tap + 0.3}] [expr {$y_sig + 0.1}]
 port_label VDD metal1 0.3 [expr {$height - $rail / 2.0}] 1
 port_label VSS metal1 0.3 [expr {$rail / 2.0}] 2
 port_label VBP metal2 0.2 $y_vbp 3
 port_label VBN metal2 0.2 $y_vbn 4
 port_label EN  metal2 0.2 $y_mid 5
-port_label OUT metal2 $nand_width $y_sig 6
+port_label OUT metal2 $x_tap $y_sig 6
 
 # ---- Save ----
 foreach cell [concat $new_cells pt_tload pt_tring] {

@@ -103,6 +103,8 @@ C {iopin.sym} -300 -280 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -300 -240 0 0 {name=p4 lab=RANGE}
 C {iopin.sym} -300 -220 0 0 {name=p5 lab=VBP}
 C {iopin.sym} -300 -200 0 0 {name=p6 lab=VBN}
+C {opin.sym} -300 -180 0 0 {name=p7 lab=T}
+T {T, the copy cascode's gate, is a pin for the start-up detector in pt_pdn: the replica loop rests at zero current with T at 0 V.} -300 -440 0 0 0.2 0.2 {}
 T {pt_mirror: the reference current IREF from pt_bias (VBN pin) into an NMOS diode of 4 equal units (VBN); RANGE = 1 switches units 1 to 3 out in their drains (4x unit current).} -300 -600 0 0 0.2 0.2 {}
 T {An NMOS copy of one unit, cascoded from a half-size replica, feeds the PMOS diode (VBP). Unit current at tt 1.2 V 27 C: 3.0 uA low range, 12 uA high range.} -300 -560 0 0 0.2 0.2 {}
 T {Supply current (replica, copy) about 18 uA in the high range at typical.} -300 -520 0 0 0.2 0.2 {}

@@ -13,8 +13,8 @@ vdd   vdd   0  {vdd}
 vrg   rg    0  0
 
 * ---- Bias cell and mirror ----
-xbias vdd 0 vx vbn pt_bias
-xmir  vdd 0 rg vbp vbn pt_mirror
+xbias vddb 0 vx vbn pt_bias
+xmir  vdd 0 rg vbp vbn t pt_mirror
 
 * ---- Starve-current probes: copies of the ring's starvers, drains at half supply ----
 * Four of each, so that one probe's own mismatch weighs less on the shape it gives.
@@ -35,6 +35,11 @@ vrn   mid   drn 0
 xrn   vdd 0 vdd drn pt_rcell
 vrp   drp   mid 0
 xrp   vdd 0 0 drp pt_rcell
+
+* ---- Power-down cell and start-up leg, BIAS_EN held high ----
+* Last, so that the other blocks' mismatch draws stay those they were before it.
+xpdn  vdd 0 vdd benb vddb vx vbn vbp pt_pdn
+xsu   vdd 0 benb t vbp vbn pt_start
 
 .control
 set wr_singlescale

@@ -29,14 +29,19 @@ ren   en_s  en 2k
 xcen  en    0  cparasitic c=5f
 
 * ---- pt_analog's blocks, in its order ----
-xbias vdd 0 vx vbn pt_bias
-xmir  vdd 0 rg vbp vbn pt_mirror
-xtr   vdd 0 vbp vbn en tosc pt_tring
+xbias vddb 0 vx vbn pt_bias
+xmir  vdd 0 rg vbp vbn t pt_mirror
+xtr   vdd 0 vbp vbn en tap pt_tring
 xrr   vdd 0 en rosc pt_rring
-xbt   vdd 0 tosc tclk pt_buf
+xbt   vdd 0 vdd tap tclk pt_tbuf
 xbr   vdd 0 rosc rclk pt_buf
 xct   tclk 0 cparasitic c=20f
 xcr   rclk 0 cparasitic c=20f
+
+* ---- Power-down cell and start-up leg, BIAS_EN held high ----
+* Last, so that the other blocks' mismatch draws stay those they were before it.
+xpdn  vdd 0 vdd benb vddb vx vbn vbp pt_pdn
+xsu   vdd 0 benb t vbp vbn pt_start
 
 .control
 @RINGS@
