@@ -16,34 +16,40 @@ rrh    rh_s    range_hi 1k
 vsen   sen_s   0  pwl(0 0 6.198u 0 6.1982u {vdd} 6.958u {vdd} 6.9582u 0)
 rsen   sen_s   scan_en 1k
 rsin   scan_in vdd 1k
+* bias_on low: the conversion starts from power-down, as the product normally runs
+rbon   bias_on 0   1k
 
 * ---- chain_logic (pt_ctrl with two pt_head) in Icarus ----
 * The d_cosim path is relative to the run's folder, six levels down.
-abrin  [clk rst_n start win_long range_hi tclk0 rclk0 tclk1 rclk1 scan_en scan_in]
-+      [d_clk d_rst_n d_start d_win_long d_range_hi d_tclk0 d_rclk0 d_tclk1 d_rclk1 d_scan_en
-+       d_scan_in] adcb
-adut   [d_clk d_rst_n d_start d_win_long d_range_hi d_tclk0 d_rclk0 d_tclk1 d_rclk1 d_scan_en
-+       d_scan_in] [d_ring_en d_range d_busy d_scan_out] ptchain
+abrin  [clk rst_n start win_long range_hi bias_on tclk0 rclk0 tclk1 rclk1 scan_en scan_in]
++      [d_clk d_rst_n d_start d_win_long d_range_hi d_bias_on d_tclk0 d_rclk0 d_tclk1 d_rclk1
++       d_scan_en d_scan_in] adcb
+adut   [d_clk d_rst_n d_start d_win_long d_range_hi d_bias_on d_tclk0 d_rclk0 d_tclk1 d_rclk1
++       d_scan_en d_scan_in] [d_ring_en d_bias_en d_range d_busy d_scan_out] ptchain
 .model ptchain d_cosim simulation="ivlng" sim_args=["../../../../../../build/rtl/chain_logic.vvp"]
-abrout [d_ring_en d_range d_busy d_scan_out] [ring_en range busy scan_out] dacb
+abrout [d_ring_en d_bias_en d_range d_busy d_scan_out] [ring_en bias_en range busy scan_out] dacb
 
 * ---- Probe 0: drivers, analog probe, ring clock loads ----
-* Each probe has its own drivers on ring_en and range, as each pt_analog sits at its own hot
-* spot.
+* Each probe has its own drivers on ring_en, bias_en and range, as each pt_analog sits at its
+* own hot spot.
 xben0  en0     ring_en vdd 0 sg13g2_buf_2
+xbbe0  ben0    bias_en vdd 0 sg13g2_buf_2
 xbrg0  rg0     range   vdd 0 sg13g2_buf_2
 xcen0  en0     0 cparasitic c=10f
+xcbe0  ben0    0 cparasitic c=10f
 xcrg0  rg0     0 cparasitic c=10f
-xdut0  vdd 0 rg0 en0 tclk0 rclk0 pt_analog
+xdut0  vdd 0 ben0 rg0 en0 tclk0 rclk0 pt_analog
 xct0   tclk0   0 cparasitic c=20f
 xcr0   rclk0   0 cparasitic c=20f
 
 * ---- Probe 1: the same, 50 K warmer ----
 xben1  en1     ring_en vdd 0 sg13g2_buf_2
+xbbe1  ben1    bias_en vdd 0 sg13g2_buf_2
 xbrg1  rg1     range   vdd 0 sg13g2_buf_2
 xcen1  en1     0 cparasitic c=10f
+xcbe1  ben1    0 cparasitic c=10f
 xcrg1  rg1     0 cparasitic c=10f
-xdut1  vdd 0 rg1 en1 tclk1 rclk1 pt_analog
+xdut1  vdd 0 ben1 rg1 en1 tclk1 rclk1 pt_analog
 xct1   tclk1   0 cparasitic c=20f
 xcr1   rclk1   0 cparasitic c=20f
 

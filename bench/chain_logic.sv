@@ -9,11 +9,13 @@ module chain_logic (
   input  logic start,
   input  logic win_long,
   input  logic range_hi,
+  input  logic bias_on,
   input  logic tclk0,     // head 0's rings
   input  logic rclk0,
   input  logic tclk1,     // head 1's rings
   input  logic rclk1,
   output logic ring_en,   // to both pt_analog
+  output logic bias_en,   // to both pt_analog
   output logic range,     // to both pt_analog
   output logic busy,
   output logic scan_out,  // head 1's frame MSB, a flop
@@ -28,9 +30,9 @@ module chain_logic (
 
   // ---- Controller ----
   pt_ctrl u_ctrl (.clk(clk), .rst_n(rst_n), .start(start), .win_long(win_long),
-                  .range_hi(range_hi), .done(done_1), .ring_en(ring_en), .range(range),
-                  .win_len(win_len), .busy(busy), .clear_n(clear_n), .window(window),
-                  .load(load));
+                  .range_hi(range_hi), .bias_on(bias_on), .done(done_1), .ring_en(ring_en),
+                  .bias_en(bias_en), .range(range), .win_len(win_len), .busy(busy),
+                  .clear_n(clear_n), .window(window), .load(load));
 
   // ---- Head 0: takes the host's scan_in ----
   pt_head u_head_0 (.clk(clk), .rst_n(rst_n), .tclk(tclk0), .rclk(rclk0), .clear_n(clear_n),

@@ -38,6 +38,7 @@ xdet  vdd 0 0 tt bpt bnt pt_start
 set leg_list  = ( )
 set drop_list = ( )
 set t_list    = ( )
+set idd_list  = ( )
 foreach range_hi 0 1
   alterparam range = $range_hi
   reset
@@ -47,8 +48,10 @@ foreach range_hi 0 1
   let leg    = 100*i_leg/i_dio
   let drop   = 1000*(v(vdd) - v(xdut.vddb))
   let t_op   = v(xdut.t)
+  let idd    = -1e6*(i(vdd) + i(vdd_i))
   echo "range $range_hi: leg $&i_leg A, diode $&i_dio A, T $&t_op V, header drop $&drop mV"
   set leg_list  = ( $leg_list $&leg )
+  set idd_list  = ( $idd_list $&idd )
   set drop_list = ( $drop_list $&drop )
   set t_list    = ( $t_list $&t_op )
 end
@@ -86,5 +89,11 @@ echo "header_drop_mv = $&drop"
 echo "t_low_v = $&t_low"
 echo "trip_v = $&trip"
 echo "trip_margin_mv = $&margin"
+
+* the analog blocks' supply current with the bias on and the rings stopped, each range
+let idd_lo  = $idd_list[1]
+let idd_hi  = $idd_list[2]
+echo "idd_bias_lo_ua = $&idd_lo"
+echo "idd_bias_hi_ua = $&idd_hi"
 .endc
 .end

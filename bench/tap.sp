@@ -23,7 +23,7 @@ xbt   vdd 0 vdd tap tclk pt_tbuf
 xct   tclk 0 cparasitic c=20f
 
 * ---- Power-down cell and start-up leg, BIAS_EN held high ----
-xpdn  vdd 0 vdd benb vddb vx vbn vbp pt_pdn
+xpdn  vdd 0 vdd benb vddb vx vbn vbp t pt_pdn
 xsu   vdd 0 benb t vbp vbn pt_start
 
 .control

@@ -13,8 +13,8 @@ set_timing_derate -early 0.95
 set_timing_derate -late  1.05
 
 # ---- Ports ----
-set clk_inputs  [get_ports {start range_hi win_long}]
-set clk_outputs [get_ports {ring_en range win_len busy clear_n window load}]
+set clk_inputs  [get_ports {start range_hi win_long bias_on}]
+set clk_outputs [get_ports {ring_en bias_en range win_len busy clear_n window load}]
 set port_delay  [expr {0.2 * $clk_period}]
 
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]

@@ -8,8 +8,10 @@ module pt_ctrl (
   input  logic start,     // level: a conversion starts on a clk edge with start high and busy low
   input  logic win_long,  // window: 0 = 256 clk cycles, 1 = 4096
   input  logic range_hi,  // bias range for the temperature ring, latched at start
+  input  logic bias_on,   // host: hold the bias up between conversions
   input  logic done,      // the chain's done: the last head's done_out (every head's flag ANDed)
   output logic ring_en,   // enable of both rings of every probe
+  output logic bias_en,   // power-up of every probe's bias cell and mirror
   output logic range,     // latched range_hi, steady while busy: every pt_analog and pt_head
   output logic win_len,   // latched win_long, for every head's frame
   output logic busy,      // high from the accepted start until the frames are loaded
@@ -22,16 +24,19 @@ module pt_ctrl (
   localparam int unsigned WIN_LONG       = 4096;  // 40.96 us at 100 MHz, 81.92 us at 50 MHz
   localparam int unsigned RING_OFF_MIN   = 128;   // 1.28 us at 100 MHz: one lap of a 1 MHz ring
   localparam int unsigned TIMEOUT_CYCLES = 1024;  // 10.24 us at 100 MHz: 10 edges of a 1 MHz ring
+  localparam int unsigned WAKE_CYCLES    = 64;    // 0.64 us at 100 MHz: twice the wake bench's worst
 
   localparam logic [11:0] SETTLE_LAST  = 12'(SETTLE_CYCLES - 1);
   localparam logic [11:0] WSHORT_LAST  = 12'(WIN_SHORT - 1);
   localparam logic [11:0] WLONG_LAST   = 12'(WIN_LONG - 1);
   localparam logic [11:0] TIMEOUT_LAST = 12'(TIMEOUT_CYCLES - 1);
   localparam logic [7:0]  OFF_DONE     = 8'(RING_OFF_MIN);
+  localparam int unsigned WAKE_BITS    = $clog2(WAKE_CYCLES + 1);
+  localparam logic [WAKE_BITS-1:0] WAKE_DONE = WAKE_BITS'(WAKE_CYCLES);
 
   typedef enum logic [2:0] {
     S_IDLE,    // waiting for start
-    S_CLEAR,   // ring domains held cleared until ring_en has been low long enough
+    S_CLEAR,   // ring domains held cleared until the ring-off time and the wake are over
     S_ENABLE,  // clear released: raise ring_en
     S_SETTLE,  // rings running, window shut
     S_WINDOW,  // window open
@@ -44,6 +49,9 @@ module pt_ctrl (
   state_t      state;
   logic [11:0] tmr;         // settle, window and time-out timer
   logic [7:0]  off_cnt;     // clk cycles with ring_en low, saturating at RING_OFF_MIN
+  logic [7:0]  off_next;
+  logic [WAKE_BITS-1:0] wake_cnt;  // clk cycles with bias_en high, saturating at WAKE_CYCLES
+  logic        accept;      // a start taken on this edge
   logic        done_s;      // the chain's done through two flops: the AND chain runs across
                             // the die and its heads' clocks are skewed
   logic        load_q;      // load as the sequence sets it, on the rising edge
@@ -55,10 +63,33 @@ module pt_ctrl (
   pt_sync u_done_sync (.clk(clk), .rst_n(rst_ni), .d(done), .q(done_s));
 
   // ---- ring_en low time ----
+  always_comb begin
+    if (ring_en)                  off_next = '0;
+    else if (off_cnt != OFF_DONE) off_next = off_cnt + 8'd1;
+    else                          off_next = off_cnt;
+  end
+
   always_ff @(posedge clk or negedge rst_ni) begin
-    if (!rst_ni)                  off_cnt <= '0;
-    else if (ring_en)             off_cnt <= '0;
-    else if (off_cnt != OFF_DONE) off_cnt <= off_cnt + 8'd1;
+    if (!rst_ni) off_cnt <= '0;
+    else         off_cnt <= off_next;
+  end
+
+  // ---- Bias ----
+  // bias_en falls on the edge that completes ring_en's low time, unless a start taken on
+  // that same edge, busy or bias_on holds it, so a start during the ring-off wait finds the
+  // bias still up and its wake count kept.
+  assign accept = start && state == S_IDLE;
+
+  always_ff @(posedge clk or negedge rst_ni) begin
+    if (!rst_ni)                        bias_en <= 1'b0;
+    else if (bias_on || busy || accept) bias_en <= 1'b1;
+    else if (off_next == OFF_DONE)      bias_en <= 1'b0;
+  end
+
+  always_ff @(posedge clk or negedge rst_ni) begin
+    if (!rst_ni)                    wake_cnt <= '0;
+    else if (!bias_en)              wake_cnt <= '0;
+    else if (wake_cnt != WAKE_DONE) wake_cnt <= wake_cnt + 1'b1;
   end
 
   // ---- Sequence ----
@@ -79,7 +110,7 @@ module pt_ctrl (
       load_q <= 1'b0;
       case (state)
         S_IDLE: begin
-          if (start) begin
+          if (accept) begin
             busy    <= 1'b1;
             range   <= range_hi;
             win_len <= win_long;
@@ -88,7 +119,7 @@ module pt_ctrl (
           end
         end
         S_CLEAR: begin
-          if (off_cnt == OFF_DONE) begin
+          if (off_cnt == OFF_DONE && wake_cnt == WAKE_DONE) begin
             clear_n <= 1'b1;
             state   <= S_ENABLE;
           end

@@ -8,9 +8,11 @@ module pt_probe (
   input  logic start,     // level: a conversion starts on a clk edge with start high and busy low
   input  logic win_long,  // window: 0 = 256 clk cycles, 1 = 4096
   input  logic range_hi,  // bias range for the temperature ring, latched at start
+  input  logic bias_on,   // hold the bias up between conversions
   input  logic tclk,      // temperature ring clock
   input  logic rclk,      // reference ring clock
   output logic ring_en,   // enable of both rings
+  output logic bias_en,   // power-up of the bias cell and mirror
   output logic range,     // latched range_hi, steady while busy
   output logic busy,      // high from the accepted start until the frame is loaded
   output logic scan_out,  // frame MSB, a flop
@@ -21,9 +23,9 @@ module pt_probe (
   logic scan_next;  // the head's lock-up latch, unused at the end of a chain
 
   pt_ctrl u_ctrl (.clk(clk), .rst_n(rst_n), .start(start), .win_long(win_long),
-                  .range_hi(range_hi), .done(done), .ring_en(ring_en), .range(range),
-                  .win_len(win_len), .busy(busy), .clear_n(clear_n), .window(window),
-                  .load(load));
+                  .range_hi(range_hi), .bias_on(bias_on), .done(done), .ring_en(ring_en),
+                  .bias_en(bias_en), .range(range), .win_len(win_len), .busy(busy),
+                  .clear_n(clear_n), .window(window), .load(load));
 
   pt_head u_head (.clk(clk), .rst_n(rst_n), .tclk(tclk), .rclk(rclk), .clear_n(clear_n),
                   .window(window), .load(load), .range(range), .win_len(win_len),

@@ -16,9 +16,9 @@ xrr   VDD VSS EN ROSC pt_rring
 xbt   VDD VSS BIAS_EN TAP TCLK pt_tbuf
 xbr   VDD VSS ROSC RCLK pt_buf
 * power-down: BIAS_EN low cuts the bias stack and the mirror's input leg from VDD at the
-* header (VDDB), pulls VX and VBN to VSS and VBP to VDD. The start-up leg restarts the
+* header (VDDB), pulls VX, VBN and T to VSS and VBP to VDD. The start-up leg restarts the
 * mirror's replica loop, which can rest at zero current, after a wake. Both last, so that
 * the other blocks' mismatch draws stay those they were before them.
-xpdn  VDD VSS BIAS_EN BENB VDDB VX VBN VBP pt_pdn
+xpdn  VDD VSS BIAS_EN BENB VDDB VX VBN VBP T pt_pdn
 xsu   VDD VSS BENB T VBP VBN pt_start
 .ends pt_analog

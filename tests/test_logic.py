@@ -2,11 +2,13 @@
 # test_logic.py   the logic bench's command script
 # ------------------------------------------------------------------------------------------
 import importlib.util
+import re
 from pathlib import Path
 
 import pytest
 
-SCRIPT = Path(__file__).resolve().parent.parent / "bench" / "logic" / "run_logic.py"
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "bench" / "logic" / "run_logic.py"
 
 _spec = importlib.util.spec_from_file_location("run_logic", SCRIPT)
 run_logic = importlib.util.module_from_spec(_spec)
@@ -108,3 +110,37 @@ def test_fail_lines_with_zero_count_fail(tmp_path, monkeypatch):
 
 def test_missing_parameter_file_fails(tmp_path):
     assert run_logic.main(["--work", str(tmp_path), "--params", str(tmp_path / "none.par")]) == 1
+
+
+# ---- Ports bridged by d_cosim ----
+PROBE_PORTS = ["clk", "rst_n", "start", "win_long", "range_hi", "bias_on", "tclk", "rclk",
+               "ring_en", "bias_en", "range", "busy", "scan_out", "scan_en", "scan_in"]
+CHAIN_PORTS = ["clk", "rst_n", "start", "win_long", "range_hi", "bias_on", "tclk0", "rclk0",
+               "tclk1", "rclk1", "ring_en", "bias_en", "range", "busy", "scan_out", "scan_en",
+               "scan_in"]
+
+
+def module_ports(path: Path, name: str) -> list[tuple[str, str]]:
+    match = re.search(rf"module\s+{name}\s*\((.*?)\);", path.read_text(), re.S)
+    assert match, f"no module {name} in {path}"
+    return re.findall(r"(input|output)\s+logic\s+(\w+)", match.group(1))
+
+
+def cosim_ports(deck: Path, model: str) -> tuple[list[str], list[str]]:
+    """The input and output nodes of the deck's d_cosim instance, without their d_ prefix."""
+    text = re.sub(r"\n\+", " ", deck.read_text())
+    match = re.search(rf"^adut\s+\[([^\]]*)\]\s+\[([^\]]*)\]\s+{model}\s*$", text, re.M)
+    assert match, f"no d_cosim instance of {model} in {deck}"
+    return tuple([node.removeprefix("d_") for node in group.split()] for group in match.groups())
+
+
+@pytest.mark.parametrize("source, module, ports, deck, model", [
+    ("rtl/pt_probe.sv", "pt_probe", PROBE_PORTS, "bench/probe_host.spice", "ptprobe"),
+    ("bench/chain_logic.sv", "chain_logic", CHAIN_PORTS, "bench/chain.sp", "ptchain"),
+])
+def test_cosim_bridges_the_ports_in_module_order(source, module, ports, deck, model):
+    found = module_ports(ROOT / source, module)
+    assert [name for _, name in found] == ports
+    inputs, outputs = cosim_ports(ROOT / deck, model)
+    assert inputs == [name for way, name in found if way == "input"]
+    assert outputs == [name for way, name in found if way == "output"]

@@ -43,6 +43,12 @@ C {lab_pin.sym} 1380 -60 0 0 {name=l22 lab=BIAS_EN}
 C {lab_pin.sym} 1420 -30 0 0 {name=l23 lab=VBP}
 C {lab_pin.sym} 1420 -60 0 0 {name=l24 lab=VDD}
 T {VBP pull-up} 1460 -80 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 100 0 0 {name=MNT l=0.2u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 70 0 0 {name=l100 lab=T}
+C {lab_pin.sym} 1680 100 0 0 {name=l101 lab=BENB}
+C {lab_pin.sym} 1720 130 0 0 {name=l102 lab=VSS}
+C {lab_pin.sym} 1720 100 0 0 {name=l103 lab=VSS}
+T {T pull-down} 1760 80 0 0 0.15 0.15 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -360 0 0 {name=p3 lab=BIAS_EN}
@@ -51,3 +57,4 @@ C {opin.sym} -400 -320 0 0 {name=p5 lab=VDDB}
 C {iopin.sym} -400 -300 0 0 {name=p6 lab=VX}
 C {iopin.sym} -400 -280 0 0 {name=p7 lab=VBN}
 C {iopin.sym} -400 -260 0 0 {name=p8 lab=VBP}
+C {iopin.sym} -400 -240 0 0 {name=p9 lab=T}

@@ -27,16 +27,18 @@ module tb_pt_ctrl #(
 
   // ---- Host ----
   logic clk = 1'b0, rst_n = 1'b0, start = 1'b0, win_long = 1'b0, range_hi = 1'b0;
-  logic scan_en = 1'b0, scan_in = 1'b0;
+  logic scan_en = 1'b0, scan_in = 1'b0, bias_on = 1'b0;
 
   // ---- Chain ----
-  wire  ring_en, range, busy, scan_out;
+  wire  ring_en, bias_en, range, busy, scan_out;
   wire  win_len, clear_n, window, load;
   wire  [N_HEADS-1:0]    clk_h, tclk, rclk, done_out, scan_next;
   wire  [CHAIN_BITS-1:0] frames;          // head k's frame in bits 36 k + 35 down to 36 k
   wire  [N_HEADS-1:0]    win_q_t, win_q_r, meta_t, meta_r, ack_t, ack_r;
   wire  [N_HEADS-1:0]    cy0_t, cy1_t, cy0_r, cy1_r;
   wire  [31:0]           dut_ring_off_min, dut_settle;
+  wire  [31:0]           wake_cycles;     // pt_ctrl's WAKE_CYCLES, the bench's only source
+  wire                   clk_ctrl;        // pt_ctrl's own clk
 
   // ---- Heads' operating points and clocks ----
   real    vdd_h     [0:N_HEADS-1];
@@ -66,7 +68,7 @@ module tb_pt_ctrl #(
     logic clk_late = 1'b0;
 
     pt_analog_model #(.PARAMS(PARAMS)) model (
-      .vdd(vdd_h[k]), .temp_c(temp_h[k]), .range(range), .en(ring_en),
+      .vdd(vdd_h[k]), .temp_c(temp_h[k]), .range(range), .en(ring_en), .bias_en(bias_en),
       .tclk(tclk_model), .rclk(rclk_model));
 
     always @(model.f_t_hz, model.f_r_hz) begin
@@ -83,14 +85,26 @@ module tb_pt_ctrl #(
 
     always @(clk) clk_late <= #(skew_ps[k] / 1000.0) clk;
     assign clk_h[k] = (skew_ps[k] == 0) ? clk : clk_late;
+
+    // bias_en reaches this head's model: asleep while it is low, awake when ring_en rises
+    bit awake_wrong = 1'b0;
+
+    always @(negedge clk_ctrl) begin
+      if (bias_en === 1'b0 && model.awake !== 1'b0 && !awake_wrong)
+        check(1'b0, $sformatf("head %0d's model awake with bias_en low", k));
+      awake_wrong = (bias_en === 1'b0 && model.awake !== 1'b0);
+    end
+
+    always @(posedge ring_en)
+      check(model.awake === 1'b1, $sformatf("head %0d's model asleep at ring_en's rise", k));
   end
 
   // ---- DUT ----
   if (N_HEADS == 1) begin : chain
     pt_probe dut (.clk(clk_h[0]), .rst_n(rst_n), .start(start), .win_long(win_long),
-                  .range_hi(range_hi), .tclk(tclk[0]), .rclk(rclk[0]), .ring_en(ring_en),
-                  .range(range), .busy(busy), .scan_out(scan_out), .scan_en(scan_en),
-                  .scan_in(scan_in));
+                  .range_hi(range_hi), .bias_on(bias_on), .tclk(tclk[0]), .rclk(rclk[0]),
+                  .ring_en(ring_en), .bias_en(bias_en), .range(range), .busy(busy),
+                  .scan_out(scan_out), .scan_en(scan_en), .scan_in(scan_in));
 
     assign win_len          = dut.win_len;
     assign clear_n          = dut.clear_n;
@@ -100,6 +114,8 @@ module tb_pt_ctrl #(
     assign scan_next        = dut.scan_next;
     assign dut_ring_off_min = dut.u_ctrl.RING_OFF_MIN;
     assign dut_settle       = dut.u_ctrl.SETTLE_CYCLES;
+    assign wake_cycles      = dut.u_ctrl.WAKE_CYCLES;
+    assign clk_ctrl         = clk_h[0];
 
     assign frames  = dut.u_head.frame;
     assign win_q_t = dut.u_head.u_cnt_t.win_q;
@@ -121,9 +137,9 @@ module tb_pt_ctrl #(
     assign scan_link[0] = scan_in;
 
     pt_ctrl u_ctrl (.clk(clk), .rst_n(rst_n), .start(start), .win_long(win_long),
-                    .range_hi(range_hi), .done(done_link[N_HEADS]), .ring_en(ring_en),
-                    .range(range), .win_len(win_len), .busy(busy), .clear_n(clear_n),
-                    .window(window), .load(load));
+                    .range_hi(range_hi), .bias_on(bias_on), .done(done_link[N_HEADS]),
+                    .ring_en(ring_en), .bias_en(bias_en), .range(range), .win_len(win_len),
+                    .busy(busy), .clear_n(clear_n), .window(window), .load(load));
 
     for (genvar k = 0; k < N_HEADS; k++) begin : node
       pt_head u_head (.clk(clk_h[k]), .rst_n(rst_n), .tclk(tclk[k]), .rclk(rclk[k]),
@@ -150,6 +166,8 @@ module tb_pt_ctrl #(
     assign scan_out         = head_scan_out[N_HEADS-1];
     assign dut_ring_off_min = u_ctrl.RING_OFF_MIN;
     assign dut_settle       = u_ctrl.SETTLE_CYCLES;
+    assign wake_cycles      = u_ctrl.WAKE_CYCLES;
+    assign clk_ctrl         = clk;
   end
 
   // ---- Bookkeeping ----
@@ -189,6 +207,27 @@ module tb_pt_ctrl #(
     end
     tclk_beh = 1'b0;
     wait (ring_en !== 1'b1);
+  end
+
+  // ---- Model alone, for its bias wake ----
+  logic   wm_en = 1'b0, wm_bias = 1'b0;
+  real    wm_vdd = VDD_NOM, wm_temp = TEMP_NOM;
+  wire    wm_tclk, wm_rclk;
+  integer wm_t_edges = 0, wm_r_edges = 0;
+  real    wm_t_first = -1.0, wm_r_first = -1.0;
+
+  pt_analog_model #(.PARAMS(PARAMS)) wake_model (
+    .vdd(wm_vdd), .temp_c(wm_temp), .range(1'b0), .en(wm_en), .bias_en(wm_bias),
+    .tclk(wm_tclk), .rclk(wm_rclk));
+
+  always @(posedge wm_tclk) begin
+    if (wm_t_edges == 0) wm_t_first = $realtime;
+    wm_t_edges = wm_t_edges + 1;
+  end
+
+  always @(posedge wm_rclk) begin
+    if (wm_r_edges == 0) wm_r_first = $realtime;
+    wm_r_edges = wm_r_edges + 1;
   end
 
   // ---- Host's sampling point ----
@@ -236,6 +275,81 @@ module tb_pt_ctrl #(
                     rises, off_cycles, RING_OFF_MIN));
   end
 
+  // ---- Monitor: bias_en, edge by edge on pt_ctrl's clk ----
+  // Each rising edge is read before its own updates. ring_en's low time is counted as
+  // pt_ctrl counts it, from its fall or from reset release; bias_en's and busy's high times
+  // from their rise. Each event's edge is kept for the cases.
+  integer ctrl_edges   = 0;
+  integer rst_edges    = 0;    // edges with rst_n high since it was low, up to 3
+  integer off_edges    = 0;    // edges with ring_en low
+  integer bias_edges   = 0;    // edges with bias_en high since its rise
+  integer busy_edges   = 0;    // edges with busy high since its rise
+  integer bias_rise_at = -1, bias_fall_at = -1, busy_rise_at = -1;
+  integer ring_rise_at = -1, ring_fall_at = -1;
+  integer bias_falls   = 0;
+  logic   bias_expected = 1'b0;
+  bit     bias_wrong    = 1'b0;
+
+  // pt_ctrl's reset synchroniser lets its flops go on the third edge after rst_n's release
+  always @(posedge clk_ctrl) begin
+    ctrl_edges = ctrl_edges + 1;
+    if (rst_n !== 1'b1)     rst_edges = 0;
+    else if (rst_edges < 3) rst_edges = rst_edges + 1;
+    if (rst_edges < 3 || ring_en === 1'b1) off_edges = 0;
+    else                                   off_edges = off_edges + 1;
+    if (bias_en === 1'b1) bias_edges = bias_edges + 1;
+    if (busy === 1'b1)    busy_edges = busy_edges + 1;
+
+    // bias rule: raised by bias_on, busy or a start; dropped once ring_en's low time is over
+    if (rst_edges < 3)                                             bias_expected = 1'b0;
+    else if (bias_on === 1'b1 || busy === 1'b1 || start === 1'b1) bias_expected = 1'b1;
+    else if (off_edges >= RING_OFF_MIN)                           bias_expected = 1'b0;
+    else                                                           bias_expected = bias_en;
+  end
+
+  // a wrong bias_en is reported where it starts, and counted once for each run of edges
+  always @(negedge clk_ctrl) begin
+    if (rst_n !== 1'b1) bias_expected = 1'b0;
+    if (bias_en !== bias_expected && !bias_wrong)
+      check(1'b0, $sformatf("bias_en %b, expected %b (bias_on %b, busy %b, ring_en low %0d %s)",
+                            bias_en, bias_expected, bias_on, busy, off_edges, "edges"));
+    bias_wrong = (bias_en !== bias_expected);
+    if (ring_en === 1'b1 && bias_en !== 1'b1) check(1'b0, "ring_en high while bias_en is low");
+  end
+
+  always @(posedge bias_en) begin
+    bias_edges   = 0;
+    bias_rise_at = ctrl_edges;
+  end
+
+  always @(negedge bias_en) begin
+    bias_fall_at = ctrl_edges;
+    if (rst_n === 1'b1) begin
+      bias_falls = bias_falls + 1;
+      check(busy !== 1'b1 && bias_on !== 1'b1 && off_edges >= RING_OFF_MIN,
+            $sformatf("bias_en fell with busy %b, bias_on %b, ring_en low %0d edges", busy,
+                      bias_on, off_edges));
+    end
+  end
+
+  always @(posedge busy) begin
+    busy_edges   = 0;
+    busy_rise_at = ctrl_edges;
+  end
+
+  always @(negedge ring_en) ring_fall_at = ctrl_edges;
+
+  // ring_en rises two edges after the last of its waits: the start, ring_en's low time and
+  // the wake, so it neither comes early nor waits for a wait already over
+  always @(posedge ring_en) begin
+    ring_rise_at = ctrl_edges;
+    check(bias_en === 1'b1 && bias_edges >= wake_cycles,
+          $sformatf("ring_en rose %0d edges after bias_en (wake %0d)", bias_edges, wake_cycles));
+    check(busy_edges == 2 || off_edges == RING_OFF_MIN + 2 || bias_edges == wake_cycles + 2,
+          $sformatf("ring_en rose late: %0d edges after busy, %0d after ring_en fell, %0d %s",
+                    busy_edges, off_edges, bias_edges, "after bias_en rose"));
+  end
+
   // ---- Monitor: conversion records ----
   // Count modes: 0 = f * window within one edge, 1 = exactly 0, 2 = not judged. A ring whose
   // model frequency is zero or less is dead: count 0 and the time-out.
@@ -272,7 +386,7 @@ module tb_pt_ctrl #(
   real    cur_e_r    [0:N_HEADS-1];
   real    cur_vdd    [0:N_HEADS-1];
   real    cur_temp   [0:N_HEADS-1];
-  integer conversions = 0, frames_checked = 0, resets_mid_window = 0, reads_by_case = 0;
+  integer conversions = 0, frames_checked = 0, cut_by_reset = 0, reads_by_case = 0;
   bit     range_moved = 1'b0, point_moved = 1'b0;
 
   // busy rises on a clk edge that latches range and the window; read them 1 ns later, clear
@@ -577,7 +691,7 @@ module tb_pt_ctrl #(
   // ---- Test helpers ----
   // Icarus 13's $isunknown reports 1 for a concatenation of known wires: reduce instead
   function automatic bit outputs_known();
-    return (^{ring_en, range, busy, scan_out, win_len, clear_n, window, load, done_out,
+    return (^{ring_en, bias_en, range, busy, scan_out, win_len, clear_n, window, load, done_out,
               scan_next}) !== 1'bx;
   endfunction
 
@@ -593,6 +707,11 @@ module tb_pt_ctrl #(
     repeat (2) @(negedge clk);
   endtask
 
+  // clk cycles from a start to the end of the chain's read, at most
+  function automatic integer conversion_limit();
+    return RING_OFF_MIN + wake_cycles + SETTLE + WIN_LONG + TIMEOUT + STREAM_BITS + 100;
+  endfunction
+
   // one conversion started by a one-cycle start pulse
   task automatic convert(input bit rh, input bit wl, input string what);
     case_name = what;
@@ -603,7 +722,38 @@ module tb_pt_ctrl #(
     @(negedge clk);
     start = 1'b0;
     check(busy === 1'b1, $sformatf("%s: start not accepted", what));
-    wait_idle(RING_OFF_MIN + 8 + SETTLE + WIN_LONG + TIMEOUT + 100, what);
+    wait_idle(conversion_limit(), what);
+  endtask
+
+  // ring_en's rise, with the monitors' record of it
+  task automatic wait_ring_rise();
+    @(posedge ring_en);
+    #1;
+  endtask
+
+  // a start pulse of one cycle, left to run
+  task automatic pulse_start(input bit rh, input bit wl, input string what);
+    case_name = what;
+    range_hi  = rh;
+    win_long  = wl;
+    start     = 1'b1;
+    @(negedge clk);
+    start = 1'b0;
+    check(busy === 1'b1, $sformatf("%s: start not accepted", what));
+  endtask
+
+  // idle with bias_en low, ring_en's low time over and any read finished
+  task automatic wait_bias_down(input string what);
+    integer n;
+    wait_idle(conversion_limit(), what);
+    n = 0;
+    while (bias_en !== 1'b0 && n < RING_OFF_MIN + 4) begin
+      @(negedge clk);
+      n = n + 1;
+    end
+    check(bias_en === 1'b0, $sformatf("%s: bias_en still high %0d cycles after busy fell", what,
+                                      n));
+    repeat (4) @(negedge clk);
   endtask
 
   // the clk half period is kept to whole picoseconds, the bench's resolution, so that the
@@ -612,6 +762,9 @@ module tb_pt_ctrl #(
     @(negedge clk);
     clk_ns = 2.0 * $rtoi(period_ns * 500.0 + 0.5) / 1000.0;
     repeat (2) @(negedge clk);
+    check(head[0].model.WAKE_NS <= wake_cycles * clk_ns,
+          $sformatf("the model's wake of %0.0f ns outlasts pt_ctrl's %0d cycles at %0.1f MHz",
+                    head[0].model.WAKE_NS, wake_cycles, 1.0e3 / clk_ns));
   endtask
 
   task automatic set_point(input real v, input real t);
@@ -860,10 +1013,10 @@ module tb_pt_ctrl #(
     check(&{win_q_t, win_q_r} === 1'b1, "ring-domain windows not open in mid-window");
     #(0.37 * clk_ns);
     rst_n = 1'b0;
-    resets_mid_window = resets_mid_window + 1;
+    cut_by_reset = cut_by_reset + 1;
     #0.5;
-    check(busy === 1'b0 && ring_en === 1'b0 && range === 1'b0 && scan_out === 1'b0 &&
-          {win_len, window, load, clear_n} === 4'b0 && done_out === '0,
+    check(busy === 1'b0 && ring_en === 1'b0 && bias_en === 1'b0 && range === 1'b0 &&
+          scan_out === 1'b0 && {win_len, window, load, clear_n} === 4'b0 && done_out === '0,
           "outputs not cleared at once by reset");
     check({win_q_t, win_q_r, meta_t, meta_r, ack_t, ack_r} === '0,
           "ring-domain window flops still high after reset (R4)");
@@ -895,8 +1048,9 @@ module tb_pt_ctrl #(
     rst_n = 1'b0;
     #0.5;
     check(outputs_known(), "unknown output at reset during a scan");
-    check(busy === 1'b0 && ring_en === 1'b0 && scan_out === 1'b0 && scan_next === '0 &&
-          done_out === '0 && frames === '0, "chain not cleared at once by reset during a scan");
+    check(busy === 1'b0 && ring_en === 1'b0 && bias_en === 1'b0 && scan_out === 1'b0 &&
+          scan_next === '0 && done_out === '0 && frames === '0,
+          "chain not cleared at once by reset during a scan");
     repeat (3) @(negedge clk);
     rst_n   = 1'b1;
     scan_in = 1'b0;
@@ -949,12 +1103,320 @@ module tb_pt_ctrl #(
     set_skew(0, 0, 0);
   endtask
 
+  // ---- Cases: the bias ----
+  task automatic clear_wake_model_edges();
+    wm_t_edges = 0;
+    wm_r_edges = 0;
+    wm_t_first = -1.0;
+    wm_r_first = -1.0;
+  endtask
+
+  function automatic bit within_ps(input real a, input real b);
+    return a - b < 0.001 && b - a < 0.001;
+  endfunction
+
+  // The model alone: no edge with the bias down or within its wake, the first edge half a
+  // period after the wake (or after en, once awake), none from a pulse shorter than the wake
+  task automatic model_wake();
+    real wake, half_t, half_r, t0;
+    section("model: the bias wake");
+    case_name = "model: the bias wake";
+    wake   = wake_model.WAKE_NS;
+    half_t = 0.5e9 / wake_model.f_t_hz;
+    half_r = 0.5e9 / wake_model.f_r_hz;
+
+    clear_wake_model_edges();
+    wm_en = 1'b1;
+    #(3.0 * wake);
+    check(wm_t_edges == 0 && wm_r_edges == 0,
+          $sformatf("model: %0d and %0d ring edges with bias_en low", wm_t_edges, wm_r_edges));
+
+    clear_wake_model_edges();
+    t0      = $realtime;
+    wm_bias = 1'b1;
+    #(wake + 4.0 * (half_t > half_r ? half_t : half_r));
+    check(wm_t_edges > 0 && within_ps(wm_t_first, t0 + wake + half_t),
+          $sformatf("model: first tclk edge %0.3f ns after bias_en, expected %0.3f",
+                    wm_t_first - t0, wake + half_t));
+    check(wm_r_edges > 0 && within_ps(wm_r_first, t0 + wake + half_r),
+          $sformatf("model: first rclk edge %0.3f ns after bias_en, expected %0.3f",
+                    wm_r_first - t0, wake + half_r));
+
+    wm_bias = 1'b0;
+    clear_wake_model_edges();
+    #(3.0 * wake);
+    check(wm_t_edges == 0 && wm_r_edges == 0, "model: ring edges after bias_en fell");
+
+    wm_bias = 1'b1;
+    #(0.9 * wake);
+    wm_bias = 1'b0;
+    #(3.0 * wake);
+    check(wm_t_edges == 0 && wm_r_edges == 0,
+          "model: ring edges from a bias_en pulse shorter than the wake");
+
+    wm_en   = 1'b0;
+    wm_bias = 1'b1;
+    #(1.5 * wake);
+    clear_wake_model_edges();
+    t0    = $realtime;
+    wm_en = 1'b1;
+    #(4.0 * (half_t > half_r ? half_t : half_r));
+    check(wm_t_edges > 0 && within_ps(wm_t_first, t0 + half_t) &&
+          wm_r_edges > 0 && within_ps(wm_r_first, t0 + half_r),
+          "model: awake rings not started half a period after en");
+    wm_en   = 1'b0;
+    wm_bias = 1'b0;
+  endtask
+
+  // the edges from ring_en's fall to bias_en's, bias_en having fallen
+  task automatic check_bias_fall(input string what);
+    integer n;
+    n = 0;
+    while (bias_en !== 1'b0 && n < RING_OFF_MIN + 8) begin
+      @(negedge clk);
+      n = n + 1;
+    end
+    check(bias_en === 1'b0 && bias_fall_at - ring_fall_at == RING_OFF_MIN,
+          $sformatf("%s: bias_en fell %0d cycles after ring_en (%0d)", what,
+                    bias_fall_at - ring_fall_at, RING_OFF_MIN));
+  endtask
+
+  // bias_on low: every conversion wakes the bias, which falls after ring_en's low time
+  task automatic wake_each_conversion();
+    bit [1:0] seq [0:2];
+    integer   read_before;
+    section("a wake before every conversion, bias_on low");
+    set_home();
+    bias_on     = 1'b0;
+    read_before = frames_checked;
+    seq[0] = 2'b00; seq[1] = 2'b10; seq[2] = 2'b11;
+    for (int k = 0; k < 3; k++) begin
+      wait_bias_down("wake before every conversion");
+      @(negedge clk);
+      pulse_start(seq[k][1], seq[k][0], "wake before every conversion");
+      check(bias_rise_at == busy_rise_at, "bias_en did not rise with the accepted start");
+      wait_ring_rise();
+      check(ring_rise_at - bias_rise_at >= wake_cycles,
+            $sformatf("ring_en rose %0d cycles after bias_en (wake %0d)",
+                      ring_rise_at - bias_rise_at, wake_cycles));
+      @(negedge ring_en);
+      check_bias_fall("wake before every conversion");
+      $display("wake: ring_en rose %0d cycles after bias_en, bias_en fell %0d after ring_en",
+               ring_rise_at - bias_rise_at, bias_fall_at - ring_fall_at);
+    end
+    wait_idle(1000, "wake before every conversion");
+    check(frames_checked - read_before == 3,
+          $sformatf("%0d of 3 conversions with a wake read", frames_checked - read_before));
+  endtask
+
+  // bias_on raised while idle: the first conversion waits out the rest of the wake, the
+  // next ones back to back only ring_en's low time, and a start long after nothing at all
+  task automatic bias_held_back_to_back();
+    bit [1:0] seq [0:3];
+    integer   read_before, falls_before, last_edge;
+    section("bias_on held high, conversions back to back");
+    set_home();
+    read_before = frames_checked;
+    wait_bias_down("bias_on held");
+    @(negedge clk);
+    bias_on = 1'b1;
+    @(negedge clk);
+    check(bias_en === 1'b1, "bias_en did not follow bias_on while idle");
+    falls_before = bias_falls;
+    repeat (wake_cycles / 2) @(negedge clk);
+
+    case_name = "bias_on held, back to back";
+    seq[0] = 2'b00; seq[1] = 2'b10; seq[2] = 2'b01; seq[3] = 2'b00;
+    {range_hi, win_long} = seq[0];
+    start = 1'b1;
+    wait_ring_rise();
+    check(ring_rise_at - bias_rise_at == wake_cycles + 2,
+          $sformatf("first conversion: ring_en rose %0d cycles after bias_en, %0d after %s",
+                    ring_rise_at - bias_rise_at, ring_rise_at - busy_rise_at, "the start"));
+    $display("bias_on %0d cycles before the start: ring_en rose %0d cycles after the start",
+             busy_rise_at - bias_rise_at, ring_rise_at - busy_rise_at);
+    for (int k = 1; k < 4; k++) begin
+      @(negedge clk);
+      {range_hi, win_long} = seq[k];
+      wait_ring_rise();
+      check(ring_rise_at - ring_fall_at == RING_OFF_MIN + 2,
+            $sformatf("conversion %0d back to back: ring_en rose %0d cycles after its fall", k,
+                      ring_rise_at - ring_fall_at));
+    end
+    @(negedge clk);
+    start = 1'b0;
+    wait_idle(20000, "bias_on held, back to back");
+
+    repeat (RING_OFF_MIN + 20) @(negedge clk);
+    check(bias_en === 1'b1, "bias_en fell while idle with bias_on high");
+    pulse_start(1'b1, 1'b0, "bias_on held, settled");
+    wait_ring_rise();
+    check(ring_rise_at - busy_rise_at == 2,
+          $sformatf("settled: ring_en rose %0d cycles after the start", ring_rise_at -
+                    busy_rise_at));
+    $display("bias settled: ring_en rose %0d cycles after the start",
+             ring_rise_at - busy_rise_at);
+    wait_idle(5000, "bias_on held, settled");
+    check(bias_falls == falls_before,
+          $sformatf("bias_en fell %0d times with bias_on high", bias_falls - falls_before));
+    check(frames_checked - read_before == 5,
+          $sformatf("%0d of 5 conversions with bias_on high read", frames_checked - read_before));
+
+    // released long after the last conversion: bias_en falls on the next edge
+    repeat (RING_OFF_MIN) @(negedge clk);
+    last_edge = ctrl_edges;
+    bias_on   = 1'b0;
+    @(negedge clk);
+    check(bias_en === 1'b0 && bias_fall_at == last_edge + 1,
+          "bias_en did not fall on the first edge after bias_on, the ring-off time over");
+  endtask
+
+  // bias_on dropped in mid-window and in the wake: busy holds the bias up to the end
+  task automatic bias_dropped_in_conversion();
+    integer falls_before;
+    section("bias_on dropped in mid-conversion");
+    set_home();
+    wait_bias_down("bias_on dropped");
+    @(negedge clk);
+    bias_on = 1'b1;
+    repeat (wake_cycles + 8) @(negedge clk);
+    falls_before = bias_falls;
+    pulse_start(1'b1, 1'b0, "bias_on dropped in mid-window");
+    @(posedge window);
+    repeat (WIN_SHORT / 2) @(negedge clk);
+    bias_on = 1'b0;
+    while (busy !== 1'b0) @(negedge clk);
+    check(bias_falls == falls_before, "bias_en fell in the conversion after bias_on dropped");
+    check_bias_fall("bias_on dropped in mid-window");
+
+    wait_bias_down("bias_on dropped in the wake");
+    @(negedge clk);
+    bias_on = 1'b1;
+    repeat (20) @(negedge clk);
+    pulse_start(1'b0, 1'b0, "bias_on dropped in the wake");
+    repeat (20) @(negedge clk);
+    bias_on = 1'b0;
+    wait_ring_rise();
+    check(ring_rise_at - bias_rise_at == wake_cycles + 2,
+          $sformatf("ring_en rose %0d cycles after bias_en, bias_on dropped in the wake",
+                    ring_rise_at - bias_rise_at));
+    @(negedge ring_en);
+    check_bias_fall("bias_on dropped in the wake");
+    wait_idle(1000, "bias_on dropped");
+  endtask
+
+  // A start in ring_en's low time finds the bias up and waits no wake, a start on the edge
+  // at which bias_en would fall keeps it up, and a start one edge later waits a whole wake
+  task automatic start_in_ring_off();
+    integer read_before, falls_before;
+    section("start during the ring-off wait");
+    set_home();
+    read_before = frames_checked;
+    wait_bias_down("start during the ring-off wait");
+    @(negedge clk);
+    pulse_start(1'b0, 1'b0, "before a start in the ring-off wait");
+    falls_before = bias_falls;
+
+    @(negedge ring_en);
+    repeat (RING_OFF_MIN / 2) @(negedge clk);
+    pulse_start(1'b1, 1'b0, "start during the ring-off wait");
+    wait_ring_rise();
+    check(bias_falls == falls_before && ring_rise_at - ring_fall_at == RING_OFF_MIN + 2,
+          $sformatf("start in the ring-off wait: %0d bias_en falls, ring_en %0d cycles off",
+                    bias_falls - falls_before, ring_rise_at - ring_fall_at));
+    $display("start %0d cycles into the ring-off wait: ring_en low %0d cycles, no wake",
+             busy_rise_at - ring_fall_at, ring_rise_at - ring_fall_at);
+
+    @(negedge ring_en);
+    repeat (RING_OFF_MIN) @(negedge clk);
+    pulse_start(1'b0, 1'b1, "start on bias_en's falling edge");
+    check(busy_rise_at - ring_fall_at == RING_OFF_MIN,
+          $sformatf("start taken %0d edges after ring_en fell, not on bias_en's falling edge",
+                    busy_rise_at - ring_fall_at));
+    wait_ring_rise();
+    check(bias_falls == falls_before && ring_rise_at - ring_fall_at == RING_OFF_MIN + 2,
+          $sformatf("start on bias_en's falling edge: %0d bias_en falls, ring_en %0d cycles off",
+                    bias_falls - falls_before, ring_rise_at - ring_fall_at));
+    $display("start %0d cycles after ring_en fell: bias_en kept, ring_en low %0d cycles",
+             busy_rise_at - ring_fall_at, ring_rise_at - ring_fall_at);
+
+    @(negedge ring_en);
+    repeat (RING_OFF_MIN + 1) @(negedge clk);
+    pulse_start(1'b1, 1'b0, "start one edge after bias_en's fall");
+    check(bias_falls == falls_before + 1 && bias_fall_at - ring_fall_at == RING_OFF_MIN &&
+          bias_rise_at == busy_rise_at && bias_rise_at - bias_fall_at == 1,
+          "start one edge late: bias_en not low for exactly one cycle before the start");
+    wait_ring_rise();
+    check(ring_rise_at - bias_rise_at == wake_cycles + 2,
+          $sformatf("start one edge late: ring_en rose %0d cycles after bias_en",
+                    ring_rise_at - bias_rise_at));
+    $display("start %0d cycles after ring_en fell: bias_en low %0d cycle, ring_en %0d %s",
+             busy_rise_at - ring_fall_at, bias_rise_at - bias_fall_at,
+             ring_rise_at - bias_rise_at, "cycles after bias_en");
+    wait_idle(1000, "start during the ring-off wait");
+    check(frames_checked - read_before == 4,
+          $sformatf("%0d of 4 conversions read", frames_checked - read_before));
+  endtask
+
+  // reset in the wake with bias_on low, then with bias_on held high through the reset
+  task automatic reset_during_wake();
+    section("reset during the wake");
+    case_name = "reset during the wake";
+    set_home();
+    wait_bias_down("reset during the wake");
+    @(negedge clk);
+    pulse_start(1'b1, 1'b1, "reset during the wake");
+    repeat (wake_cycles / 2) @(negedge clk);
+    check(bias_en === 1'b1 && busy === 1'b1 && ring_en === 1'b0 && clear_n === 1'b0,
+          "not in the wake at the reset");
+    #(0.37 * clk_ns);
+    rst_n = 1'b0;
+    cut_by_reset = cut_by_reset + 1;
+    #0.5;
+    check(bias_en === 1'b0 && ring_en === 1'b0 && busy === 1'b0 && clear_n === 1'b0 &&
+          load === 1'b0 && window === 1'b0, "outputs not cleared at once by reset in the wake");
+    repeat (3) @(negedge clk);
+    rst_n = 1'b1;
+    repeat (RING_OFF_MIN + 8) @(negedge clk);
+    check(outputs_known() && bias_en === 1'b0 && busy === 1'b0,
+          "bias_en or busy high after reset in the wake, bias_on low");
+    convert(1'b0, 1'b0, "after reset in the wake");
+    convert(1'b1, 1'b1, "after reset in the wake, long");
+
+    wait_bias_down("reset with bias_on high");
+    @(negedge clk);
+    bias_on = 1'b1;
+    repeat (wake_cycles / 2) @(negedge clk);
+    #(0.37 * clk_ns);
+    rst_n = 1'b0;
+    #0.5;
+    check(bias_en === 1'b0, "bias_en not cleared at once by reset, bias_on high");
+    repeat (3) @(negedge clk);
+    check(bias_en === 1'b0, "bias_en high during reset, bias_on high");
+    rst_n = 1'b1;
+    repeat (4) @(negedge clk);
+    check(bias_en === 1'b1, "bias_en not raised by bias_on after reset");
+    pulse_start(1'b0, 1'b0, "bias_on held through a reset");
+    wait_ring_rise();
+    // the wake restarts with bias_en after the reset; the ring-off time, counted from the
+    // reset's release, may be the later wait (the ring_en monitor holds the exact edge)
+    check(ring_rise_at - bias_rise_at >= wake_cycles + 2,
+          $sformatf("after reset: ring_en rose %0d cycles after bias_en, within its wake",
+                    ring_rise_at - bias_rise_at));
+    wait_idle(1000, "bias_on held through a reset");
+    bias_on = 1'b0;
+  endtask
+
   task automatic run_pass(input real period_ns);
     set_clk(period_ns);
     section("");
     $display("== clk %0.1f MHz", 1.0e3 / clk_ns);
     back_to_back();
     start_while_busy();
+    wake_each_conversion();
+    bias_held_back_to_back();
+    bias_dropped_in_conversion();
+    start_in_ring_off();
     if (N_HEADS == 1) begin
       operating_corners();
       windows_at_wraps();
@@ -966,6 +1428,7 @@ module tb_pt_ctrl #(
       dead_ring_in_chain();
     end
     reset_mid_window();
+    reset_during_wake();
     reset_during_scan();
   endtask
 
@@ -1006,6 +1469,9 @@ module tb_pt_ctrl #(
     section("parameters, reset, outputs known");
     check(dut_ring_off_min == RING_OFF_MIN, "pt_ctrl's RING_OFF_MIN is not 128");
     check(dut_settle == SETTLE, "pt_ctrl's SETTLE_CYCLES is not 128");
+    check(wake_cycles > 0, "pt_ctrl's WAKE_CYCLES is 0");
+    $display("wake: pt_ctrl %0d clk cycles (%0.2f us at 100 MHz), the model %0.0f ns",
+             wake_cycles, wake_cycles * 0.01, head[0].model.WAKE_NS);
 
     // reset, then all outputs known
     repeat (5) @(negedge clk);
@@ -1013,12 +1479,14 @@ module tb_pt_ctrl #(
     rst_n = 1'b1;
     repeat (3) @(negedge clk);
     check(outputs_known(), "unknown output after reset");
-    check(busy === 1'b0 && ring_en === 1'b0, "busy or ring_en high after reset");
+    check(busy === 1'b0 && ring_en === 1'b0 && bias_en === 1'b0,
+          "busy, ring_en or bias_en high after reset");
     $display("model at %0.2f V, %0.1f C: f_t %0.3f MHz low, %0.3f MHz high, f_r %0.3f MHz",
              VDD_NOM, TEMP_NOM, head[0].model.rings.temp_ring(VDD_NOM, TEMP_NOM, 1'b0) / 1e6,
              head[0].model.rings.temp_ring(VDD_NOM, TEMP_NOM, 1'b1) / 1e6,
              head[0].model.rings.ref_ring(VDD_NOM, TEMP_NOM) / 1e6);
 
+    if (N_HEADS == 1) model_wake();
     run_pass(10.0);
     skewed_scans();
     run_pass(20.0);
@@ -1029,9 +1497,9 @@ module tb_pt_ctrl #(
     repeat (20) @(negedge clk);
     check(early_closed == 0, $sformatf("%0d ring edges with ack low and a carry pending (R5)",
                                        early_closed));
-    check(frames_checked == conversions - resets_mid_window - reads_by_case,
+    check(frames_checked == conversions - cut_by_reset - reads_by_case,
           $sformatf("%0d frames checked for %0d conversions, %0d cut by reset, %0d read by %s",
-                    frames_checked, conversions, resets_mid_window, reads_by_case, "the case"));
+                    frames_checked, conversions, cut_by_reset, reads_by_case, "the case"));
     section("");
     $display("conversions %0d, chains read %0d, ring_en rises %0d, %s %0d clk cycles",
              conversions, frames_checked, rises, "shortest ring_en low time", min_off);

@@ -4,18 +4,18 @@
 // ------------------------------------------------------------------------------------------
 module tb_pt_ctrl_reset;
   localparam int N_HEADS = 4;
-  localparam int N_CTRL  = 7;                   // pt_ctrl's outputs
+  localparam int N_CTRL  = 8;                   // pt_ctrl's outputs
   localparam int N_HEAD  = 3;                   // each pt_head's outputs
-  localparam int N_PROBE = 4;                   // pt_probe's outputs
+  localparam int N_PROBE = 5;                   // pt_probe's outputs
   localparam int N_OUT   = N_CTRL + N_HEADS * N_HEAD + N_PROBE;
 
   logic clk = 1'b0, rst_n = 1'b1, start = 1'b0, win_long = 1'b0, range_hi = 1'b0;
-  logic scan_en = 1'b0, scan_in = 1'b0;
+  logic scan_en = 1'b0, scan_in = 1'b0, bias_on = 1'b0;
   logic clk_run = 1'b0, rings_run = 1'b0;
   logic [N_HEADS:0] tclk = '0, rclk = '0;       // one pair a head, the last for pt_probe
 
   // ---- Chain of four: pt_ctrl and its heads ----
-  wire ring_en, range, win_len, busy, clear_n, window, load;
+  wire ring_en, bias_en, range, win_len, busy, clear_n, window, load;
   wire [N_HEADS:0]   done_link, scan_link;
   wire [N_HEADS-1:0] head_scan_out;
 
@@ -23,9 +23,9 @@ module tb_pt_ctrl_reset;
   assign scan_link[0] = scan_in;
 
   pt_ctrl u_ctrl (.clk(clk), .rst_n(rst_n), .start(start), .win_long(win_long),
-                  .range_hi(range_hi), .done(done_link[N_HEADS]), .ring_en(ring_en),
-                  .range(range), .win_len(win_len), .busy(busy), .clear_n(clear_n),
-                  .window(window), .load(load));
+                  .range_hi(range_hi), .bias_on(bias_on), .done(done_link[N_HEADS]),
+                  .ring_en(ring_en), .bias_en(bias_en), .range(range), .win_len(win_len),
+                  .busy(busy), .clear_n(clear_n), .window(window), .load(load));
 
   for (genvar k = 0; k < N_HEADS; k++) begin : node
     pt_head u_head (.clk(clk), .rst_n(rst_n), .tclk(tclk[k]), .rclk(rclk[k]),
@@ -36,12 +36,13 @@ module tb_pt_ctrl_reset;
   end
 
   // ---- Chain of one: pt_probe ----
-  wire probe_ring_en, probe_range, probe_busy, probe_scan_out;
+  wire probe_ring_en, probe_bias_en, probe_range, probe_busy, probe_scan_out;
 
   pt_probe u_probe (.clk(clk), .rst_n(rst_n), .start(start), .win_long(win_long),
-                    .range_hi(range_hi), .tclk(tclk[N_HEADS]), .rclk(rclk[N_HEADS]),
-                    .ring_en(probe_ring_en), .range(probe_range), .busy(probe_busy),
-                    .scan_out(probe_scan_out), .scan_en(scan_en), .scan_in(scan_in));
+                    .range_hi(range_hi), .bias_on(bias_on), .tclk(tclk[N_HEADS]),
+                    .rclk(rclk[N_HEADS]), .ring_en(probe_ring_en), .bias_en(probe_bias_en),
+                    .range(probe_range), .busy(probe_busy), .scan_out(probe_scan_out),
+                    .scan_en(scan_en), .scan_in(scan_in));
 
   // ---- Clocks ----
   always #10 if (clk_run) clk = ~clk;           // 50 MHz
@@ -52,16 +53,18 @@ module tb_pt_ctrl_reset;
   end
 
   // ---- Outputs ----
-  wire [N_OUT-1:0] outputs = {ring_en, range, win_len, busy, clear_n, window, load,
+  wire [N_OUT-1:0] outputs = {ring_en, bias_en, range, win_len, busy, clear_n, window, load,
                               done_link[N_HEADS:1], head_scan_out, scan_link[N_HEADS:1],
-                              probe_ring_en, probe_range, probe_busy, probe_scan_out};
+                              probe_ring_en, probe_bias_en, probe_range, probe_busy,
+                              probe_scan_out};
 
   function automatic string output_name(input integer i);
     string ctrl_names [0:N_CTRL-1];
     string probe_names [0:N_PROBE-1];
     integer j;
-    ctrl_names  = '{"ring_en", "range", "win_len", "busy", "clear_n", "window", "load"};
-    probe_names = '{"pt_probe ring_en", "pt_probe range", "pt_probe busy",
+    ctrl_names  = '{"ring_en", "bias_en", "range", "win_len", "busy", "clear_n", "window",
+                    "load"};
+    probe_names = '{"pt_probe ring_en", "pt_probe bias_en", "pt_probe range", "pt_probe busy",
                     "pt_probe scan_out"};
     j = N_OUT - 1 - i;
     if (j < N_CTRL) return ctrl_names[j];
@@ -109,6 +112,7 @@ module tb_pt_ctrl_reset;
 
     // every input high, rings running: a conversion, shifting all along
     start = 1'b1; range_hi = 1'b1; win_long = 1'b1; scan_en = 1'b1; scan_in = 1'b1;
+    bias_on = 1'b1;
     rings_run = 1'b1;
     n = 0;
     while ((busy !== 1'b1 || probe_busy !== 1'b1) && n < 10) begin

@@ -38,7 +38,7 @@ xrp   vdd 0 0 drp pt_rcell
 
 * ---- Power-down cell and start-up leg, BIAS_EN held high ----
 * Last, so that the other blocks' mismatch draws stay those they were before it.
-xpdn  vdd 0 vdd benb vddb vx vbn vbp pt_pdn
+xpdn  vdd 0 vdd benb vddb vx vbn vbp t pt_pdn
 xsu   vdd 0 benb t vbp vbn pt_start
 
 .control

@@ -13,17 +13,19 @@ module tb_model_chain #(
   localparam int  CHAIN_BITS   = FRAME_BITS * N_HEADS;
   localparam int  MAX_WORDS    = N_HEADS + 2;
   localparam int  RESET_CYCLES = 4;
-  // ring-off 130, settle 128, long window 4096 and the drain's time-out 1024, with margin
+  // beyond pt_ctrl's wake: settle 128, long window 4096 and the drain's time-out 1024, with
+  // margin
   localparam int  BUSY_LIMIT   = 6000;
 
   // ---- Host ----
   logic clk = 1'b0, rst_n = 1'b0, start = 1'b0, win_long = 1'b1, range_hi = 1'b0;
   logic scan_en = 1'b0, scan_in = 1'b0;
+  logic bias_on = 1'b0;   // the bias wakes for every conversion, as the host reads in between
 
   always #(CLK_NS / 2.0) clk = ~clk;
 
   // ---- Chain ----
-  wire ring_en, range, busy, scan_out;
+  wire ring_en, bias_en, range, busy, scan_out;
   wire win_len, clear_n, window, load;
   wire [N_HEADS-1:0] tclk, rclk, head_scan_out;
   wire [N_HEADS:0]   done_link, scan_link;
@@ -34,15 +36,15 @@ module tb_model_chain #(
   assign scan_out     = head_scan_out[N_HEADS-1];
 
   pt_ctrl u_ctrl (.clk(clk), .rst_n(rst_n), .start(start), .win_long(win_long),
-                  .range_hi(range_hi), .done(done_link[N_HEADS]), .ring_en(ring_en),
-                  .range(range), .win_len(win_len), .busy(busy), .clear_n(clear_n),
-                  .window(window), .load(load));
+                  .range_hi(range_hi), .bias_on(bias_on), .done(done_link[N_HEADS]),
+                  .ring_en(ring_en), .bias_en(bias_en), .range(range), .win_len(win_len),
+                  .busy(busy), .clear_n(clear_n), .window(window), .load(load));
 
   for (genvar k = 0; k < N_HEADS; k++) begin : head
     initial temp_h[k] = 27.0;
 
     pt_analog_model #(.PARAMS(PARAMS)) model (
-      .vdd(VDD), .temp_c(temp_h[k]), .range(range), .en(ring_en),
+      .vdd(VDD), .temp_c(temp_h[k]), .range(range), .en(ring_en), .bias_en(bias_en),
       .tclk(tclk[k]), .rclk(rclk[k]));
 
     pt_head u_head (.clk(clk), .rst_n(rst_n), .tclk(tclk[k]), .rclk(rclk[k]),
@@ -104,9 +106,9 @@ module tb_model_chain #(
     while (busy !== 1'b0) begin
       @(negedge clk);
       cycles = cycles + 1;
-      if (cycles > BUSY_LIMIT)
+      if (cycles > u_ctrl.WAKE_CYCLES + BUSY_LIMIT)
         $fatal(1, "tb_model_chain: conversion %0d: busy high after %0d clk cycles", number,
-               BUSY_LIMIT);
+               u_ctrl.WAKE_CYCLES + BUSY_LIMIT);
     end
   endtask
 

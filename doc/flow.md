@@ -35,7 +35,7 @@ share them unless a design is named.
 | ABC_CLOCK_PERIOD_IN_PS | 10000 (pt_ctrl, the platform's default from clk) | |
 | CORNERS | slow fast | repair and timing at both extremes |
 | DIE_AREA | 0 0 141 146 um (pt_ctrl), 0 0 161 165 um (pt_head) | the power ring needs a core of 100 um or more, 20 um inside the die |
-| CORE_AREA | 20.16 22.68 120.48 124.74 um (pt_ctrl) | on the site grid (0.48 um by 3.78 um), 34 % utilisation |
+| CORE_AREA | 20.16 22.68 120.48 124.74 um (pt_ctrl) | on the site grid (0.48 um by 3.78 um), 43 % utilisation |
 | CORE_AREA | 20.16 22.68 140.16 143.64 um (pt_head) | on the site grid, 51 % utilisation |
 | PLACE_DENSITY | 0.60 | |
 | CTS_CLUSTER_SIZE | 8 | Liberty's fanout limit of 8 binds the clock tree too |
@@ -77,8 +77,8 @@ The ports of pt_ctrl are constrained as listed below.
 
 | port | constraint |
 |---|---|
-| start, range_hi, win_long | 2 ns after clk |
-| ring_en, range, win_len, busy, clear_n, window, load | 2 ns before clk (load launched on the falling edge) |
+| start, range_hi, win_long, bias_on | 2 ns after clk |
+| ring_en, bias_en, range, win_len, busy, clear_n, window, load | 2 ns before clk (load launched on the falling edge) |
 | done | at most 2 ns to the first flop of its synchroniser, no hold check |
 
 done is the heads' AND chain, which runs across the die between heads whose clocks are skewed
@@ -137,12 +137,17 @@ that the timer writes out of the final design, as the smallest of every early an
 The bench also prints each design's own figures under its name (for example
 `pt_head_setup_slack_ns`).
 
-The slack of each design at each corner, from the same run, is given below.
+pt_ctrl gained bias_on, bias_en and its wake counter after that run. Its figures below come
+from `signoff sim signoff/pertherm.toml flow` on the tree of that change (parent commit
+80c9711), and pt_head's from CI as above. pt_head's RTL did not change, and that run printed
+the same figures for it as CI. The worst figures in the table above are pt_head's in both.
+
+The slack of each design at each corner is given below.
 
 | design | corner | setup slack (ns) | hold slack (ns) |
 |---|---|---|---|
-| pt_ctrl | slow | 1.7129 | 0.2773 |
-| pt_ctrl | fast | 1.8848 | 0.1183 |
+| pt_ctrl | slow | 1.7209 | 0.2780 |
+| pt_ctrl | fast | 1.8875 | 0.1174 |
 | pt_head | slow | 1.0717 | 0.2720 |
 | pt_head | fast | 1.7548 | 0.1143 |
 
@@ -153,13 +158,14 @@ win_len) had 7.04 ns at the slow corner. pt_head's worst setup paths lay in the 
 carry stages at the slow corner (rclk, to the top stage). The worst hold paths of both designs
 were the synchronisers' second stages at the fast corner.
 
-The cells of each final design, fill cells aside, are given below (same run).
+The cells of each final design, fill cells aside, are given below (the same runs).
 
 | design | route violations | cells | area (um2) | flops | latches | clock tree cells | fill cells |
 |---|---|---|---|---|---|---|---|
-| pt_ctrl | 0 | 207 | 3521.8 | 39 | none | 12 | 618 |
+| pt_ctrl | 0 | 268 | 4414.4 | 49 | none | 17 | 590 |
 | pt_head | 0 | 406 | 7346.5 | 89 | 1 (sg13g2_dllrq_1, scan_next) | 26 | 757 |
 
-Timing repair found no setup or hold violation in either design. The other buffers are one at
-every port but the clocks (12 in each design) and those that repair_design added for
-Liberty's fanout limit of 8 (9 in pt_ctrl, 34 in pt_head).
+Timing repair found no setup or hold violation in either design. pt_ctrl's clock tree cells
+are nine buffers, seven dummy loads and the inverter that clocks load's falling-edge flop. The
+other buffers are one at every port but the clocks (14 in pt_ctrl, 12 in pt_head) and those
+that repair_design added for Liberty's fanout limit of 8 (13 in pt_ctrl, 34 in pt_head).

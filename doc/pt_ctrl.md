@@ -6,7 +6,7 @@ probes (The paper on MultiProbe, section III):
 
 | module | one per | holds |
 |---|---|---|
-| `rtl/pt_ctrl.sv` | chain | the sequence (start, ring-off time, settle, window, drain with time-out, load), ring_en, range, busy |
+| `rtl/pt_ctrl.sv` | chain | the sequence (start, bias wake, ring-off time, settle, window, drain with time-out, load), ring_en, bias_en, range, busy |
 | `rtl/pt_head.sv` | probe, beside its pt_analog | both ring counters (`rtl/pt_ring_counter.sv`) with their window synchronisers, the probe's 36-bit frame, its done flag and the lock-up latch to the next head |
 | `rtl/pt_probe.sv` | single probe | pt_ctrl with one pt_head, with the port list of a single probe |
 
@@ -26,8 +26,10 @@ The ports of pt_ctrl are listed below.
 | start | in | level: a conversion starts on a rising clk edge with start high and busy low |
 | win_long | in | window: 0 = 256 clk cycles, 1 = 4096; latched at start |
 | range_hi | in | bias range of the temperature ring; latched at start |
+| bias_on | in | holds bias_en high, also while idle (section "Bias enable") |
 | done | in | the chain's done, the last head's done_out; taken through two flops |
 | ring_en | out | enable of both rings of every probe |
+| bias_en | out | a flop, low after reset: powers the bias cell and mirror of every probe |
 | range | out | latched range_hi, steady while busy, to every pt_analog and pt_head |
 | win_len | out | latched win_long, to every pt_head for its frame |
 | busy | out | high from the accepted start until ring_en has dropped |
@@ -49,25 +51,33 @@ The ports of pt_head are listed below.
 | scan_out | out | the frame register's MSB (a flop output); the chain's scan_out at the last head |
 | scan_next | out | scan_out through a lock-up latch open on clk low, to the next head's scan_in |
 
-pt_probe has the ports clk, rst_n, start, win_long, range_hi, tclk, rclk, ring_en, range, busy,
-scan_out, scan_en and scan_in, with the meanings above.
+pt_probe has the ports clk, rst_n, start, win_long, range_hi, bias_on, tclk, rclk, ring_en,
+bias_en, range, busy, scan_out, scan_en and scan_in, in that order, with the meanings above.
+The probe benches bridge them to ngspice by position (d_cosim), so the order must not change.
+The chain bench's `bench/chain_logic.sv` (pt_ctrl with two pt_head) has clk, rst_n, start,
+win_long, range_hi, bias_on, tclk0, rclk0, tclk1, rclk1, ring_en, bias_en, range, busy,
+scan_out, scan_en and scan_in.
 
 ## Sequence (clk cycles)
 
-1. Idle, start high: busy rises; range_hi and win_long are latched; clear_n falls. In every
-   head it clears the ring domains (both counters, their carries, flags and window
-   synchronisers) asynchronously, because with the rings stopped a synchronous clear would
-   never act, and the done flag on clk.
-2. The clear is held until ring_en has been low for `RING_OFF_MIN` = 128 cycles (counted from
-   ring_en's fall, or from reset release), then released; ring_en rises on the next edge. The
-   ring domains are thus released while their rings are stopped, and ring_en is low for at
-   least 128 cycles before every rise, the first after reset and back-to-back starts included
-   (by construction 130). A ring at the 1 MHz floor laps in about 1 us; 128 cycles are 1.28 us
-   at 100 MHz, the fastest clk the logic is timed for, and 2.56 us at 50 MHz.
+1. Idle, start high: busy rises; range_hi and win_long are latched; clear_n falls; bias_en
+   rises on the same edge unless it is already high. clear_n clears the ring domains of every
+   head (both counters, their carries, flags and window synchronisers) asynchronously, because
+   with the rings stopped a synchronous clear would never act, and the done flag on clk.
+2. The clear is held until two waits are over, then released, and ring_en rises on the next
+   edge. ring_en must have been low for `RING_OFF_MIN` = 128 cycles (counted from its fall, or
+   from reset release), and bias_en must have been high for `WAKE_CYCLES` = 64 cycles, the
+   wake of the bias cell and mirror. Each wait has its own saturating counter, which runs
+   whatever started it, so a wait already over adds nothing. ring_en rises two edges after the
+   later of the two ends: 66 cycles after bias_en's rise when the bias wakes for the
+   conversion, 130 cycles after ring_en's fall for a start in the ring-off wait, and two cycles
+   after the start when both are over. The ring domains are thus released while their rings
+   are stopped, and ring_en is low for at least 128 cycles before every rise, the first after
+   reset and back-to-back starts included.
 3. `SETTLE_CYCLES` = 128 cycles (1.28 us at 100 MHz, 2.56 us at 50 MHz) with the rings
-   running and the window shut. A start long after the last conversion finds ring_en's low
-   time already counted, so range changes and ring_en rises about three cycles apart, and this
-   wait alone must hold the mirror's settling after a range change and the ring's first laps.
+   running and the window shut. A start long after the last conversion with bias_on high finds
+   both waits already over, so range changes and ring_en rises two cycles apart, and this wait
+   alone must hold the mirror's settling after a range change and the ring's first laps.
    It is sized for one lap of a ring at the 1 MHz floor (1 us), with margin; the mirror at
    slow_cold settles well inside it (section "Settle wait" below).
 4. The window is open for exactly 256 or 4096 cycles (a clk-domain flop).
@@ -83,10 +93,52 @@ scan_out, scan_en and scan_in, with the meanings above.
 7. ring_en and busy drop together on the next edge. With start still high, the next conversion
    is accepted on the edge after and goes on with step 1.
 
-Short-window conversion at 100 MHz with live rings: about 130 + 1 + 128 + 256 + 8 to 13 + 2
-cycles, about 5.3 us from start to the end of busy, with 128 more cycles of ring_en low before
-the next rise. start is ignored while busy; range and win_long changes while busy wait for the
-next start.
+A short-window conversion at 100 MHz with live rings takes about 66 + 1 + 128 + 256 + 8 to 13
++ 2 cycles from start to the end of busy (about 4.7 us) when the bias wakes for it, about 130 +
+1 + 128 + 256 + 8 to 13 + 2 (5.3 us) for a start in the ring-off wait, and about 2 + 1 + 128 +
+256 + 8 to 13 + 2 (4.0 us) with bias_on held high since long before the start. start is
+ignored while busy; range and win_long changes while busy wait for the next start.
+
+The waits counted in clk cycles are listed below. Each is shortest at 100 MHz, the fastest clk
+that the logic is timed for, and must hold what it waits for there.
+
+| wait | cycles | at 100 MHz | at 50 MHz | must hold |
+|---|---|---|---|---|
+| RING_OFF_MIN | 128 | 1.28 us | 2.56 us | one lap of a ring at the 1 MHz floor (1 us) |
+| WAKE_CYCLES | 64 | 0.64 us | 1.28 us | the wake of the bias cell and mirror: 0.33 us at worst on transistors (wake bench, slow_cold, after 20 ns of power-down), 330 ns in the ring model |
+| SETTLE_CYCLES | 128 | 1.28 us | 2.56 us | one lap at the floor, and the mirror's settling after a range change (0.12 us) |
+| TIMEOUT_CYCLES | 1024 | 10.24 us | 20.48 us | the last six edges of a ring at the floor after the window (6 us) |
+
+WAKE_CYCLES is set in one place, the localparam in `rtl/pt_ctrl.sv`. The logic bench and the
+model chain's bench read it from pt_ctrl, and the logic bench fails if the ring model's wake
+(the parameter WAKE_NS of `model/pt_analog_model.sv`) outlasts it at any clk that it runs.
+
+## Bias enable
+
+bias_en powers the bias cell and mirror of every probe. While it is low they draw no current
+and the temperature ring gives no edge. It is a flop, low after reset, and its rules are listed
+below, from the highest priority down.
+
+| condition on a clk edge | bias_en after it |
+|---|---|
+| reset | low, at once |
+| bias_on or busy high, or a start accepted on this edge | high |
+| ring_en's low time reaches RING_OFF_MIN on this edge, or has reached it | low |
+| otherwise | unchanged |
+
+bias_en therefore falls exactly 128 cycles after ring_en's fall when bias_on is low, on the
+same edge as the ring-off counter completes, and on the first edge that samples bias_on low
+if ring_en's low time is already over. A start taken on the edge at which bias_en would fall
+keeps it high with no low cycle, and the wake counter keeps its count, so a start during the
+ring-off wait after a conversion finds the bias awake and waits only for ring_en's low time. A
+start one edge later finds it low for one cycle and waits a whole wake.
+
+bias_on raises bias_en also while idle, on the first edge that samples it high, and holds it. A host
+can thus run conversions back to back with no wake between them. The first conversion after
+bias_on rises waits only the rest of the wake, and a start after the wake waits for nothing.
+ring_en is high only while busy, and busy holds bias_en, so ring_en is never high while
+bias_en is low. Reset clears bias_en with the rest of pt_ctrl, whatever bias_on is, and a
+bias raised after the release waits a whole wake.
 
 ## Settle wait
 
@@ -141,7 +193,7 @@ heads are wired as below (N heads, numbered 0 to N-1).
 | signal | from, to |
 |---|---|
 | clk, rst_n | host to pt_ctrl and every head |
-| ring_en, range | pt_ctrl to every pt_analog; range also to every head |
+| ring_en, bias_en, range | pt_ctrl to every pt_analog; range also to every head |
 | clear_n, window, load, win_len | pt_ctrl to every head |
 | done | head 0's done_in tied high; head k's done_out to head k+1's done_in; head N-1's done_out to pt_ctrl's done |
 | scan_en | host to every head |
@@ -176,10 +228,12 @@ bench/model/tb_model_chain.sv). Four model probes at 1.2 V share one pt_ctrl in 
 in both ranges, and then the heads are read at -40, 27, 85 and 125 C and in the reverse order.
 In `python3 -m pertherm.model_chain` on commit f1f3402 (model, typical parameters) the worst
 estimate error was 0.09 C over both ranges and both orders, and every frame came out in head
-order. Every head runs the typical part's model, because the model's parameter file is shared
-by every instance, so the run shows each head's frame and calibration path but no spread
-between parts. The tests (tests/test_model_chain.py) run it and hold it to the model rows'
-5 C.
+order. The bench holds bias_on low, so the bias wakes for every conversion, and on the tree of
+the change that added bias_en the run printed the same estimates to the last digit as on its
+parent commit 80c9711. Every head runs the typical part's model, because the model's parameter
+file is shared by every instance, so the run shows each head's frame and calibration path but
+no spread between parts. The tests (tests/test_model_chain.py) run it and hold it to the model
+rows' 5 C.
 
 On transistors, two pt_analog with their own pt_head share one pt_ctrl in the chain bench
 (`make chain`, the chain record doc/chain.md). In its run at typical on commit f1f3402 (bias
@@ -193,10 +247,12 @@ flag bit was wrong, and the four bits behind them were scan_in's.
 The self-checking bench is compiled twice, for a chain of one head (pt_probe) and for a chain
 of four (pt_ctrl with four pt_head, wired as in section "Chained scan path"). Each head is
 driven by its own `pt_analog_model`, the real-number model of pt_analog, at its own supply and
-temperature, and its clk can be a delayed copy of the host's. ring_en enables the model rings,
-range selects the temperature rings' bias range, and each model's tclk and rclk clock its
-head's counters. A ring's expected count is its model frequency at the start of the conversion
-times the window (cycles times the clk period), met within one edge. A count past 65535 must
+temperature, and its clk can be a delayed copy of the host's. bias_en reaches every model,
+whose rings give no edge while it is low or for the model's wake after its rise (WAKE_NS,
+330 ns, the wake bench's slowest). ring_en enables the model rings, range selects the temperature rings' bias range,
+and each model's tclk and rclk clock its head's counters. A ring's expected count is its
+model frequency at the start of the conversion times the window (cycles times the clk
+period), met within one edge. A count past 65535 must
 read 65535 with the overflow bit set, and a ring that the model gives no edge must read 0 with
 the timeout bit set. Every chain is shifted out after every conversion, with a known pattern
 behind it on scan_in, which must follow the N x 36 frame bits.
@@ -204,7 +260,13 @@ behind it on scan_in, which must follow the N x 36 frame bits.
 Monitors run through every case: ring_en is low for at least 128 cycles before each rise,
 range, supply and temperature stay steady while busy, ring_en is high only while busy and for
 settle, window and drain (or the full time-out), and no ring domain reports closed with a
-carry still to land (R5).
+carry still to land (R5). On pt_ctrl's own clk, bias_en is held to the rules of section "Bias
+enable" on every edge. ring_en is never high while bias_en is low, and at each of its rises
+bias_en has been high for at least WAKE_CYCLES cycles and ring_en rises exactly two edges after
+the last of its waits ends (the start, its low time, the wake), so no wait already over delays
+it. Every head's model is asleep while bias_en is low and awake at each rise of ring_en. The
+bench reads WAKE_CYCLES from pt_ctrl, and fails if the model's wake outlasts it at the clk
+that it runs.
 
 The cases are listed in the table below, for the chain of one unless a chain is named. Every
 case but the overflow and the clk skew runs at a 100 MHz clk, the clock that the flow times,
@@ -214,6 +276,12 @@ and again at 50 MHz. The clk skew runs at 100 MHz only, where half a period is s
 |---|---|---|
 | back-to-back | start held high over five conversions, both ranges and both windows, 1.2 V, 27 C | range and window taken at each start |
 | start while busy | a second start in mid-conversion | start ignored while busy |
+| wake before every conversion (both chains) | bias_on low, three conversions (both ranges, both windows), each started with bias_en low | bias_en rises with the start, ring_en 66 cycles later (at least WAKE_CYCLES), counts correct, bias_en falls exactly 128 cycles after ring_en |
+| bias_on held (both chains) | bias_on raised while idle, start held high 129 cycles later over four conversions, then a start long after, then bias_on released | the first conversion waits only the rest of the wake, the others only ring_en's low time (130), the last none (ring_en 2 cycles after the start); bias_en never falls until bias_on is released, then on the first edge that samples it low; counts correct |
+| bias_on dropped (both chains) | bias_on dropped in mid-window, and in the wake 20 cycles after a start | the conversion completes and its counts are correct, bias_en falls 128 cycles after ring_en; the wake is counted from bias_en's rise |
+| start in the ring-off wait (both chains) | starts 64 and 128 cycles after ring_en's fall (the latter on the edge at which bias_en would fall), then 129 | no fall of bias_en and no wake for the first two (ring_en low 130 cycles); bias_en low for one cycle and a whole wake for the third; counts correct |
+| reset during the wake (both chains) | reset half way through the wake of a long-window start; then bias_on held high through a reset | bias_en, ring_en, busy and clear_n low at once, bias_en low after release, clean conversions after; with bias_on high, bias_en low through reset and a whole wake after |
+| model wake (chain of one) | a separate pt_analog_model at 1.2 V, 27 C: en high with the bias down, the bias raised, dropped, pulsed for 0.9 of the wake, and en raised after the wake | no edge without the bias or from the pulse; the first edge half a period after the wake (within 1 ps), or after en once awake |
 | operating range | 1.14 and 1.26 V at -40 and 125 C, both ranges; the long window at 1.26 V, 125 C | counts over the model's range |
 | window at a wrap | eight conversions whose model count steps from -0.8 to +0.6 around a multiple of 16 (low stage) and of 1024 (middle stage), each ring | R5: the registered carry lands; coverage that a carry landed after the window closed, both stages, both domains |
 | dead rings | each model ring output held low; a supply at which neither model ring gives an edge | count 0, timeout bit |
@@ -233,27 +301,34 @@ axes and its diagonals), so the cases follow the parameter file. A wrap that the
 range can't reach fails a check. The fitted `model/params/typical.par` is the default.
 Another file can be given with `--params` or the environment variable `PT_PARAMS`.
 
-With the fitted `model/params/typical.par` of commit 50a19c1 (`make model`), `python3
-bench/logic/run_logic.py` on commit b0d669c printed `failures = 0` (3928 checks, 2259 on the
-chain of one and 1669 on the chain of four) and `reset_unknown_outputs = 0` in about 6 s, the
-three benches running side by side. These figures come from the model. In the clk skew cases
-the last head's lock-up latch, sampled where the host samples scan_out, misread 50 to 166 bits
-in every skew profile while scan_out read every bit. With pt_probe's scan_out taken from its
-latch instead, the bench failed 836 checks, and with the lock-up latches removed, 75 on the
-chain of four (scratch copies, not kept). The planted fault
-`tests/faults/carry_gated_by_window.patch` lets the window gate the middle stage's carry, and
-the same bench on a patched copy failed 44 checks (38 on the chain of one, 6 on the chain of
-four).
+With the fitted `model/params/typical.par` of commit 50a19c1 (`make model`), `signoff sim
+signoff/pertherm.toml logic` on the tree of the change that added bias_en, with WAKE_CYCLES at
+64 and WAKE_NS at 330 ns, gave `failures = 0` (6930 checks, 3438 on the chain of one and 3492
+on the chain of four) and `reset_unknown_outputs = 0` in about 8 s, the three benches running
+side by side. These figures come from the model. In the clk skew cases the last head's lock-up latch,
+sampled where the host samples scan_out, misread 48 to 162 bits in every skew profile while
+scan_out read every bit. Before that change the bench made 3928 checks (commit b0d669c). With
+pt_probe's scan_out taken from its latch instead, the bench failed 836 checks, and with the
+lock-up latches removed, 75 on the chain of four (both on the bench of commit b0d669c). On the
+bias, scratch copies of the change, with WAKE_CYCLES still at a first 256 and WAKE_NS at
+1000 ns, failed as follows (not kept): bias_en falling one edge late
+failed 104 checks, a start that does not hold bias_en on its own edge 121, bias_on ignored 64,
+ring_en not waiting for the wake 48, a wake count not cleared with bias_en low 49, every
+model's bias_en tied high 309, a model with no wake 3, and a model wake of 3000 ns 171. The
+planted fault `tests/faults/carry_gated_by_window.patch` lets the window gate the middle
+stage's carry, and the bench of that change on a patched copy failed 44 checks (38 on the
+chain of one, 6 on the chain of four), as before.
 
 The reset test (`bench/logic/tb_pt_ctrl_reset.sv`) holds a chain of four heads and a pt_probe.
-It looks at pt_ctrl's seven outputs, every head's done_out, scan_out and scan_next, and
-pt_probe's four outputs, before the first clk edge, during and after reset, and through a
-conversion with every input high, and counts each output found unknown. scan_next, a latch
+It looks at pt_ctrl's eight outputs, every head's done_out, scan_out and scan_next, and
+pt_probe's five outputs (25 in all, both bias_en among them), before the first clk edge,
+during and after reset, and through a conversion with every input high (bias_on included),
+and counts each output found unknown. scan_next, a latch
 with no reset, follows scan_out from the first low phase of clk.
 
 ## Timing assumptions
 
-- start, range_hi, win_long, scan_en and scan_in are synchronous to clk (set on the falling
+- start, range_hi, win_long, bias_on, scan_en and scan_in are synchronous to clk (set on the falling
   edge by the bench). tclk and rclk are asynchronous to clk and to each other.
 - clk: the long window at 400 MHz counts 16384 at 100 MHz and 32768 at 50 MHz, so a 400 MHz
   ring saturates only for clk at or below 25 MHz. The rings of the operating range saturate
