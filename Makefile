@@ -176,6 +176,8 @@ CROSSINGS := bench/crossings.toml
 crossings: netlist layout
 	signoff sim $(CROSSINGS) rings -j 2 --out build/signoff/crossings/rings
 	signoff sim $(CROSSINGS) startup supply -j 2 --out build/signoff/crossings/startup_supply
+	signoff sim $(CROSSINGS) tap leg -j 2 --out build/signoff/crossings/tap_leg
+	signoff sim $(CROSSINGS) wake -j 2 --at case=0,1 --out build/signoff/crossings/wake
 
 # ---- Two probes in one chain: one conversion and the 72-bit read at typical, and its record ----
 # doc/chain.md and doc/chain_scan.png are written from the run, with the run's wall time.
@@ -185,3 +187,17 @@ CHAIN_RUN := signoff sim $(CONFIG) chain --corner typical --out build/signoff/ch
 chain: netlist layout build/rtl/chain_logic.vvp
 	@start=$$(date +%s); $(CHAIN_RUN) || exit 1; stop=$$(date +%s); \
 	$(PYTHON) -m pertherm.chain record build/signoff/chain --run "$(CHAIN_RUN)" --seconds $$((stop - start))
+
+# ---- Ring stops at twelve phases: the tap buffer after the bias cut, and its record ----
+# doc/stops.md is written from every run by pertherm/stops.py, which fails on a run that is
+# missing or printed no figures; signoff's output is kept for the netlist that it names.
+STOPS_RUN := signoff sim $(CONFIG) stops --corner typical,slow_cold --at phase=0,1,2,3,4,5,6,7,8,9,10,11 -j 2 --out build/signoff/stops
+
+.PHONY: stops
+stops: netlist layout
+	@mkdir -p build/signoff
+	@set -o pipefail; start=$$(date +%s); \
+	$(STOPS_RUN) 2>&1 | tee build/signoff/stops.log; sim=$$?; stop=$$(date +%s); \
+	$(PYTHON) -m pertherm.stops build/signoff/stops --run "$(STOPS_RUN)" \
+	  --log build/signoff/stops.log --seconds $$((stop - start)) || exit 1; \
+	test $$sim -eq 0 || { echo "make stops: signoff sim reported a failed run"; exit 1; }

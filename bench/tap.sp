@@ -38,10 +38,16 @@ let t_stop  = 5u
 let k_first = 3
 let k_last  = 11
 let t_check = 0.3u
+let t_prev  = 0
 stop when time > $&t_check
 tran 0.1n $&t_stop
 while t_check < t_stop
   let n_pts = length(time)
+  * a transient that no longer advances has stopped: leave, and let the measures fail
+  if time[n_pts-1] <= t_prev
+    break
+  end
+  let t_prev = time[n_pts-1]
   let up    = v(tap) gt v(mid)
   let rises = up[1,n_pts-1] gt up[0,n_pts-2]
   let n_up  = floor(mean(rises*(time[1,n_pts-1] gt t_en))*(n_pts-1) + 0.5)

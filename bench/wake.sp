@@ -51,19 +51,26 @@ let t_first = 0.4u
 let t_last  = 8u
 let t_check = t_first
 let t_need  = t_last
+let t_prev  = 0
 stop when time > $&t_check
 tran 0.1n $&t_last
 while t_check < t_need
   let n_pts = length(time)
   let t_now = time[n_pts-1]
-  meas tran t_en when v(en)=0.5*v(en)[0]+0.5*v(ben)[n_pts-1] rise=1
-  let up    = v(tclk) gt 0.5*v(ben)[n_pts-1]
+  * a transient that no longer advances has stopped: leave, and let the measure fail
+  if t_now <= t_prev
+    break
+  end
+  let t_prev = t_now
+  let half  = 0.5*v(ben)[n_pts-1]
+  meas tran t_en when v(en)=$&half rise=1
+  let up    = v(tclk) gt half
   let rises = up[1,n_pts-1] gt up[0,n_pts-2]
   let n_up  = floor(mean(rises*(time[1,n_pts-1] gt t_en))*(n_pts-1) + 0.5)
   let t_check = t_now + 0.1u
   if n_up >= 3
-    meas tran t_a when v(tclk)=0.5*v(ben)[n_pts-1] rise=2 from=$&t_en
-    meas tran t_b when v(tclk)=0.5*v(ben)[n_pts-1] rise=3 from=$&t_en
+    meas tran t_a when v(tclk)=$&half rise=2 from=$&t_en
+    meas tran t_b when v(tclk)=$&half rise=3 from=$&t_en
     let period = t_b - t_a
     let n_win  = floor(1u/period)
     if n_win < 1

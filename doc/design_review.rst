@@ -11,10 +11,11 @@ Pertherm design review
 
 The table below holds every finding of the review of the plan (R1 to R9), of the review of the
 first cut (R10 to R15), of the second review of the plan (S1 and S2), of the review of the
-next stage (R16 to R21) and of the review of the chained scan path (C1 to C5). Severity is high where a locked row fails without the fix, medium where
-a row's margin or a figure's meaning is at stake, and low where only time or cost is. The last
-column names the bench, row or test that covers the finding; figures are in the README's results
-table with their runs.
+next stage (R16 to R21), of the review of the circuits before the macro is drawn (R22 to R27)
+and of the review of the chained scan path (C1 to C5). Severity is high where a locked row
+fails without the fix, medium where a row's margin or a figure's meaning is at stake, and low
+where only time or cost is. The last column names the bench, row or test that covers the
+finding; figures are in the README's results table with their runs.
 
 .. list-table::
    :header-rows: 1
@@ -145,10 +146,14 @@ table with their runs.
      - A wake from power-down leaves the mirror's replica loop at zero current, so the window
        opens with VBP near VDD.
      - high
-     - Open: power-down (BIAS_EN, its header and pull-downs) is not built. The fix is planned
-       with it: a start-up leg on VBP or a power-down state that can't park the loop, and
-       WAKE_CYCLES counted from bias_en's rise.
-     - none yet: a wake row at every corner comes with power-down
+     - Fixed: a start-up leg (pt_start) pulls VBP towards VBN while a detector sees the
+       cascode gate T low and BIAS_EN high. pt_pdn pulls T to VSS in power-down, so every
+       wake restarts through the leg, however short the power-down (design failure 41).
+       pt_ctrl counts WAKE_CYCLES (64) from bias_en's rise, whatever raised it.
+     - project row wake at every corner, from the BIAS_EN-low operating point and after 20 ns
+       of power-down (bench wake, the third TCLK edge after EN printed beside it); the probe
+       bench converts from power-down (rows function_typical, function_corners); logic bench
+       cases on the wake
    * - R17
      - An area budget met by widening the bias cell's fingers undoes the fast_hot sensitivity
        fix.
@@ -202,6 +207,64 @@ table with their runs.
        `make accuracy` reads 44 points a corner and three mismatch samples at fast_hot.
      - project rows estimate_1v2_transistor and estimate_supply_transistor (bench accuracy at
        three corners); the accuracy record
+   * - R22
+     - TCLK rests on a runt at slow_cold: the enable stage's output falls only to 0.45 to
+       0.50 V against pt_buf's trip of 0.57 V, so a part a few sigma out loses counts with no
+       flag.
+     - high
+     - Fixed: the ring is tapped at stage 2's output, which falls unstarved and rises only
+       after the starved wave, so it swings fully; the dummy load moved to the enable stage's
+       output and the ring's layout script draws both (DRC clean, LVS matched). Every stage
+       keeps one equal load.
+     - project rows tap_low_v (10 mismatch samples at slow_cold) and tap_low_v_corners
+       (bench tap); rows sensitivity, tring_*, range_ratio, tring_mismatch_*, function_* on
+       the redrawn ring; the drawn core's sign-off
+   * - R23
+     - Splitting only one mirror unit and the copy for the common centroid moves the range
+       ratio to 4.76 at slow_cold, while LVS passes.
+     - high
+     - Open until the macro is drawn: the mirror is not redrawn yet. The four units, the copy
+       and the ring's NMOS starvers are to be drawn at one finger width, the schematics
+       changed to match first.
+     - none yet: the rings bench at slow_cold on the redrawn extraction (signoff/pending,
+       drawn_macro)
+   * - R24
+     - With the tap on stage 2, power-down walks the tapped node through pt_buf's trip, so
+       the buffer draws current after every stop.
+     - high
+     - Fixed: the tap's buffer pt_tbuf is a NAND2 of the tap and BIAS_EN ahead of its output
+       inverter, so with BIAS_EN low it holds its input stage off whatever the tap does; its
+       input devices are pt_buf's, which the ring's dummies copy. bias_en falls only once
+       ring_en has been low RING_OFF_MIN cycles, so the ring stops with the bias on.
+     - the stops record (make stops, doc/stops.md): stops at twelve phases of one period at
+       typical and slow_cold, pt_tbuf's current and TCLK 1 us and 100 us after bias_en falls;
+       project rows idle_ua and idle_ua_fast_hot (bench idle, a transient after a stop)
+   * - R25
+     - The reference ring's planted fault edits only the schematic, so it can't be caught once
+       pt_rcell is drawn.
+     - medium
+     - Open until pt_rcell is drawn: its planted fault is then to carry the same slip into its
+       layout script, as the ring's layout fault does.
+     - none yet: the fault run on the drawn cells (signoff/pending, drawn_macro)
+   * - R26
+     - The start-up leg's detector has about 40 mV of margin at ff, 1.14 V, 125 C, and a leg
+       that leaks hot shifts the ring where calibration can't see it.
+     - high
+     - Fixed: the detector is a NOR of T and the inverted BIAS_EN with a long, narrow pull-up
+       (0.3 um / 8 um against 2 um / 0.5 um), so it trips at 0.13 to 0.33 V over the corners,
+       far below T's lowest level; the leg's source sits on VBN, so it rests 0.34 V below its
+       source in operation (design failure 40), and T pulled low in power-down keeps every
+       wake off the slow self-restart (design failure 41).
+     - project rows startup_leg (the leg's current against the PMOS diode's, both ranges),
+       startup_trip_margin and header_drop at every corner (bench leg); the same bench at the
+       crossings (make crossings, doc/crossings.md); project row wake, both cases
+   * - R27
+     - Folding alone can't bring pt_bias to 1500 um2 or the macro to 4000 um2 while each PMOS
+       segment has its own guard ring.
+     - low
+     - Open until the macro is drawn: one well and one guard ring a row, and the budget from
+       a floor plan drawn first.
+     - none yet: the printed areas of the drawn macro (signoff/pending, drawn_macro)
    * - C1
      - pt_ctrl's load reaches heads whose clk is skewed, so heads load their frames on
        different edges.

@@ -36,9 +36,16 @@ RING_PLOT = "datasheet_rings.png"
 ERROR_PLOT = "datasheet_error.png"
 
 CTRL_CONSTANTS = ("SETTLE_CYCLES", "WIN_SHORT", "WIN_LONG", "RING_OFF_MIN", "TIMEOUT_CYCLES",
-                  "FRAME_BITS")
+                  "WAKE_CYCLES", "FRAME_BITS")
 CLOCKS_MHZ = (50.0, 100.0)
 DRAIN_CYCLES = (8, 13)
+STARTS = ("power-down", "ring-off", "bias held")
+POWER_ROWS = (("wake", "wake"), ("idle_ua", "idle current"),
+              ("idd_bias", "bias current, rings stopped"))
+SAMPLING_ROW = "idd_sampling_high"
+BIAS_ROW = "idd_bias"
+CURRENT_UNIT = "uA"
+NUMBER = r"(?<![\w.])[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 TABLE_TEMPS = (-40.0, 27.0, 125.0)
 CORNER_COLOURS = {"typical": "#1f4e9c", "slow_cold": "#2a8a3e", "fast_hot": "#c0392b"}
 PLOT_SIZE_IN = (6.4, 3.6)
@@ -129,6 +136,36 @@ def transistor_results(readme: str) -> tuple[str, list[str], list[list[str]]]:
         raise DatasheetError(f"README results: unexpected columns {header}")
     kept = [row for row in rows if not row[2].startswith("not built")]
     return reflow(prose), header, kept
+
+
+def results_row(readme: str, name: str) -> list[str]:
+    """The Results table's row whose name, its first word, is `name`."""
+    _, _, rows = transistor_results(readme)
+    found = [row for row in rows if row[0].split()[:1] == [name]]
+    if len(found) != 1:
+        raise DatasheetError(f"README results: {len(found)} rows named {name}, one expected")
+    return found[0]
+
+
+def results_figure(readme: str, name: str, unit: str) -> float:
+    """The first number of a Results row's figure, which must be given in `unit`."""
+    figure = results_row(readme, name)[2]
+    number = re.search(NUMBER, figure)
+    if not number:
+        raise DatasheetError(f"README results: row {name} gives no number ({figure!r})")
+    given = re.match(r"\s+([^\s,;()]+)", figure[number.end():])
+    if not given or given.group(1) != unit:
+        raise DatasheetError(f"README results: row {name}'s figure {figure!r} is not in {unit}")
+    return float(number.group())
+
+
+def results_run(readme: str) -> str:
+    """The run that made the Results table, as its paragraph names it."""
+    prose, _, _ = transistor_results(readme)
+    match = re.search(r"comes from one run, ([^()]+?)\s*\(", prose)
+    if not match:
+        raise DatasheetError("README results: the paragraph names no run")
+    return match.group(1)
 
 
 def layout_areas(readme: str) -> tuple[list[tuple[str, str]], str]:
@@ -236,7 +273,7 @@ def noise_table(figures: dict, found: dict[str, dict]) -> str:
         vdd, temp = found[corner]["vdd"], found[corner]["temp"]
         for name, label in (("lo", "low"), ("hi", "high")):
             rows.append([f"{corner} ({vdd:g} V, {temp:g} C)", label,
-                         f"{fig[f'istarve_{name}_ua']:.3g}", f"{fig[f'inoise_{name}_na']:.3g}",
+                         f"{fig[f'istarve_{name}_ua']:#.3g}", f"{fig[f'inoise_{name}_na']:#.3g}",
                          f"{fig[f'inoise_{name}_ppm']:.0f}", f"{fig[f'count_{name}']:.0f}",
                          f"{fig[f'count_noise_{name}_lsb']:.2f}",
                          f"{fig[f'temp_noise_{name}_c']:.3f}",
@@ -461,6 +498,97 @@ def plot_errors(points: list[sweep.Point], path: Path) -> None:
     save(fig, path)
 
 
+# ---- Conversion time and energy ----
+
+def ring_wait(constants: dict[str, int], start: str) -> int:
+    """Clk cycles from an accepted start to ring_en's rise."""
+    waits = {"power-down": constants["WAKE_CYCLES"] + 2, "ring-off": constants["RING_OFF_MIN"] + 2,
+             "bias held": 2}
+    if start not in waits:
+        raise DatasheetError(f"no start '{start}', one of {list(waits)} expected")
+    return waits[start]
+
+
+def ring_run(constants: dict[str, int], window: int, drain: int) -> int:
+    """Clk cycles from ring_en's rise to the end of busy, when ring_en falls."""
+    return 1 + constants["SETTLE_CYCLES"] + window + drain + 2
+
+
+def windows(constants: dict[str, int]) -> tuple[tuple[str, int], ...]:
+    return (("short", constants["WIN_SHORT"]), ("long", constants["WIN_LONG"]))
+
+
+def conversion_times(constants: dict[str, int]) -> str:
+    labels = {"power-down": "from power-down", "ring-off": "as the previous one ends",
+              "bias held": "bias held"}
+    rows = []
+    for name, cycles in windows(constants):
+        for start in STARTS:
+            low, high = (ring_wait(constants, start) + ring_run(constants, cycles, drain)
+                         for drain in DRAIN_CYCLES)
+            rows.append([f"{name} ({cycles} cycles)", labels[start], f"{low} to {high}"]
+                        + [f"{low / mhz:.2f} to {high / mhz:.2f}" for mhz in CLOCKS_MHZ])
+    return table(["window", "start", "clk cycles"]
+                 + [f"at {mhz:g} MHz (us)" for mhz in CLOCKS_MHZ], rows)
+
+
+def bias_phases(constants: dict[str, int], window: int, bias_on: bool,
+                drain: int = DRAIN_CYCLES[1]) -> tuple[int, int]:
+    """Clk cycles of one conversion with the bias up and the rings stopped, and with the rings
+    running. Without bias_on the bias rises at the start and falls RING_OFF_MIN cycles after
+    ring_en; with bias_on back to back, one period holds the gap from ring_en's fall to its
+    next rise."""
+    if bias_on:
+        stopped = ring_wait(constants, "ring-off")
+    else:
+        stopped = ring_wait(constants, "power-down") + constants["RING_OFF_MIN"]
+    return stopped, ring_run(constants, window, drain)
+
+
+def conversion_energy(constants: dict[str, int], window: int, bias_on: bool, bias_ua: float,
+                      sampling_ua: float, clk_mhz: float, vdd: float) -> float:
+    """Energy of one conversion's analog blocks (nJ)."""
+    stopped, running = bias_phases(constants, window, bias_on)
+    return vdd * (bias_ua * stopped + sampling_ua * running) / clk_mhz * 1e-3
+
+
+def energy_inputs(readme: str) -> dict[str, float]:
+    """The bias and sampling currents of the Results table (uA): never a zero."""
+    found = {"bias_ua": results_figure(readme, BIAS_ROW, CURRENT_UNIT),
+             "sampling_ua": results_figure(readme, SAMPLING_ROW, CURRENT_UNIT)}
+    for name, value in found.items():
+        if not value > 0:
+            raise DatasheetError(f"README results: {name} of {value} uA, a positive current "
+                                 "expected")
+    return found
+
+
+def energy_table(constants: dict[str, int], bias_ua: float, sampling_ua: float,
+                 vdd: float) -> str:
+    rows = []
+    for name, cycles in windows(constants):
+        for bias_on, mode in ((False, "low, from power-down"), (True, "high, back to back")):
+            stopped, running = bias_phases(constants, cycles, bias_on)
+            energy = [conversion_energy(constants, cycles, bias_on, bias_ua, sampling_ua, mhz, vdd)
+                      for mhz in CLOCKS_MHZ]
+            rows.append([f"{name} ({cycles} cycles)", mode, stopped, running]
+                        + [f"{value:#.3g}" for value in energy])
+    return table(["window", "bias_on", "cycles at idd_bias", "cycles at idd_sampling_high"]
+                 + [f"at {mhz:g} MHz (nJ)" for mhz in CLOCKS_MHZ], rows)
+
+
+def power_table(readme: str) -> str:
+    rows = []
+    for name, quantity in POWER_ROWS:
+        row = results_row(readme, name)
+        rows.append([quantity, row[0], row[1], row[2], row[3]])
+    return table(["quantity", "row", "limit", "figure", "netlist"], rows)
+
+
+def current_text(readme: str, name: str, value: float) -> str:
+    return f"{value:g} {CURRENT_UNIT} ({results_row(readme, name)[3]})"
+
+
 # ---- Template ----
 
 def fill(template: str, fields: dict[str, str]) -> str:
@@ -471,16 +599,6 @@ def fill(template: str, fields: dict[str, str]) -> str:
     if left:
         raise DatasheetError(f"template fields left unfilled: {', '.join(left)}")
     return text
-
-
-def conversion_times(constants: dict[str, int]) -> str:
-    rows = []
-    for name, cycles in (("short", constants["WIN_SHORT"]), ("long", constants["WIN_LONG"])):
-        fixed = constants["RING_OFF_MIN"] + 2 + 1 + constants["SETTLE_CYCLES"] + cycles + 2
-        low, high = fixed + DRAIN_CYCLES[0], fixed + DRAIN_CYCLES[1]
-        rows.append([f"{name} ({cycles} cycles)", f"{low} to {high}"]
-                    + [f"{low / mhz:.2f} to {high / mhz:.2f}" for mhz in CLOCKS_MHZ])
-    return table(["window", "clk cycles"] + [f"at {mhz:g} MHz (us)" for mhz in CLOCKS_MHZ], rows)
 
 
 def build(noise_dir: Path, noise_run: str, params_dir=None, out: Path = OUTPUT,
@@ -501,6 +619,9 @@ def build(noise_dir: Path, noise_run: str, params_dir=None, out: Path = OUTPUT,
         raise DatasheetError(f"the noise runs disagree on their band: {sorted(band)} Hz")
 
     run_prose, header, rows = transistor_results(readme)
+    results_name = results_run(readme)
+    currents = energy_inputs(readme)
+    vdd = found["typical"]["vdd"]
     flow_prose, flow_header, flow_rows = flow_results(FLOW_NOTE.read_text())
     areas, layout_run = layout_areas(readme)
     points_run, agreement_table = agreement(sweep_points)
@@ -524,6 +645,15 @@ def build(noise_dir: Path, noise_run: str, params_dir=None, out: Path = OUTPUT,
         "WINDOW_LONG_US": f"{constants['WIN_LONG'] * 20e-3:g}",
         "BAND_HI_KHZ": f"{band.pop() / 1e3:.2f}",
         "CONVERSION_TIME_TABLE": conversion_times(constants),
+        "DRAIN_LONGEST": str(DRAIN_CYCLES[1]),
+        "WAKE_US": f"{constants['WAKE_CYCLES'] * 10e-3:g}",
+        "RESULTS_NAME": results_name,
+        "POWER_TABLE": power_table(readme),
+        "IDD_SAMPLING": current_text(readme, SAMPLING_ROW, currents["sampling_ua"]),
+        "IDD_BIAS": current_text(readme, BIAS_ROW, currents["bias_ua"]),
+        "TYPICAL_VDD": f"{vdd:g}",
+        "BIAS_HELD_UW": f"{vdd * currents['bias_ua']:.3g}",
+        "ENERGY_TABLE": energy_table(constants, currents["bias_ua"], currents["sampling_ua"], vdd),
         "TRANSISTOR_RUN": run_prose,
         "TRANSISTOR_TABLE": table(header, rows),
         "OPEN_ROWS": open_text,

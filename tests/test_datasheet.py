@@ -16,6 +16,9 @@ from pertherm.noise import NoiseError
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 SHAPE = read_params(CASES / "model_params.par")
+README_CASE = CASES / "datasheet_readme.md"
+CONSTANTS = {"SETTLE_CYCLES": 128, "WIN_SHORT": 256, "WIN_LONG": 4096, "RING_OFF_MIN": 128,
+             "TIMEOUT_CYCLES": 1024, "WAKE_CYCLES": 64, "FRAME_BITS": 36}
 # No unstarved part: the starve current sets the whole period.
 STARVED = dict(SHAPE, t0_s=0.0)
 
@@ -125,9 +128,23 @@ def test_the_pin_tables_hold_every_port():
 
 def test_conversion_time_of_the_long_window():
     text = datasheet.conversion_times({"RING_OFF_MIN": 128, "SETTLE_CYCLES": 256,
-                                       "WIN_SHORT": 256, "WIN_LONG": 4096})
-    # 130 + 1 + 256 + 4096 + (8 to 13) + 2 cycles
-    assert "| long (4096 cycles) | 4493 to 4498 | 89.86 to 89.96 | 44.93 to 44.98 |" in text
+                                       "WIN_SHORT": 256, "WIN_LONG": 4096, "WAKE_CYCLES": 64})
+    # wait + 1 + 256 + 4096 + (8 to 13) + 2 cycles: the wait is 64 + 2 from power-down,
+    # 128 + 2 in the ring-off time and 2 with the bias held
+    assert ("| long (4096 cycles) | from power-down | 4429 to 4434 | 88.58 to 88.68 | "
+            "44.29 to 44.34 |") in text
+    assert ("| long (4096 cycles) | as the previous one ends | 4493 to 4498 | 89.86 to 89.96 | "
+            "44.93 to 44.98 |") in text
+    assert "| long (4096 cycles) | bias held | 4365 to 4370 | 87.30 to 87.40 | 43.65 to 43.70 |" in text
+
+
+def test_conversion_time_follows_the_wake():
+    constants = dict(CONSTANTS, WAKE_CYCLES=200)
+    text = datasheet.conversion_times(constants)
+    # 202 + 1 + 128 + 256 + (8 to 13) + 2 cycles
+    assert "| short (256 cycles) | from power-down | 597 to 602 |" in text
+    assert "| short (256 cycles) | as the previous one ends | 525 to 530 |" in text
+    assert "| short (256 cycles) | bias held | 397 to 402 |" in text
 
 
 def test_agreement_reads_the_sweeps_points(tmp_path):
@@ -222,3 +239,89 @@ def test_a_chain_record_without_its_errors_fails(tmp_path):
                              (ROOT / "doc" / "chain.md").read_text()))
     with pytest.raises(DatasheetError, match="no count errors"):
         datasheet.chain(record)
+
+
+# ---- Energy per conversion ----
+
+def test_energy_of_a_short_conversion_from_power_down():
+    # bias up, rings stopped: 64 + 2 + 128 = 194 cycles at 40 uA
+    # rings running: 1 + 128 + 256 + 13 + 2 = 400 cycles at 80 uA
+    # 1.2 V x (40 uA x 194 + 80 uA x 400) x 10 ns = 477.12 pJ
+    assert datasheet.bias_phases(CONSTANTS, 256, False) == (194, 400)
+    energy = datasheet.conversion_energy(CONSTANTS, 256, False, 40.0, 80.0, 100.0, 1.2)
+    assert energy == pytest.approx(0.47712, rel=1e-12)
+
+
+def test_energy_of_conversions_back_to_back():
+    # ring-off gap 128 + 2 = 130 cycles at 40 uA, 400 cycles at 80 uA: 446.4 pJ at 100 MHz
+    assert datasheet.bias_phases(CONSTANTS, 256, True) == (130, 400)
+    energy = datasheet.conversion_energy(CONSTANTS, 256, True, 40.0, 80.0, 100.0, 1.2)
+    assert energy == pytest.approx(0.4464, rel=1e-12)
+
+
+def test_energy_counts_each_phase_once():
+    energy = lambda window, bias_on, mhz: datasheet.conversion_energy(
+        CONSTANTS, window, bias_on, 40.0, 80.0, mhz, 1.2)
+    # the window once: 1.2 V x 80 uA x (4096 - 256) x 10 ns
+    assert energy(4096, False, 100.0) - energy(256, False, 100.0) == pytest.approx(3.6864)
+    # the wake once: 1.2 V x 40 uA x 64 x 10 ns
+    assert energy(256, False, 100.0) - energy(256, True, 100.0) == pytest.approx(0.03072)
+    # one clk period a cycle
+    assert energy(256, False, 50.0) == pytest.approx(2 * energy(256, False, 100.0))
+
+
+def test_energy_table_of_the_readme_currents():
+    readme = README_CASE.read_text()
+    currents = datasheet.energy_inputs(readme)
+    assert currents == {"bias_ua": 40.0, "sampling_ua": 80.0}
+    text = datasheet.energy_table(CONSTANTS, currents["bias_ua"], currents["sampling_ua"], 1.2)
+    assert "| short (256 cycles) | low, from power-down | 194 | 400 | 0.954 | 0.477 |" in text
+    # 1.2 V x (40 uA x 194 + 80 uA x 4240) x 10 ns = 4.16352 nJ
+    assert "| long (4096 cycles) | low, from power-down | 194 | 4240 | 8.33 | 4.16 |" in text
+    assert "| long (4096 cycles) | high, back to back | 130 | 4240 | 8.27 | 4.13 |" in text
+
+
+def test_the_project_readme_gives_the_energys_currents():
+    currents = datasheet.energy_inputs((ROOT / "README.md").read_text())
+    assert currents["bias_ua"] > 0 and currents["sampling_ua"] > 0
+
+
+# ---- The Results table's rows ----
+
+def test_a_rows_first_figure_is_read_with_its_unit():
+    readme = README_CASE.read_text()
+    assert datasheet.results_figure(readme, "idle_ua", "uA") == pytest.approx(0.005)
+    assert datasheet.results_run(readme) == "CI on a clean clone of commit 0123abc"
+    table = datasheet.power_table(readme)
+    assert "| wake | wake (project row) | <= 64 clk cycles (WAKE_CYCLES) | 30.0 at" in table
+    assert "| idle current | idle_ua (project row) |" in table
+
+
+def test_a_missing_row_fails():
+    readme = README_CASE.read_text().replace("| idd_bias (printed, no row) |", "| idd_hold |")
+    with pytest.raises(DatasheetError, match="0 rows named idd_bias"):
+        datasheet.energy_inputs(readme)
+
+
+def test_a_row_not_built_is_missing():
+    with pytest.raises(DatasheetError, match="0 rows named stretch_row"):
+        datasheet.results_figure(README_CASE.read_text(), "stretch_row", "uA")
+
+
+@pytest.mark.parametrize("figure", ["80.0 mA", "eighty uA", "8O.0 uA", "80,0 uA", "80.0uA"])
+def test_a_garbled_figure_fails(figure):
+    readme = README_CASE.read_text().replace("| 80.0 uA |", f"| {figure} |")
+    with pytest.raises(DatasheetError, match="idd_sampling_high"):
+        datasheet.energy_inputs(readme)
+
+
+def test_a_zero_current_fails():
+    readme = README_CASE.read_text().replace("| 40.0 uA at typical,", "| 0 uA at typical,")
+    with pytest.raises(DatasheetError, match="positive current"):
+        datasheet.energy_inputs(readme)
+
+
+def test_a_results_paragraph_naming_no_run_fails():
+    readme = README_CASE.read_text().replace("comes from one run,", "comes from")
+    with pytest.raises(DatasheetError, match="names no run"):
+        datasheet.results_run(readme)

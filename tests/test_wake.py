@@ -60,8 +60,16 @@ def test_third_edge_from_enable(tmp_path, capsys):
     assert fig["wake_ns"] < 0.0 + (T_EN - T_BEN) * 1e9 + 100.0
 
 
-def test_unsettled_run_fails(tmp_path, capsys):
+def test_slow_drift_reads_as_a_long_wake(tmp_path, capsys):
+    # 3 us: the windows drift out of band of the run's last ones until late in the run
     rc, fig, err = run(tmp_path, capsys, wake_run(tau=3e-6))
+    assert rc == 0, err
+    assert fig["wake_ns"] > 5e3
+
+
+def test_unsettled_run_fails(tmp_path, capsys):
+    # still moving by 0.4 % a window where the settled tail begins
+    rc, fig, err = run(tmp_path, capsys, wake_run(error=0.5, tau=3e-6, t_end=4e-6))
     assert rc == 1
     assert "still outside" in err
     assert fig == {}

@@ -22,16 +22,29 @@ The blocks are listed in the table below.
 |---|---|---|
 | pt_bias | diode PMOS (9 segments of 6.3 um / 0.13 um) on diode NMOS (8 segments of 16 um / 0.13 um), and the mirror's input leg, a copy of the PMOS stack drawn interleaved with it | xschem schematic, drawn |
 | pt_mirror | four NMOS diode units of 2.8 um / 1.4 um, three switched out by RANGE for the high range, and a cascoded copy into the PMOS diode (VBP) | xschem schematic, drawn |
-| pt_tring | five pt_tcell stages (two inverters on one shared starving pair each) and the starved enable NAND pt_tnand, 11 inversions | SPICE level over xschem leaves, drawn by abutment |
+| pt_tring | five pt_tcell stages (two inverters on one shared starving pair each) and the starved enable NAND pt_tnand, 11 inversions, tapped at stage 2's output | SPICE level over xschem leaves, drawn by abutment |
 | pt_rring | four pt_rcell stages (inverters of the bias pair's device types at 0.13 um, MIM-loaded) and an enable NAND, 5 inversions | SPICE level over an xschem leaf |
-| pt_buf | two inverters that square up a ring's edge and drive its counter's clock net (20 fF) | xschem schematic |
+| pt_tbuf | the temperature ring's tap buffer: a NAND2 of the tap and BIAS_EN, its tap input sized as pt_buf's input, then an inverter that drives the counter's clock net (20 fF) | xschem schematic |
+| pt_buf | the reference ring's buffer: two inverters that square up its edge and drive its counter's clock net (20 fF) | xschem schematic |
+| pt_pdn | power-down: a PMOS header (100 um / 0.13 um) from VDD to the bias stack and the mirror's input leg, and pulls of VX, VBN and T to VSS and of VBP to VDD, all driven by BIAS_EN | xschem schematic |
+| pt_start | start-up leg of the mirror's replica loop: a detector of the cascode gate T that, while T is low with BIAS_EN high, turns on a small NMOS from VBP to VBN | xschem schematic |
 | pt_ctrl | conversion sequence, one per chain of probes: ring enable, range, window, drain with time-out, frame load | SystemVerilog on sg13g2_stdcell, placed and routed by the kit's OpenROAD flow |
 | pt_head | one per probe: both 16-bit ring counters, the 36-bit frame, its done flag and its place in the scan chain | SystemVerilog on sg13g2_stdcell, placed and routed by the kit's OpenROAD flow |
 
 In pt_tring each starver serves one edge of one inverter. The edge that leaves the enable stage
 rising runs through 11 starved inversions, and the other edge returns unstarved in a few hundred
-picoseconds. TCLK is therefore a short low pulse in every period, which pt_buf squares up.
-pt_analog wires the five analog blocks together.
+picoseconds. The enable stage's own output is therefore low only for a short pulse in each
+period, and the ring is tapped at stage 2's output instead. That node falls with the unstarved
+edge and rises only once the starved wave has passed it. It swings fully, with a duty cycle near
+one half. Every other stage output carries a dummy load equal to the tap buffer's input. pt_tbuf
+passes the tap to TCLK while BIAS_EN is high. While BIAS_EN is low it holds TCLK low whatever
+the tap does, because with the bias off the tapped node decays through the buffer's trip point,
+and the buffer then draws no crowbar current.
+
+BIAS_EN low powers the probe down. pt_pdn's header then cuts the bias stack and the mirror's
+input leg from VDD, and its pulls hold VX, VBN and T at VSS and VBP at VDD, so no path conducts
+and every starver is off. The mirror's replica loop can rest at zero current after a wake, and
+pt_start restarts it. pt_analog wires the analog blocks together.
 
 ## 2. Pins
 
@@ -41,13 +54,14 @@ The ports of pt_analog, the analog blocks as one subcircuit, are listed below.
 |---|---|---|
 | VDD | supply | 1.2 V nominal |
 | VSS | supply | ground |
+| BIAS_EN | in | 1 = bias cell and mirror powered, 0 = power-down, from pt_ctrl's bias_en |
 | RANGE | in | 1 = high range (4x starve current), from pt_ctrl's range |
 | EN | in | 1 = both rings run, from pt_ctrl's ring_en |
 | TCLK | out | temperature ring clock, to pt_ctrl's tclk |
 | RCLK | out | reference ring clock, to pt_ctrl's rclk |
 
-The ports of pt_ctrl, one per chain of probes, are listed below. start, range_hi, win_long and
-done are taken on clk, done through two flops.
+The ports of pt_ctrl, one per chain of probes, are listed below. start, range_hi, win_long,
+bias_on and done are taken on clk, done through two flops.
 
 | port | direction | function |
 |---|---|---|
@@ -56,8 +70,10 @@ done are taken on clk, done through two flops.
 | start | in | a conversion starts on a rising clk edge with start high and busy low |
 | win_long | in | window of 256 (0) or 4096 (1) clk cycles, latched at start |
 | range_hi | in | bias range of the temperature ring, latched at start |
+| bias_on | in | 1 = bias held up between conversions (section 5) |
 | done | in | the chain's done, from the last head's done_out |
 | ring_en | out | enable of both rings of every probe, to EN |
+| bias_en | out | power-up of every probe's bias cell and mirror, a flop low after reset, to BIAS_EN |
 | range | out | latched range_hi, steady while busy, to RANGE and to every head |
 | win_len | out | latched win_long, to every head |
 | busy | out | high from the accepted start until ring_en has dropped |
@@ -82,8 +98,8 @@ asynchronous to clk and to each other, and the other inputs are synchronous to c
 | scan_next | out | scan_out through a lock-up latch open on clk low, to the next head's scan_in |
 
 A single probe is pt_probe, pt_ctrl with one pt_head. Its ports are clk, rst_n, start, win_long,
-range_hi, tclk, rclk, ring_en, range, busy, scan_out, scan_en and scan_in, with the functions
-above.
+range_hi, bias_on, tclk, rclk, ring_en, bias_en, range, busy, scan_out, scan_en and scan_in, in
+that order, with the functions above.
 
 ## 3. Operating conditions
 
@@ -108,12 +124,14 @@ resistor, MIM and HBT corners with the supply and temperature that stress the pr
 
 A conversion runs as follows (clk cycles).
 
-1. With start high while idle, busy rises and range_hi and win_long are latched. The ring
-   counters and their window synchronisers are cleared asynchronously, because with the rings
-   stopped a synchronous clear would never act.
-2. The clear is held until ring_en has been low for 128 cycles and is then released, and ring_en
-   rises on the next edge. A slow ring therefore has no edge still travelling when it is enabled
-   again.
+1. With start high while idle, busy rises, range_hi and win_long are latched, and bias_en rises
+   unless it is already high. The ring counters and their window synchronisers are cleared
+   asynchronously, because with the rings stopped a synchronous clear would never act.
+2. The clear is held until two waits are over and is then released, and ring_en rises two edges
+   after the later of them ends. ring_en must have been low for 128 cycles, so that a slow ring
+   has no edge still travelling when it is enabled again, and bias_en must have been high for 64
+   cycles, the wake of the bias cell and mirror. Each wait has its own counter, which runs
+   whatever started it, so a wait already over adds nothing.
 3. The rings run for 128 cycles with the window shut, so that the mirror settles after a range
    change.
 4. The window is open for exactly 256 or 4096 cycles.
@@ -123,16 +141,24 @@ A conversion runs as follows (clk cycles).
    anyway, and every head whose flag is still low sets its own timeout bit.
 6. Every head's frame is loaded from its counters, which are still by then.
 7. ring_en and busy drop together on the next edge. With start still high, the next conversion
-   is accepted on the edge after.
+   is accepted on the edge after. bias_en falls 128 cycles after ring_en unless bias_on holds it
+   (section 5).
 
-The time from start to the end of busy is given below for a conversion started as soon as the
-previous one has ended, which waits the whole ring-off time of step 2. The drain of step 5 takes
-8 to 13 cycles with live rings.
+The time from start to the end of busy is given below for three starts. A start from power-down
+waits the wake of step 2, 64 + 2 cycles before ring_en rises, since the ring-off time is always
+over by then. A start as soon as the previous conversion has ended finds the bias still up and
+waits the whole ring-off time, 128 + 2 cycles. A start with bias_on high since long before waits
+for neither, and ring_en rises 2 cycles after it. The drain of step 5 takes 8 to 13 cycles with
+live rings.
 
-| window | clk cycles | at 50 MHz (us) | at 100 MHz (us) |
-|---|---|---|---|
-| short (256 cycles) | 525 to 530 | 10.50 to 10.60 | 5.25 to 5.30 |
-| long (4096 cycles) | 4365 to 4370 | 87.30 to 87.40 | 43.65 to 43.70 |
+| window | start | clk cycles | at 50 MHz (us) | at 100 MHz (us) |
+|---|---|---|---|---|
+| short (256 cycles) | from power-down | 461 to 466 | 9.22 to 9.32 | 4.61 to 4.66 |
+| short (256 cycles) | as the previous one ends | 525 to 530 | 10.50 to 10.60 | 5.25 to 5.30 |
+| short (256 cycles) | bias held | 397 to 402 | 7.94 to 8.04 | 3.97 to 4.02 |
+| long (4096 cycles) | from power-down | 4301 to 4306 | 86.02 to 86.12 | 43.01 to 43.06 |
+| long (4096 cycles) | as the previous one ends | 4365 to 4370 | 87.30 to 87.40 | 43.65 to 43.70 |
+| long (4096 cycles) | bias held | 4237 to 4242 | 84.74 to 84.84 | 42.37 to 42.42 |
 
 The frame holds 36 bits and is shifted out most significant bit first. Its fields are listed
 below.
@@ -159,7 +185,7 @@ pt_analog, and the heads are wired as listed below (N heads, numbered 0 to N-1).
 | signal | from, to |
 |---|---|
 | clk, rst_n | host to pt_ctrl and every head |
-| ring_en, range | pt_ctrl to every pt_analog, and range to every head |
+| ring_en, bias_en, range | pt_ctrl to every pt_analog, and range to every head |
 | clear_n, window, load, win_len | pt_ctrl to every head |
 | done_in, done_out | tied high at head 0, then head k's done_out to head k+1's done_in, and head N-1's done_out to pt_ctrl's done |
 | scan_en | host to every head |
@@ -195,9 +221,69 @@ Figure 1. Scan-out of a chain of two probes after one conversion, transistors at
 `signoff sim signoff/pertherm.toml chain --corner typical --out build/signoff/chain` on commit
 f1f3402.
 
-## 5. Results
+## 5. Power modes
 
-### 5.1 Transistor benches
+### 5.1 Power-down and bias hold
+
+BIAS_EN powers the bias cell and mirror of every probe, and pt_ctrl drives it through bias_en.
+While it is low, the analog blocks draw only their idle current and pt_tbuf holds TCLK low
+(section 1). The host chooses between the two modes below with bias_on.
+
+| mode | bias_on | bias_en | use |
+|---|---|---|---|
+| power-down between conversions | low | high from the accepted start until ring_en has been low for 128 cycles | normal operation, with only the idle current between conversions |
+| bias held | high | high from the first edge that samples bias_on high, and held while bias_on stays high | conversions back to back, with no wake between them |
+
+In the normal mode bias_en rises on the edge that accepts a start, and ring_en waits 64 cycles
+from that rise (0.64 us at 100 MHz) besides its own low time. bias_en falls 128 cycles after
+ring_en, on the edge that completes the ring-off time. A start accepted on that same edge keeps
+the bias up with no low cycle and waits no wake, while a start one edge later waits a whole
+wake. With bias_on high the first conversion waits only the rest of the wake, and every later
+one waits only for the ring-off time of the conversion before it. Reset clears bias_en whatever
+bias_on is.
+
+The wake, the idle current and the bias current with the rings stopped are given below. They
+come from the transistor benches of CI on a clean clone of commit 7a4f0fe, the run of section
+6.1. The wake runs from bias_en's rise until the temperature ring's frequency, averaged over
+whole periods, stays within 0.05 % of its settled value, and is counted in cycles of a 100 MHz
+clk. It must be shorter than the 64 cycles that pt_ctrl waits.
+
+| quantity | row | limit | figure | netlist |
+|---|---|---|---|---|
+| wake | wake (project row) | <= 64 clk cycles (WAKE_CYCLES) | 32.8 at slow_cold after 20 ns of power-down, 24.7 from power-down; typical 6.7, fast_hot 3.7 | extracted core, power-down cells schematic |
+| idle current | idle_ua (project row) | <= 0.1 uA at typical | 0.006 uA at typical; fast_hot 1.0 uA (printed) | extracted core, power-down cells schematic |
+| bias current, rings stopped | idd_bias (printed, no row) | none | 39.1 uA at typical, high range (26.9 uA in the low range), bias on with the rings stopped | extracted core, power-down cells schematic |
+
+### 5.2 Energy per conversion
+
+The energy that the analog blocks draw for one conversion is given below at typical, 1.2 V, in
+the high range. It is not a simulated conversion. pertherm/datasheet.py computes it from two
+supply currents of the transistor benches of CI on a clean clone of commit 7a4f0fe and from the
+cycle counts of pt_ctrl's RTL. While the rings run, the blocks draw idd_sampling_high, 87.2 uA
+(extracted). With the bias up and the rings stopped, they draw idd_bias, 39.1 uA (extracted
+core, power-down cells schematic).
+
+The rings run from ring_en's rise to the end of busy, through the settle wait, the window and
+the drain, which is taken at its longest (13 cycles). With bias_on low, the bias is up with the
+rings stopped for the wake (64 + 2 cycles from the start to ring_en's rise) and for the ring-off
+time of 128 cycles after ring_en's fall. With bias_on high and conversions back to back, one
+conversion's period holds the ring-off gap, 128 + 2 cycles from ring_en's fall to its next rise,
+and the rings' run. The bias held by bias_on also draws idd_bias whenever the host leaves a
+pause between conversions (46.9 uW at 1.2 V).
+
+| window | bias_on | cycles at idd_bias | cycles at idd_sampling_high | at 50 MHz (nJ) | at 100 MHz (nJ) |
+|---|---|---|---|---|---|
+| short (256 cycles) | low, from power-down | 194 | 400 | 1.02 | 0.510 |
+| short (256 cycles) | high, back to back | 130 | 400 | 0.959 | 0.480 |
+| long (4096 cycles) | low, from power-down | 194 | 4240 | 9.06 | 4.53 |
+| long (4096 cycles) | high, back to back | 130 | 4240 | 9.00 | 4.50 |
+
+The figures leave out the logic's own energy (pt_ctrl and pt_head, on clk and on the ring
+clocks) and, with bias_on low, the idle current between conversions, which is small.
+
+## 6. Results
+
+### 6.1 Transistor benches
 
 The figures of the transistor benches are those of the project's overview (Pertherm, section
 Results). They were made as follows.
@@ -228,6 +314,13 @@ run simulated.
 | tring_mismatch_low / _high | <= 4 % | 2.97 % / 2.35 % (30 samples at typical) | extracted | tmc |
 | idd_sampling_high | <= 150 uA at typical | 87.2 uA | extracted | supply |
 | startup | <= 10 us | 0.96 us at slow_cold (typical and fast_hot 0.087 us) | extracted | startup |
+| wake (project row) | <= 64 clk cycles (WAKE_CYCLES) | 32.8 at slow_cold after 20 ns of power-down, 24.7 from power-down; typical 6.7, fast_hot 3.7 | extracted core, power-down cells schematic | wake |
+| idle_ua (project row) | <= 0.1 uA at typical | 0.006 uA at typical; fast_hot 1.0 uA (printed) | extracted core, power-down cells schematic | idle |
+| idd_bias (printed, no row) | none | 39.1 uA at typical, high range (26.9 uA in the low range), bias on with the rings stopped | extracted core, power-down cells schematic | leg |
+| tap_low_v / tap_low_v_corners (project rows) | <= 0.1 V | 0.000 V at slow_cold over 10 samples (highest -0.0004 V); every corner 0.000 V | extracted | tap |
+| startup_leg (project row) | <= 0.05 % | 2.2e-5 % at fast_hot (typical 2.6e-6 %, slow_cold 2.1e-6 %) | extracted core, power-down cells schematic | leg |
+| header_drop (project row) | <= 2 mV | 1.39 mV at fast_hot (typical 0.45, slow_cold 0.05) | extracted core, power-down cells schematic | leg |
+| startup_trip_margin (project row) | >= 100 mV | 225 mV at slow_cold (trip 0.334 V); typical 279, fast_hot 370 | extracted core, power-down cells schematic | leg |
 | function_typical | <= 1.5 LSB | 0.21 LSB (one high-range conversion at 100 MHz) | extracted + pt_probe RTL | probe |
 | function_corners | <= 1.5 LSB | 0.58 LSB at fast_hot; slow_cold 0.45, typical 0.21 | extracted + pt_probe RTL | probe |
 | frame_flags / frame_flags_restart | 0 / 0 | 0 / 0 at every corner | extracted + pt_probe RTL | probe, restart |
@@ -264,7 +357,7 @@ The ring clock period is the longer of pt_head's two ring clocks, since pt_ctrl 
 | ring_clock_period_ns | 2.5 | at most 2.5 | report_clock_properties on pt_head's final design |
 | derate_pct | 5 | at least 5 | the timer's write_sdc of both final designs |
 
-### 5.2 Ring model
+### 6.2 Ring model
 
 Every figure in this section comes from the model. pertherm/datasheet.py computed them from
 model/params at commit e18ac94, the real-number ring model's parameters fitted at each corner to
@@ -285,7 +378,7 @@ the low range's frequency change from -40 to 125 C over 165 K and over its frequ
 Figure 2. Both rings in both ranges against temperature at 1.2 V, each corner's nominal part.
 From the model (model/params at commit e18ac94), plotted by pertherm/datasheet.py.
 
-Each nominal part is calibrated as a part would be (section 8), and its counts are the whole
+Each nominal part is calibrated as a part would be (section 9), and its counts are the whole
 numbers of ring periods in the long window of 4096 cycles of a 50 MHz clk (81.92 us). The worst
 estimate errors are given below. The full surface, over 1.14 to 1.26 V in 10 mV steps and -40 to
 125 C in 5 C steps, is given in the document Supply and temperature sweep, which names its own
@@ -317,7 +410,7 @@ signoff/pertherm.toml model -j 3 --samples 0 --out build/signoff/sweep` on commi
 | slow_cold | +1.759 | high | -40 C, 1.26 V |
 | fast_hot | +0.682 | high | 125 C, 1.26 V |
 
-### 5.3 Estimate on transistors
+### 6.3 Estimate on transistors
 
 The estimate was also read directly on the transistor rings, with no model between the circuit
 and the estimator. Every figure in this section comes from transistors, with the bias cell,
@@ -351,7 +444,7 @@ Figure 4. Estimate error against temperature at 1.2 V on transistors, each corne
 in both ranges, calibrated at 25 C and 100 C. From the accuracy record, plotted by
 pertherm/accuracy.py.
 
-## 6. Layout
+## 7. Layout
 
 The bias cell, the mirror and the temperature ring are drawn, and their areas are given below
 (signoff run signoff/pertherm_core.toml in CI on a clean clone of commit e6f0d74). Each has no
@@ -378,7 +471,7 @@ Figure 6. pt_mirror.
 
 Figure 7. pt_tring, five pt_tcell stages and pt_tnand by abutment.
 
-## 7. Conversion noise
+## 8. Conversion noise
 
 ngspice has no periodic noise analysis, and its devices are silent in transient, so the
 conversion noise is an estimate from a small-signal noise analysis. The noise bench runs .noise
@@ -397,20 +490,21 @@ the PMOS starvers on VBP are taken to carry the same relative noise as the NMOS 
 count's quantisation is not included (up to one LSB).
 
 The figures are given below at each corner's own supply and temperature. They come from the run
-`signoff sim signoff/pertherm.toml noise -j 3 --out build/signoff/noise` on commit 7e2f5b9. The
-count and the temperature slopes come from the model (model/params at commit e18ac94). The last
-column gives the temperature noise from the ring's own slope at a held supply, for comparison.
+`signoff sim signoff/pertherm.toml noise -j 2 --out build/signoff/noise` on commit 4ac7f46 with
+changes not committed. The count and the temperature slopes come from the model (model/params at
+commit e18ac94). The last column gives the temperature noise from the ring's own slope at a held
+supply, for comparison.
 
 | corner | range | starve current (uA) | current noise (nA rms) | relative (ppm) | count, long window | count noise (LSB rms) | temperature noise (C rms) | at a held supply (C rms) |
 |---|---|---|---|---|---|---|---|---|
-| typical (1.2 V, 27 C) | low | 3.27 | 1.52 | 464 | 1608 | 0.73 | 0.081 | 0.093 |
-| typical (1.2 V, 27 C) | high | 11.9 | 5.01 | 422 | 6467 | 2.46 | 0.061 | 0.070 |
-| slow_cold (1.14 V, -40 C) | low | 0.375 | 0.315 | 841 | 220 | 0.18 | 0.059 | 0.061 |
+| typical (1.2 V, 27 C) | low | 3.26 | 1.51 | 464 | 1608 | 0.73 | 0.081 | 0.094 |
+| typical (1.2 V, 27 C) | high | 11.9 | 5.00 | 422 | 6467 | 2.47 | 0.061 | 0.070 |
+| slow_cold (1.14 V, -40 C) | low | 0.374 | 0.315 | 841 | 220 | 0.18 | 0.059 | 0.061 |
 | slow_cold (1.14 V, -40 C) | high | 1.38 | 1.18 | 853 | 834 | 0.71 | 0.059 | 0.062 |
-| fast_hot (1.26 V, 125 C) | low | 11.2 | 3.49 | 310 | 4599 | 1.33 | 0.078 | 0.125 |
-| fast_hot (1.26 V, 125 C) | high | 41.7 | 11.6 | 279 | 19623 | 3.95 | 0.054 | 0.088 |
+| fast_hot (1.26 V, 125 C) | low | 11.2 | 3.47 | 310 | 4599 | 1.33 | 0.078 | 0.125 |
+| fast_hot (1.26 V, 125 C) | high | 41.5 | 11.6 | 279 | 19623 | 3.95 | 0.054 | 0.088 |
 
-## 8. Estimator and calibration
+## 9. Estimator and calibration
 
 The estimator (pertherm/estimator.py) uses the ring model's own equations with the shape
 coefficients of the typical corner (model/params/typical.par). A conversion gives count_t,

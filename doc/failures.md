@@ -354,3 +354,42 @@ all are schematic simulations (no layout is drawn yet).
    show it. Fix: load leaves pt_ctrl from a falling-edge flop, steady for half a period either
    side of every head's rising edge; the single probe loads on the same edge as before, and the
    logic bench still gives 0 failures.
+
+## The ring's tap and power-down (power-down cells schematic, bias cell, mirror and ring extracted)
+
+40. **The start-up leg leaked 0.16 % of the PMOS diode's current at fast_hot** (first cut of
+   pt_start, leg bench at fast_hot, low range: 16.5 nA against 10.0 uA), three times the
+   project row's 0.05 %. Cause: the leg's gate rests at the detector's low output (1.5 mV), and
+   a 0.3 um / 1 um NMOS at ff, 125 C still passes its subthreshold current there with its
+   source on VSS and its drain at VBP. Fix: the leg's source moved to VBN, so in operation its
+   gate sits 0.34 V below its source: 2.2 pA, 2.2e-5 % of the diode's current. At a wake VBN
+   starts from VSS, so the leg still pulls VBP down until T has risen.
+41. **A wake after 20 ns of power-down took 745 ns at slow_cold**, against 274 ns from the
+   BIAS_EN-low operating point (wake bench, first cut of pt_pdn without the T pull-down). Cause:
+   in 20 ns the VBP pull-up took VBP to 1.13 V while T stayed at 0.58 V, above the detector's
+   trip, so the leg stayed off. VBP came back only through the copy's cascode, and T then dipped
+   to 0.48 V and recovered through the replica PMOS's half-unit current into the cascode gates.
+   A power-down long enough for T to decay to just above the trip would have left the loop near
+   its zero-current state with the leg off (review R16 and R26). Fix: pt_pdn also pulls T to VSS
+   (a 1.5 um / 0.2 um NMOS), so every wake, however short the power-down, restarts the loop
+   through the leg. At slow_cold the wake then took 328 ns after 20 ns of power-down, and 327,
+   330, 330 and 330 ns after 10 ns, 100 ns, 1 us and 10 us (wake bench, the longer power-downs
+   in hand runs of a copy of the deck with a longer transient).
+42. **A refit of the model's shape on the new circuit raised the fast_hot estimate to 5.06 C**
+   (`make model` on the tree of commit 4ac7f46 with the tap and power-down cells, then `signoff
+   sim signoff/pertherm.toml model --corner fast_hot --samples 10`): sample 4 read 5.06 C at
+   1.2 V against the locked 5 C, where the committed parameters (fitted at commit e18ac94,
+   before the tap moved and the power-down cells came) read 4.70 C on the same circuit and
+   samples. The refit lowered the worst error at its own ring points (0.964 % against 0.989 % at
+   slow_cold) but moved fast_hot's shape so that the sample's calibrated estimate crossed the
+   limit. Cause: fast_hot's high range at -40 C holds the estimate's margin of about 6 %
+   (design failure 35), and a shape fitted to a ring 1.4 mV further from its header moves it
+   by 0.36 C. Fix: none in the model. The committed parameters stay those of e18ac94, whose
+   fit the new circuit still meets (model_agreement 1.68 % at slow_cold, 0.68 % at fast_hot
+   with them, unseeded runs), and the refit is recorded here with its figures.
+43. **The stops bench's running ring stopped with 'timestep too small' at slow_cold** (bench
+   stops, node en, at largest steps of 1 ns and of 0.5 ns; 10 ns failed at typical too). Cause:
+   the second pass places EN's fall inside a ring edge, where the gear integrator's truncation
+   error check refuses every step. Fix: the stops deck runs with trtol=1, as the rings runs of
+   design failure 23 did; the record reads levels and currents 1 us and 100 us after the cut,
+   where nothing switches.
