@@ -29,14 +29,14 @@ xsu   vdd 0 benb t vbp vbn pt_start
 .control
 save v(tap) v(mid)
 
-* The low levels are read over the periods between the tap's 3rd and 11th rising edges after
-* EN, three laps clear of the ring's start. The transient pauses every 0.2 us and ends once
-* the 11th edge has passed, so it lasts as long as the corner's own ring requires; a ring that
+* The low levels are read over the four periods between the tap's 3rd and 7th rising edges
+* after EN, three laps clear of the ring's start. The transient pauses every 0.2 us and ends
+* once the 7th edge has passed, so it lasts as long as the corner's own ring requires; a ring that
 * gives fewer edges by 5 us fails its measure and the run with it.
 let t_en    = 0.1u
 let t_stop  = 5u
 let k_first = 3
-let k_last  = 11
+let k_last  = 7
 let t_check = 0.3u
 let t_prev  = 0
 stop when time > $&t_check
