@@ -8,22 +8,28 @@ that current, at 1x or 4x by pin, into a current-starved ring whose frequency th
 temperature. A ring of plain inverters loaded with the kit's MIM capacitors carries the supply.
 The conversion control counts both rings over one window and shifts the counts out; an
 estimator calibrated per part at 25 C and 100 C turns the two counts into a temperature and a
-supply. A real-number SystemVerilog model of both rings, fitted per corner to block
-simulations, carries the records that are too long for transistors.
+supply. Between conversions the probe is powered down: BIAS_EN cuts the bias cell and mirror
+from the supply, and a start-up leg restarts the mirror's replica loop at each wake. A
+real-number SystemVerilog model of both rings, fitted per corner to block simulations, carries
+the records that are too long for transistors.
 
 ```
- VDD ─┬──────────────┬───────────────────────────────┬────────┐
-      │              │                               │        │
-  pt_bias ─VX─► pt_mirror ─VBP,VBN─► pt_tring ─► pt_buf ─TCLK─┐   pt_head (one per probe):
-  (diode PMOS    (input leg copies    (5 pt_tcell: two         ├─► 2 x 16-bit counters,
-   on diode       the bias PMOS;       inverters on one        │   36-bit frame, done flag,
-   NMOS)          4 diode units,       starving pair;          │   scan_in ─► scan_out/next
-                  3 out by RANGE)      + starved pt_tnand)     │     ▲ clear_n     │ done
-                    ▲ RANGE              ▲ EN                  │     │ window load ▼
-                    │               pt_rring ─► pt_buf ─RCLK───┘   pt_ctrl (one per chain):
-                    │               (pt_rcell: inverter + MIM)     window 256 / 4096 clk
-                    └──────── RANGE, EN from pt_ctrl ◄──────────── ◄─ clk rst_n start
-                                                                   win_long range_hi ─► busy
+ VDD ─┬──────────────┬───────────────────────────────┬──────────┐
+      │              │                               │          │
+  pt_pdn ─VDDB─► pt_bias ─VX─► pt_mirror ─VBP,VBN─► pt_tring ─► pt_tbuf ─TCLK─┐
+  (header;      (diode PMOS    (input leg copies    (5 pt_tcell,   (NAND2 with   │
+   VX VBN T     on diode       the bias PMOS;       + starved      BIAS_EN,      │
+   to VSS,      NMOS)          4 diode units,       pt_tnand;      inverter)     │
+   VBP to VDD)                 3 out by RANGE) ─T─► tapped at                    │
+  pt_start ◄──── T                ▲ RANGE           stage 2) ▲ EN                │
+  (start-up leg VBP─►VBN)         │               pt_rring ─► pt_buf ─RCLK───────┤
+      ▲ BIAS_EN                   │               (pt_rcell: inverter + MIM)     │
+      └─────────── BIAS_EN, RANGE, EN from pt_ctrl ◄────────────┐                │
+                                                                │                ▼
+   pt_ctrl (one per chain): bias_en, ring_en, range,  ◄── clk rst_n start   pt_head (one per
+   window 256 / 4096 clk, wake, ring-off, settle,         win_long range_hi probe): 2 x 16-bit
+   drain ─► busy                                          bias_on           counters, 36-bit
+                                                                            frame, scan chain
 ```
 
 The conversion control is SystemVerilog on sg13g2_stdcell in two parts: pt_ctrl sequences a
@@ -31,15 +37,17 @@ conversion, and one pt_head beside each probe's analog blocks counts its rings a
 frame. Several probes placed at a die's hot spots share one pt_ctrl and one scan chain, and a
 single probe is pt_probe, pt_ctrl with one pt_head.
 
-Leaf cells are xschem schematics (`xschem/`); the levels above them are hand-written SPICE
-(`spice/`); the drawn core is written in Magic Tcl (`layout/`: pt_bias with the mirror's input
+Leaf cells are xschem schematics (`xschem/`: the bias cell, mirror, ring stage and enable
+stage, reference stage, both ring buffers, the power-down cell pt_pdn and the start-up leg
+pt_start); the levels above them are hand-written SPICE (`spice/`); the drawn core is written in Magic Tcl (`layout/`: pt_bias with the mirror's input
 leg interleaved, pt_mirror, and the ring pt_tring assembled by abutment from pt_tcell and
 pt_tnand); the logic is `rtl/`; benches are plain ngspice decks (`bench/`); the measurement
 scripts and the project's own rule script (LU.b and wide-metal spacing) are `pertherm/`; tests
 are `tests/`. Documents in `doc/`: the stage note (the ring's stage, its shared starving pair and
 its sensitivity), the device characterisation note, the conversion control note, the place and
 route note (doc/flow.md), the two-probe chain record (doc/chain.md, written by `make chain`), the
-corner crossings, the design review table (doc/design_review.rst) and the design failures.
+record of ring stops after power-down (doc/stops.md, written by `make stops`), the corner
+crossings, the design review table (doc/design_review.rst) and the design failures.
 
 ## Results
 
@@ -159,8 +167,9 @@ reason, and every part of the specification not built yet.
 
 ## Commands
 
-- `make typ`: the whole probe at typical (pt_analog in transistors, pt_ctrl in Icarus through
-  d_cosim; one high-range conversion at a 100 MHz clk, its frame decoded from scan_out).
+- `make typ`: the whole probe at typical (pt_analog in transistors, pt_probe in Icarus through
+  d_cosim; one high-range conversion from power-down at a 100 MHz clk, its frame decoded from
+  scan_out).
 - `make check`: the test command. It builds the netlists and the logic, runs the project's own
   tests (pytest: the measurement scripts, the model's equations, the estimator, the logic
   bench's command script, the chain's decoding, a chain of four model probes read through

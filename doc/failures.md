@@ -384,9 +384,11 @@ all are schematic simulations (no layout is drawn yet).
    slow_cold) but moved fast_hot's shape so that the sample's calibrated estimate crossed the
    limit. Cause: fast_hot's high range at -40 C holds the estimate's margin of about 6 %
    (design failure 35), and a shape fitted to a ring 1.4 mV further from its header moves it
-   by 0.36 C. Fix: none in the model. The committed parameters stay those of e18ac94, whose
-   fit the new circuit still meets (model_agreement 1.68 % at slow_cold, 0.68 % at fast_hot
-   with them, unseeded runs), and the refit is recorded here with its figures.
+   by 0.36 C. The refit's model_agreement was 1.68 % at slow_cold and 0.68 % at fast_hot
+   (unseeded runs), against 1.83 % and 0.77 % with the committed parameters. Fix: none in the
+   model. The committed parameters stay those of e18ac94, which the new circuit still meets,
+   and the refit is recorded here with its figures; the estimate at fast_hot keeps a margin of
+   about 6 %, the main risk of the model rows.
 43. **The stops bench's running ring stopped with 'timestep too small' at slow_cold** (bench
    stops, node en, at largest steps of 1 ns and of 0.5 ns; 10 ns failed at typical too). Cause:
    the second pass places EN's fall inside a ring edge, where the gear integrator's truncation

@@ -34,9 +34,19 @@ edge of one inverter: a rising IN is starved twice (MID falls through the NMOS s
 rises through the PMOS starver); a falling IN passes both inverters unstarved. No output ever
 sits on a starving node that the other inverter drives, so no charge passes between them.
 pt_tnand starves its rising output only. The edge that leaves the enable stage rising runs 11
-starved inversions; the other returns unstarved in a few hundred ps, so TOSC is a short low pulse
-each period, which pt_buf squares up. This departs from the architecture's first plan (both
-inverters on both starvers), which missed the range ratio at every corner.
+starved inversions; the other returns unstarved in a few hundred ps, so the enable stage's
+output is low only for a short pulse each period. This departs from the architecture's first
+plan (both inverters on both starvers), which missed the range ratio at every corner.
+
+That pulse is a runt at slow_cold: its low level is 0.45 to 0.50 V over mismatch against the
+buffer's trip of 0.57 V (review R22). The ring is therefore tapped at stage 2's output, which
+falls with the unstarved edge and rises only once the starved wave has passed the enable stage
+and stages 1 and 2, so it swings from rail to rail with a duty cycle near one half. The dummy
+load that stage 2 carried moved to the enable stage's output, so every stage still carries one
+equal load and the ring's frequency is that of the same ring. The tap's buffer pt_tbuf is a
+NAND2 of the tap and BIAS_EN ahead of its output inverter (review R24): with the bias cut the
+tapped node decays through the trip point, and the NAND holds the buffer off. The tapped
+node's highest low level is the project's row tap_low_v (bench tap).
 
 Result (bench rings, schematic, range-ratio attempt 1): ratio 3.86 / 4.03 / 4.23 at typical,
 3.80 / 3.80 / 4.03 at slow_cold, 4.10 / 4.22 / 4.14 at fast_hot (-40 / 27 / 125 C).
