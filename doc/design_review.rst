@@ -173,7 +173,8 @@ finding; figures are in the README's results table with their runs.
        runs end where their figures are taken. CI on a clean clone of e6f0d74 took 1281 s
        and about 124 run-minutes, against 3088 s and 306 run-minutes on ba6928a. With the
        chained scan path, 7a4f0fe took 1425 s and about 138 run-minutes on a machine that ran
-       b2aacbb in 1384 s the same evening.
+       b2aacbb in 1384 s the same evening. With the tap, power-down and their rows, 719f024
+       took 1740 s and about 179 run-minutes.
      - CI wall time in the README, with each bench's time
    * - R19
      - A lock-up latch at the end of a chain of heads moves scan_out's change onto the host's

@@ -53,106 +53,128 @@ crossings, the design review table (doc/design_review.rst) and the design failur
 
 The table gives the worst figure over the three corners (typical tt 1.2 V 27 C; slow_cold ss 1.14 V
 -40 C; fast_hot ff 1.26 V 125 C) and, where the row says so, over -40, 27 and 125 C at each corner.
-Every figure comes from one run, CI on a clean clone of commit 7a4f0fe (`.ci/run`, which runs `make
+Every figure comes from one run, CI on a clean clone of commit 719f024 (`.ci/run`, which runs `make
 check`: `signoff run signoff/pertherm.toml` and `signoff run signoff/pertherm_core.toml` side by
 side). The commits after it change documents only. In that run the bias cell, mirror and temperature
 ring are their extracted layouts (Magic, capacitance only, the bias cell with its parallel fingers
-joined by pertherm/merge_fingers.py) and the reference ring and buffers are schematic. The model
-rows read the model's parameter files of `make model` at commit e18ac94, fitted per sample to the
-run's own block simulations.
+joined by pertherm/merge_fingers.py), and the reference ring, both ring buffers and the
+power-down cells pt_pdn and pt_start are schematic. The model rows read the model's parameter
+files of `make model` at commit e18ac94, fitted per sample to the run's own block simulations
+(design failure 42).
 
 | row | limit | figure | netlist | bench |
 |---|---|---|---|---|
-| sensitivity | >= 0.3 %/K | 0.331 %/K at fast_hot (typical 0.494, slow_cold 0.804) | extracted | tsense |
+| sensitivity | >= 0.3 %/K | 0.331 %/K at fast_hot (typical 0.495, slow_cold 0.803) | extracted | tsense |
 | sensitivity (core) | >= 0.3 %/K | 0.331 %/K at fast_hot (typical 0.496, slow_cold 0.804) | extracted core, bias cell finger by finger | tsense (deck bench/tsense_core.sp, signoff/pertherm_core.toml) |
 | sensitivity_stretch | >= 0.5 %/K | 0.331 %/K at fast_hot, missed (stretch, gates nothing) | extracted | tsense |
-| tring_low_mhz | 1 to 400 MHz | 2.68 MHz at slow_cold -40 C; 56.0 MHz at fast_hot 125 C | extracted | rings |
-| tring_high_mhz | 1 to 400 MHz | 10.35 MHz at slow_cold -40 C; 236.1 MHz at fast_hot 125 C | extracted | rings |
+| tring_low_mhz | 1 to 400 MHz | 2.67 MHz at slow_cold -40 C; 55.8 MHz at fast_hot 125 C | extracted | rings |
+| tring_high_mhz | 1 to 400 MHz | 10.32 MHz at slow_cold -40 C; 235.6 MHz at fast_hot 125 C | extracted | rings |
 | rring_mhz | 20 to 300 MHz | 52.9 MHz (slow_cold 125 C) to 123.9 MHz (fast_hot -40 C) | schematic (reference ring) | rings |
-| range_ratio | 3.6 to 4.4 | 3.82 (slow_cold 27 C) to 4.21 (typical and fast_hot, 125 C) | extracted | rings |
-| ratio_bow (project row) | -1 to +1 % | -2.51 % slow_cold, +1.39 % fast_hot, +0.21 % typical: out of reach after three attempts, on signoff/pending | extracted | tratio |
-| tring_mismatch_low / _high | <= 4 % | 2.97 % / 2.35 % (30 samples at typical) | extracted | tmc |
-| idd_sampling_high | <= 150 uA at typical | 87.2 uA | extracted | supply |
-| startup | <= 10 us | 0.96 us at slow_cold (typical and fast_hot 0.087 us) | extracted | startup |
-| wake (project row) | <= 64 clk cycles (WAKE_CYCLES) | 32.8 at slow_cold after 20 ns of power-down, 24.7 from power-down; typical 6.7, fast_hot 3.7 | extracted core, power-down cells schematic | wake |
-| idle_ua (project row) | <= 0.1 uA at typical | 0.006 uA at typical; fast_hot 1.0 uA (printed) | extracted core, power-down cells schematic | idle |
-| idd_bias (printed, no row) | none | 39.1 uA at typical, high range (26.9 uA in the low range), bias on with the rings stopped | extracted core, power-down cells schematic | leg |
-| tap_low_v / tap_low_v_corners (project rows) | <= 0.1 V | 0.000 V at slow_cold over 10 samples (highest -0.0004 V); every corner 0.000 V | extracted | tap |
-| startup_leg (project row) | <= 0.05 % | 2.2e-5 % at fast_hot (typical 2.6e-6 %, slow_cold 2.1e-6 %) | extracted core, power-down cells schematic | leg |
-| header_drop (project row) | <= 2 mV | 1.39 mV at fast_hot (typical 0.45, slow_cold 0.05) | extracted core, power-down cells schematic | leg |
-| startup_trip_margin (project row) | >= 100 mV | 225 mV at slow_cold (trip 0.334 V); typical 279, fast_hot 370 | extracted core, power-down cells schematic | leg |
-| function_typical | <= 1.5 LSB | 0.21 LSB (one high-range conversion at 100 MHz) | extracted + pt_probe RTL | probe |
-| function_corners | <= 1.5 LSB | 0.58 LSB at fast_hot; slow_cold 0.45, typical 0.21 | extracted + pt_probe RTL | probe |
+| range_ratio | 3.6 to 4.4 | 3.83 (slow_cold 27 C) to 4.22 (typical and fast_hot, 125 C) | extracted | rings |
+| ratio_bow (project row) | -1 to +1 % | -2.55 % slow_cold, +1.24 % fast_hot, +0.31 % typical: out of reach after three attempts, on signoff/pending | extracted | tratio |
+| tring_mismatch_low / _high | <= 4 % | 3.51 % / 2.73 % (30 samples at typical) | extracted | tmc |
+| idd_sampling_high | <= 150 uA at typical | 87.0 uA | extracted | supply |
+| startup | <= 10 us | 0.81 us at slow_cold (typical and fast_hot 0.087 us) | extracted | startup |
+| function_typical | <= 1.5 LSB | 0.46 LSB (one high-range conversion from power-down at 100 MHz) | extracted + pt_probe RTL | probe |
+| function_corners | <= 1.5 LSB | 0.62 LSB at slow_cold; fast_hot 0.40, typical 0.46 | extracted + pt_probe RTL | probe |
 | frame_flags / frame_flags_restart | 0 / 0 | 0 / 0 at every corner | extracted + pt_probe RTL | probe, restart |
-| restart (project row) | <= 1.5 LSB | 0.74 LSB at typical; fast_hot 0.70, slow_cold 0.23 | extracted + pt_probe RTL | restart |
-| estimate_1v2 | <= 5 C | 4.62 C at fast_hot (sample 4); slow_cold 2.63, typical 0.28 (10 samples each) | model, fitted to block runs (bias cell, mirror, ring extracted; reference ring schematic) | model |
-| estimate_supply | <= 10 C | 7.29 C at slow_cold (sample 5); fast_hot 5.06, typical 0.86 | model, as above | model |
-| estimate_1v2_stretch | <= 3 C | 4.62 C at fast_hot, missed (stretch, gates nothing) | model | model |
-| model_agreement | <= 2 % | 1.76 % at slow_cold; fast_hot 0.68, typical 0.62 | model against extracted rings at six unfitted points | model (unseeded) |
-| estimate_1v2_transistor (project row) | <= 5 C | 2.84 C at fast_hot (high range, -40 C); slow_cold 1.90, typical 0.97 | extracted core rings, each corner's part calibrated at 25 C and 100 C | accuracy |
-| estimate_supply_transistor (project row) | <= 10 C | 8.71 C at fast_hot (high range, 125 C, 1.26 V); slow_cold 7.00, typical 3.16 | as above | accuracy |
-| logic_bench / logic_reset | 0 / 0 | 0 failures of 3928 checks (2259 in a chain of one head, 1669 in a chain of four) / 0 unknown outputs of 23 | pt_ctrl and pt_head RTL around the model | logic |
+| restart (project row) | <= 1.5 LSB | 0.70 LSB at fast_hot, bias_on high; slow_cold 0.23, typical 0.06 | extracted + pt_probe RTL | restart |
+| tap_low_v (project row) | <= 0.1 V | -0.0008 V at slow_cold, the highest of 6 mismatch samples (lowest -0.0023 V) | extracted | tap |
+| tap_low_v_corners (project row) | <= 0.1 V | -0.0005 V at typical; slow_cold -0.0008, fast_hot -0.0007 | extracted | tap |
+| startup_leg (project row) | <= 0.05 % | 2.2e-5 % at fast_hot (typical 2.6e-6, slow_cold 2.1e-6), worse of both ranges | extracted core, power-down cells schematic | leg |
+| header_drop (project row) | <= 2 mV | 1.39 mV at fast_hot (typical 0.45, slow_cold 0.05) | as above | leg |
+| startup_trip_margin (project row) | >= 100 mV | 225 mV at slow_cold (T 0.559 V, trip 0.334 V); typical 279, fast_hot 370 | as above | leg |
+| wake (project row) | <= 64 clk cycles (WAKE_CYCLES) | 32.8 clk cycles at slow_cold after 20 ns of power-down, 24.7 from the BIAS_EN-low operating point; typical 6.7 / 5.7, fast_hot 3.7 / 1.6 | as above | wake |
+| idle_ua (project row) | <= 0.1 uA at typical | 0.0076 uA | as above | idle |
+| idle_ua_fast_hot (project row, printed) | <= 0.1 uA | 1.24 uA at fast_hot, missed (stretch, gates nothing): 0.96 uA of it is the header's leakage | as above | idle |
+| idd_bias (printed, no row) | none | 39.1 uA at typical, high range (26.9 uA in the low range), bias on with the rings stopped | as above | leg |
+| estimate_1v2 | <= 5 C | 4.70 C at fast_hot (sample 4); slow_cold 2.63, typical 0.29 (10 samples each) | model, fitted to block runs (bias cell, mirror, ring extracted; the rest schematic) | model |
+| estimate_supply | <= 10 C | 7.35 C at slow_cold (sample 5); fast_hot 5.11, typical 0.94 | model, as above | model |
+| estimate_1v2_stretch | <= 3 C | 4.70 C at fast_hot, missed (stretch, gates nothing) | model | model |
+| model_agreement | <= 2 % | 1.83 % at slow_cold; fast_hot 0.77, typical 0.62 | model against extracted rings at six unfitted points | model (unseeded) |
+| estimate_1v2_transistor (project row) | <= 5 C | 2.87 C at fast_hot; slow_cold 1.83, typical 1.00 | extracted core rings, each corner's part calibrated at 25 C and 100 C | accuracy |
+| estimate_supply_transistor (project row) | <= 10 C | 8.80 C at fast_hot; slow_cold 7.11, typical 3.25 | as above | accuracy |
+| logic_bench / logic_reset | 0 / 0 | 0 failures of 6930 checks (3438 in a chain of one head, 3492 in a chain of four) / 0 unknown outputs of 25 | pt_ctrl and pt_head RTL around the model | logic |
 | flow_routed | 0 | 0 violations in either design (router check and antennas of the final design) | pt_ctrl and pt_head, each through the kit's OpenROAD flow | flow |
-| flow_setup_slack / flow_hold_slack | >= 0 ns | 1.0717 ns (pt_head, slow) / 0.1143 ns (pt_head, fast), 5 % derate; pt_ctrl 1.7129 / 0.1183 ns | as above | flow |
+| flow_setup_slack / flow_hold_slack | >= 0 ns | 1.0717 ns (pt_head, slow) / 0.1143 ns (pt_head, fast), 5 % derate; pt_ctrl 1.7182 / 0.1211 ns | as above | flow |
 | flow_ring_clock / flow_derate | <= 2.5 ns / >= 5 % | 2.5 ns / 5 % | read back from the flow's timer | flow |
 
 The model bench also prints the estimate with the transistor-minus-model residual at its six
-unfitted points added to the model, which no row reads: 7.57 C at fast_hot at 1.2 V and over
-supply, 3.96 / 7.22 C at slow_cold and 2.73 / 3.82 C at typical (the same run). The direct
+unfitted points added to the model, which no row reads: 7.98 C at fast_hot at 1.2 V and over
+supply, 4.28 / 7.25 C at slow_cold and 2.72 / 3.91 C at typical (the same run). The direct
 reading on the transistors, which the rows take, is lower at 1.2 V. The accuracy record (`make
-accuracy`, doc/accuracy.md) reads 44 points a corner: its worst errors at 1.2 V are those of
-the CI bench, and over supply 7.00 C at slow_cold and 8.71 C at fast_hot (design failure 35).
+accuracy`, doc/accuracy.md, made at commit 0b52761 before the tap moved and the power-down cells
+came) reads 44 points a corner: over supply 7.00 C at slow_cold and 8.71 C at fast_hot (design
+failure 35); it was not run again on this circuit, whose nine-point CI bench reads 7.11 and
+8.80 C there.
+
+Power-down. The probe rests with BIAS_EN low between conversions: pt_pdn's header (100 um /
+0.13 um) cuts the bias stack and the mirror's input leg from VDD, VX, VBN and T are pulled to
+VSS and VBP to VDD, and the analog blocks then draw 0.0076 uA at typical (1.24 uA at fast_hot).
+pt_ctrl raises bias_en at a start and waits WAKE_CYCLES (64 clk cycles, 0.64 us at 100 MHz) from
+its rise before ring_en; the wake bench's slowest wake is 32.8 cycles, at slow_cold after 20 ns of
+power-down, where pt_start's leg restarts the mirror's replica loop (review R16, R26; design
+failures 40 and 41). The probe bench converts from power-down and the restart bench back to back
+with bias_on high, so the function rows cover both modes at every corner. The ring is tapped at
+stage 2's output, whose low level is 0 V within a millivolt at every corner and over mismatch,
+where the enable stage's output fell only to 0.45 to 0.50 V at slow_cold (review R22). Stops at
+twelve phases of one period at typical and slow_cold (`make stops` on a fresh clone of a0bb4d8,
+doc/stops.md, outside CI) drew at most 0.27 nA in pt_tbuf 1 us after the bias cut and gave no
+TCLK edge after it. In 11 of the 24 stops TCLK rose once between EN's fall and the cut, as EN low
+drives every stage high. The frame is loaded before ring_en falls and the next start clears the
+counters, so such an edge counts nothing.
 
 Two probes in one chain were read on transistors at typical by `make chain` (outside CI, on a fresh
-clone of commit f1f3402; the chain record, doc/chain.md), with the bias cell, mirror and temperature
-ring extracted, head 0 at 27 C and head 1 at 77 C. Both frames came out of one 72-bit scan in head
-order, each within 0.49 LSB of its own probe's rings, with no flag bit wrong. Four model probes in
-one chain, each calibrated from its own frames (`python3 -m pertherm.model_chain` at f1f3402, run by
-the tests), were estimated within 0.09 C at -40 to 125 C.
+clone of commit a0bb4d8; the chain record, doc/chain.md), with the bias cell, mirror and temperature
+ring extracted, head 0 at 27 C and head 1 at 77 C, both converting from power-down. Both frames
+came out of one 72-bit scan in head order, each within 0.51 LSB of its own probe's rings, with no
+flag bit wrong. Four model probes in one chain, each calibrated from its own frames (`python3 -m
+pertherm.model_chain` at f1f3402, run by the tests), were estimated within 0.09 C at -40 to 125 C.
 
 The drawn core: pt_bias 2980.6 um2, pt_mirror 1189.2 um2, pt_tring 768.0 um2 (signoff run
-signoff/pertherm_core.toml in CI on a clean clone of commit e6f0d74), each with zero DRC errors in
-the kit's deck and an LVS match. Plots of the three cells are in doc/ (layout_pt_bias.png,
-layout_pt_mirror.png, layout_pt_tring.png). The corner crossings (outside CI) are in
-doc/crossings.md.
+signoff/pertherm_core.toml in the same CI run), each with zero DRC errors in the kit's deck and an
+LVS match, the ring with its tap on stage 2 and pt_mirror with T as a pin. Plots of the three
+cells are in doc/ (layout_pt_bias.png, layout_pt_mirror.png, layout_pt_tring.png). The corner
+crossings (outside CI, `make crossings` on a fresh clone of a0bb4d8) are in doc/crossings.md.
 
 Four planted faults, each a patch in tests/faults/ applied to a copy, are [[fault]] entries of
 the two configurations, and the same run caught all four. A range switch's gate on VDD failed
-range_ratio (1.00 at typical, -40 C), a starver drawn at 1.3 um failed the drawn core's LVS, the
+range_ratio (1.00 at slow_cold, 27 C), a starver drawn at 1.3 um failed the drawn core's LVS, the
 window gating the ring counter's middle carry failed logic_bench (44 failures), and the
 reference inverters' NMOS stack at twice its length failed model_agreement (8.0 % at typical).
 
-CI wall time: 1425 s (commit 7a4f0fe, `.ci/run`'s last line, 8 cores, nothing else running on the
-machine; 1417 s on 7b54392 earlier the same evening). That misses the 1281 s of commit e6f0d74.
-The landed commit b2aacbb, run again by `.ci/run` on a clean clone between those two runs, on
-the same machine, took 1384 s, so this machine ran about 8 % slower that evening than when 1281 s
-was recorded, and the chained scan path adds about 33 to 41 s (2.4 to 3 %): pt_head's place and
-route beside pt_ctrl's (flow 88 s against 79 s) and pt_probe's head in the probe and restart
-co-simulations, within the spread of the other benches' times between the runs. The whole
-probe's spec check took 1034 s and its fault run 372 s, with the drawn core's sign-off (85 s over
-its checks, 72 s of them its spec check) beside them. The runs add up to about 138 run-minutes
-(115 in the whole probe's spec check, 2.8 in the core's, 20 in the faults). The following table
-gives each bench's runs in that CI run, the time of one run (from its run folder's first and
-last file times, with the other runs sharing the 8 cores) and its run-minutes.
+CI wall time: 1740 s (commit 719f024, `.ci/run`'s last line, 8 cores, nothing else running on
+the machine), within the 1800 s aimed at. The whole probe's spec check took 1264 s and its fault
+run 456 s, with the drawn core's sign-off (107 s over its checks, 92 s of them its spec check)
+beside them. The runs add up to about 179 run-minutes (151 in the whole probe's spec check, 3.4 in
+the core's, 24.6 in the faults). The spec check ends with the restart runs, which signoff starts
+after every locked row's runs (at 523 s); the project's rows for the tap, leg, wake and idle
+current add 11.7 run-minutes between them. The following table gives each bench's runs in that CI
+run, the time of one run (from its run folder's first and last file times, with the other runs
+sharing the 8 cores) and its run-minutes.
 
 | bench | runs | time of one run | run-minutes |
 |---|---|---|---|
-| tsense | 3 | 44 s at fast_hot, 70 s at slow_cold, 57 s at typical | 2.9 |
-| rings | 9 | 24 to 97 s | 8.7 |
-| tratio | 3 | 48 s at fast_hot, 102 s at slow_cold, 75 s at typical | 3.8 |
-| tmc | 30 | 16 to 17 s | 8.2 |
-| supply | 1 | 78 s | 1.3 |
-| startup | 3 | 100 s at fast_hot, 75 s at slow_cold, 83 s at typical | 4.3 |
-| probe | 3 | 534 s at fast_hot, 210 s at slow_cold, 288 s at typical | 17.2 |
-| restart | 3 | 595 s at fast_hot, 440 s at slow_cold, 480 s at typical | 25.2 |
-| model | 33 | 31 to 45 s a seeded sample, 174 to 290 s an unseeded run | 28.9 |
-| accuracy | 3 | 193 s at fast_hot, 340 s at slow_cold, 221 s at typical | 12.6 |
-| logic | 1 | 7 s | 0.1 |
-| flow | 1 | 88 s (pt_ctrl and pt_head side by side) | 1.5 |
-| tsense (core) | 3 | 39 s at fast_hot, 71 s at slow_cold, 57 s at typical | 2.8 |
+| tsense | 3 | 53 s at fast_hot, 89 s at slow_cold, 75 s at typical | 3.6 |
+| rings | 9 | 31 to 121 s | 10.8 |
+| tratio | 3 | 69 s at fast_hot, 132 s at slow_cold, 95 s at typical | 4.9 |
+| tmc | 30 | 18 to 25 s | 10.4 |
+| supply | 1 | 91 s | 1.5 |
+| startup | 3 | 111 s at fast_hot, 85 s at slow_cold, 96 s at typical | 4.9 |
+| probe | 3 | 644 s at fast_hot, 263 s at slow_cold, 374 s at typical | 21.4 |
+| restart | 3 | 708 s at fast_hot, 543 s at slow_cold, 587 s at typical | 30.6 |
+| model | 33 | 35 to 50 s a seeded sample, 196 to 359 s an unseeded run | 33.9 |
+| accuracy | 3 | 240 s at fast_hot, 410 s at slow_cold, 274 s at typical | 15.4 |
+| tap | 9 | 6 to 12 s a corner, 41 to 42 s a sample at slow_cold | 4.7 |
+| leg | 3 | 5 to 8 s | 0.3 |
+| wake | 6 | 45 to 72 s | 5.6 |
+| idle | 2 | 25 s at typical, 40 s at fast_hot | 1.1 |
+| logic | 1 | 14 s | 0.2 |
+| flow | 1 | 108 s (pt_ctrl and pt_head side by side) | 1.8 |
+| tsense (core) | 3 | 41 s at fast_hot, 90 s at slow_cold, 75 s at typical | 3.4 |
 
-The planted faults add the rings at every corner and temperature (9 runs, 9.4 run-minutes),
-the unseeded model runs (3 runs, 10.9 run-minutes) and the logic bench, each after a rebuild of
+The planted faults add the rings at every corner and temperature (9 runs, 11.2 run-minutes),
+the unseeded model runs (3 runs, 13.2 run-minutes) and the logic bench, each after a rebuild of
 the netlists and layout.
 
 ## Sign-off

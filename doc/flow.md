@@ -118,11 +118,12 @@ done input.
 ## 4. Results
 
 The figures below come from the routed layouts with extracted parasitics, in the bench `flow`
-of CI on a clean clone of commit 7a4f0fe (`.ci/run`, which runs `signoff run
-signoff/pertherm.toml`), the same as in CI on 7b54392. The bench took 88 s of wall time there,
-both designs side by side, on a machine whose 8 cores the other runs shared. Route violations are summed over both designs, and each slack and the derate are the
-smaller of the two designs'. The ring clock period is the longer of pt_head's two ring clocks,
-since pt_ctrl has none.
+of CI on a clean clone of commit 719f024 (`.ci/run`, which runs `signoff run
+signoff/pertherm.toml`), with pt_ctrl's bias_on, bias_en and wake counter. The bench took 108 s
+of wall time there, both designs side by side, on a machine whose 8 cores the other runs shared.
+Route violations are summed over both designs, and each slack and the derate are the smaller of
+the two designs'. The ring clock period is the longer of pt_head's two ring clocks, since
+pt_ctrl has none.
 
 | figure | value | limit | read from |
 |---|---|---|---|
@@ -137,17 +138,15 @@ that the timer writes out of the final design, as the smallest of every early an
 The bench also prints each design's own figures under its name (for example
 `pt_head_setup_slack_ns`).
 
-pt_ctrl gained bias_on, bias_en and its wake counter after that run. Its figures below come
-from `signoff sim signoff/pertherm.toml flow` on the tree of that change (parent commit
-80c9711), and pt_head's from CI as above. pt_head's RTL did not change, and that run printed
-the same figures for it as CI. The worst figures in the table above are pt_head's in both.
+pt_head's RTL did not change with the bias enable, and its figures are those of CI on commit
+7a4f0fe to the last digit. The worst figures in the table above are pt_head's.
 
 The slack of each design at each corner is given below.
 
 | design | corner | setup slack (ns) | hold slack (ns) |
 |---|---|---|---|
-| pt_ctrl | slow | 1.7209 | 0.2780 |
-| pt_ctrl | fast | 1.8875 | 0.1174 |
+| pt_ctrl | slow | 1.7182 | 0.2896 |
+| pt_ctrl | fast | 1.8866 | 0.1211 |
 | pt_head | slow | 1.0717 | 0.2720 |
 | pt_head | fast | 1.7548 | 0.1143 |
 
@@ -158,14 +157,14 @@ win_len) had 7.04 ns at the slow corner. pt_head's worst setup paths lay in the 
 carry stages at the slow corner (rclk, to the top stage). The worst hold paths of both designs
 were the synchronisers' second stages at the fast corner.
 
-The cells of each final design, fill cells aside, are given below (the same runs).
+The cells of each final design, fill cells aside, are given below (the same run).
 
 | design | route violations | cells | area (um2) | flops | latches | clock tree cells | fill cells |
 |---|---|---|---|---|---|---|---|
-| pt_ctrl | 0 | 268 | 4414.4 | 49 | none | 17 | 590 |
+| pt_ctrl | 0 | 274 | 4467.1 | 47 | none | 11 | 571 |
 | pt_head | 0 | 406 | 7346.5 | 89 | 1 (sg13g2_dllrq_1, scan_next) | 26 | 757 |
 
 Timing repair found no setup or hold violation in either design. pt_ctrl's clock tree cells
-are nine buffers, seven dummy loads and the inverter that clocks load's falling-edge flop. The
-other buffers are one at every port but the clocks (14 in pt_ctrl, 12 in pt_head) and those
-that repair_design added for Liberty's fanout limit of 8 (13 in pt_ctrl, 34 in pt_head).
+are nine buffers and two dummy loads. The other buffers are one at every port but the clocks
+(14 in pt_ctrl, 12 in pt_head) and those that repair_design added for Liberty's fanout limit of
+8 (16 in pt_ctrl, 34 in pt_head).

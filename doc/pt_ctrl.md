@@ -236,11 +236,12 @@ no spread between parts. The tests (tests/test_model_chain.py) run it and hold i
 rows' 5 C.
 
 On transistors, two pt_analog with their own pt_head share one pt_ctrl in the chain bench
-(`make chain`, the chain record doc/chain.md). In its run at typical on commit f1f3402 (bias
-cell, mirror and temperature ring extracted, logic in Icarus at 100 MHz), head 1 ran 50 K above
-head 0, and both frames were decoded from one 72-bit scan sampled on the falling clk edge. The
-counts were within 0.49 LSB of each probe's own rings (the function rows allow 1.5 LSB), no
-flag bit was wrong, and the four bits behind them were scan_in's.
+(`make chain`, the chain record doc/chain.md). In its run at typical on a fresh clone of commit
+a0bb4d8 (bias cell, mirror and temperature ring extracted, logic in Icarus at 100 MHz, bias_on
+low so that both probes woke for the conversion), head 1 ran 50 K above head 0, and both frames
+were decoded from one 72-bit scan sampled on the falling clk edge. The counts were within
+0.51 LSB of each probe's own rings (the function rows allow 1.5 LSB), no flag bit was wrong,
+and the four bits behind them were scan_in's.
 
 ## Bench around the ring model
 
