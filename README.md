@@ -82,12 +82,12 @@ files of `make model` at commit e18ac94, fitted per sample to the run's own bloc
 | tap_low_v (project row) | <= 0.1 V | -0.0008 V at slow_cold, the highest of 6 mismatch samples (lowest -0.0023 V) | extracted | tap |
 | tap_low_v_corners (project row) | <= 0.1 V | -0.0005 V at typical; slow_cold -0.0008, fast_hot -0.0007 | extracted | tap |
 | startup_leg (project row) | <= 0.05 % | 2.2e-5 % at fast_hot (typical 2.6e-6, slow_cold 2.1e-6), worse of both ranges | extracted core, power-down cells schematic | leg |
-| header_drop (project row) | <= 2 mV | 1.39 mV at fast_hot (typical 0.45, slow_cold 0.05) | as above | leg |
-| startup_trip_margin (project row) | >= 100 mV | 225 mV at slow_cold (T 0.559 V, trip 0.334 V); typical 279, fast_hot 370 | as above | leg |
-| wake (project row) | <= 64 clk cycles (WAKE_CYCLES) | 32.8 clk cycles at slow_cold after 20 ns of power-down, 24.7 from the BIAS_EN-low operating point; typical 6.7 / 5.7, fast_hot 3.7 / 1.6 | as above | wake |
-| idle_ua (project row) | <= 0.1 uA at typical | 0.0076 uA | as above | idle |
-| idle_ua_fast_hot (project row, printed) | <= 0.1 uA | 1.24 uA at fast_hot, missed (stretch, gates nothing): 0.96 uA of it is the header's leakage | as above | idle |
-| idd_bias (printed, no row) | none | 39.1 uA at typical, high range (26.9 uA in the low range), bias on with the rings stopped | as above | leg |
+| header_drop (project row) | <= 2 mV | 1.39 mV at fast_hot (typical 0.45, slow_cold 0.05) | extracted core, power-down cells schematic | leg |
+| startup_trip_margin (project row) | >= 100 mV | 225 mV at slow_cold (T 0.559 V, trip 0.334 V); typical 279, fast_hot 370 | extracted core, power-down cells schematic | leg |
+| wake (project row) | <= 64 clk cycles (WAKE_CYCLES) | 32.8 clk cycles at slow_cold after 20 ns of power-down, 24.7 from the BIAS_EN-low operating point; typical 6.7 / 5.7, fast_hot 3.7 / 1.6 | extracted core, power-down cells schematic | wake |
+| idle_ua (project row) | <= 0.1 uA at typical | 0.0076 uA | extracted core, power-down cells schematic | idle |
+| idle_ua_fast_hot (project row, printed) | <= 0.1 uA | 1.24 uA at fast_hot, missed (stretch, gates nothing): 0.96 uA of it is the header's leakage | extracted core, power-down cells schematic | idle |
+| idd_bias (printed, no row) | none | 39.1 uA at typical, high range (26.9 uA in the low range), bias on with the rings stopped | extracted core, power-down cells schematic | leg |
 | estimate_1v2 | <= 5 C | 4.70 C at fast_hot (sample 4); slow_cold 2.63, typical 0.29 (10 samples each) | model, fitted to block runs (bias cell, mirror, ring extracted; the rest schematic) | model |
 | estimate_supply | <= 10 C | 7.35 C at slow_cold (sample 5); fast_hot 5.11, typical 0.94 | model, as above | model |
 | estimate_1v2_stretch | <= 3 C | 4.70 C at fast_hot, missed (stretch, gates nothing) | model | model |
