@@ -203,23 +203,23 @@ to the drain of step 5.
 
 The figure and the table below come from the chain record (Two-probe chain on transistors,
 sections 1 to 3), made by `make chain`, which ran `signoff sim signoff/pertherm.toml chain
---corner typical --out build/signoff/chain` on commit f1f3402 in 812 s. Both pt_analog were
+--corner typical --out build/signoff/chain` on commit a0bb4d8 in 988 s. Both pt_analog were
 simulated in transistors at the typical corner, with the bias cell, mirror and temperature ring
 from their extracted layouts, and pt_ctrl with two pt_head ran in Icarus. Both frames were
-decoded from the one scan stream. The worst count error is 0.49 LSB, within the 1.5 LSB of the
+decoded from the one scan stream. The worst count error is 0.51 LSB, within the 1.5 LSB of the
 function rows, and no flag bit differs from the conversion as started. Each estimate is the
 estimator's, from the head's own frame with the typical nominal part's calibration.
 
 | head | temperature (C) | count_t error (LSB) | count_r error (LSB) | flag errors | estimate (C) |
 |---|---|---|---|---|---|
-| 1 | 77 | 0.49 | 0.07 | 0 | 76.99 |
-| 0 | 27 | 0.15 | 0.06 | 0 | 26.57 |
+| 1 | 77 | 0.05 | 0.07 | 0 | 76.31 |
+| 0 | 27 | 0.51 | 0.06 | 0 | 25.78 |
 
 ![Two-probe read](chain_scan.png)
 
 Figure 1. Scan-out of a chain of two probes after one conversion, transistors at typical, from
 `signoff sim signoff/pertherm.toml chain --corner typical --out build/signoff/chain` on commit
-f1f3402.
+a0bb4d8.
 
 ## 5. Power modes
 
@@ -243,23 +243,23 @@ one waits only for the ring-off time of the conversion before it. Reset clears b
 bias_on is.
 
 The wake, the idle current and the bias current with the rings stopped are given below. They
-come from the transistor benches of CI on a clean clone of commit 7a4f0fe, the run of section
+come from the transistor benches of CI on a clean clone of commit 719f024, the run of section
 6.1. The wake runs from bias_en's rise until the temperature ring's frequency, averaged over
 whole periods, stays within 0.05 % of its settled value, and is counted in cycles of a 100 MHz
 clk. It must be shorter than the 64 cycles that pt_ctrl waits.
 
 | quantity | row | limit | figure | netlist |
 |---|---|---|---|---|
-| wake | wake (project row) | <= 64 clk cycles (WAKE_CYCLES) | 32.8 at slow_cold after 20 ns of power-down, 24.7 from power-down; typical 6.7, fast_hot 3.7 | extracted core, power-down cells schematic |
-| idle current | idle_ua (project row) | <= 0.1 uA at typical | 0.006 uA at typical; fast_hot 1.0 uA (printed) | extracted core, power-down cells schematic |
+| wake | wake (project row) | <= 64 clk cycles (WAKE_CYCLES) | 32.8 clk cycles at slow_cold after 20 ns of power-down, 24.7 from the BIAS_EN-low operating point; typical 6.7 / 5.7, fast_hot 3.7 / 1.6 | extracted core, power-down cells schematic |
+| idle current | idle_ua (project row) | <= 0.1 uA at typical | 0.0076 uA | extracted core, power-down cells schematic |
 | bias current, rings stopped | idd_bias (printed, no row) | none | 39.1 uA at typical, high range (26.9 uA in the low range), bias on with the rings stopped | extracted core, power-down cells schematic |
 
 ### 5.2 Energy per conversion
 
 The energy that the analog blocks draw for one conversion is given below at typical, 1.2 V, in
 the high range. It is not a simulated conversion. pertherm/datasheet.py computes it from two
-supply currents of the transistor benches of CI on a clean clone of commit 7a4f0fe and from the
-cycle counts of pt_ctrl's RTL. While the rings run, the blocks draw idd_sampling_high, 87.2 uA
+supply currents of the transistor benches of CI on a clean clone of commit 719f024 and from the
+cycle counts of pt_ctrl's RTL. While the rings run, the blocks draw idd_sampling_high, 87 uA
 (extracted). With the bias up and the rings stopped, they draw idd_bias, 39.1 uA (extracted
 core, power-down cells schematic).
 
@@ -273,10 +273,10 @@ pause between conversions (46.9 uW at 1.2 V).
 
 | window | bias_on | cycles at idd_bias | cycles at idd_sampling_high | at 50 MHz (nJ) | at 100 MHz (nJ) |
 |---|---|---|---|---|---|
-| short (256 cycles) | low, from power-down | 194 | 400 | 1.02 | 0.510 |
-| short (256 cycles) | high, back to back | 130 | 400 | 0.959 | 0.480 |
-| long (4096 cycles) | low, from power-down | 194 | 4240 | 9.06 | 4.53 |
-| long (4096 cycles) | high, back to back | 130 | 4240 | 9.00 | 4.50 |
+| short (256 cycles) | low, from power-down | 194 | 400 | 1.02 | 0.509 |
+| short (256 cycles) | high, back to back | 130 | 400 | 0.957 | 0.479 |
+| long (4096 cycles) | low, from power-down | 194 | 4240 | 9.04 | 4.52 |
+| long (4096 cycles) | high, back to back | 130 | 4240 | 8.98 | 4.49 |
 
 The figures leave out the logic's own energy (pt_ctrl and pt_head, on clk and on the ring
 clocks) and, with bias_on low, the idle current between conversions, which is small.
@@ -290,50 +290,53 @@ Results). They were made as follows.
 
 The table gives the worst figure over the three corners (typical tt 1.2 V 27 C; slow_cold ss
 1.14 V -40 C; fast_hot ff 1.26 V 125 C) and, where the row says so, over -40, 27 and 125 C at
-each corner. Every figure comes from one run, CI on a clean clone of commit 7a4f0fe (`.ci/run`,
+each corner. Every figure comes from one run, CI on a clean clone of commit 719f024 (`.ci/run`,
 which runs `make check`: `signoff run signoff/pertherm.toml` and `signoff run
 signoff/pertherm_core.toml` side by side). The commits after it change documents only. In that
 run the bias cell, mirror and temperature ring are their extracted layouts (Magic, capacitance
-only, the bias cell with its parallel fingers joined by pertherm/merge_fingers.py) and the
-reference ring and buffers are schematic. The model rows read the model's parameter files of
-`make model` at commit e18ac94, fitted per sample to the run's own block simulations.
+only, the bias cell with its parallel fingers joined by pertherm/merge_fingers.py), and the
+reference ring, both ring buffers and the power-down cells pt_pdn and pt_start are schematic.
+The model rows read the model's parameter files of `make model` at commit e18ac94, fitted per
+sample to the run's own block simulations (design failure 42).
 
 The figures are given in the table below with the limit of each row and the netlist that each
 run simulated.
 
 | row | limit | figure | netlist | bench |
 |---|---|---|---|---|
-| sensitivity | >= 0.3 %/K | 0.331 %/K at fast_hot (typical 0.494, slow_cold 0.804) | extracted | tsense |
+| sensitivity | >= 0.3 %/K | 0.331 %/K at fast_hot (typical 0.495, slow_cold 0.803) | extracted | tsense |
 | sensitivity (core) | >= 0.3 %/K | 0.331 %/K at fast_hot (typical 0.496, slow_cold 0.804) | extracted core, bias cell finger by finger | tsense (deck bench/tsense_core.sp, signoff/pertherm_core.toml) |
 | sensitivity_stretch | >= 0.5 %/K | 0.331 %/K at fast_hot, missed (stretch, gates nothing) | extracted | tsense |
-| tring_low_mhz | 1 to 400 MHz | 2.68 MHz at slow_cold -40 C; 56.0 MHz at fast_hot 125 C | extracted | rings |
-| tring_high_mhz | 1 to 400 MHz | 10.35 MHz at slow_cold -40 C; 236.1 MHz at fast_hot 125 C | extracted | rings |
+| tring_low_mhz | 1 to 400 MHz | 2.67 MHz at slow_cold -40 C; 55.8 MHz at fast_hot 125 C | extracted | rings |
+| tring_high_mhz | 1 to 400 MHz | 10.32 MHz at slow_cold -40 C; 235.6 MHz at fast_hot 125 C | extracted | rings |
 | rring_mhz | 20 to 300 MHz | 52.9 MHz (slow_cold 125 C) to 123.9 MHz (fast_hot -40 C) | schematic (reference ring) | rings |
-| range_ratio | 3.6 to 4.4 | 3.82 (slow_cold 27 C) to 4.21 (typical and fast_hot, 125 C) | extracted | rings |
-| ratio_bow (project row) | -1 to +1 % | -2.51 % slow_cold, +1.39 % fast_hot, +0.21 % typical: out of reach after three attempts, on signoff/pending | extracted | tratio |
-| tring_mismatch_low / _high | <= 4 % | 2.97 % / 2.35 % (30 samples at typical) | extracted | tmc |
-| idd_sampling_high | <= 150 uA at typical | 87.2 uA | extracted | supply |
-| startup | <= 10 us | 0.96 us at slow_cold (typical and fast_hot 0.087 us) | extracted | startup |
-| wake (project row) | <= 64 clk cycles (WAKE_CYCLES) | 32.8 at slow_cold after 20 ns of power-down, 24.7 from power-down; typical 6.7, fast_hot 3.7 | extracted core, power-down cells schematic | wake |
-| idle_ua (project row) | <= 0.1 uA at typical | 0.006 uA at typical; fast_hot 1.0 uA (printed) | extracted core, power-down cells schematic | idle |
-| idd_bias (printed, no row) | none | 39.1 uA at typical, high range (26.9 uA in the low range), bias on with the rings stopped | extracted core, power-down cells schematic | leg |
-| tap_low_v / tap_low_v_corners (project rows) | <= 0.1 V | 0.000 V at slow_cold over 10 samples (highest -0.0004 V); every corner 0.000 V | extracted | tap |
-| startup_leg (project row) | <= 0.05 % | 2.2e-5 % at fast_hot (typical 2.6e-6 %, slow_cold 2.1e-6 %) | extracted core, power-down cells schematic | leg |
-| header_drop (project row) | <= 2 mV | 1.39 mV at fast_hot (typical 0.45, slow_cold 0.05) | extracted core, power-down cells schematic | leg |
-| startup_trip_margin (project row) | >= 100 mV | 225 mV at slow_cold (trip 0.334 V); typical 279, fast_hot 370 | extracted core, power-down cells schematic | leg |
-| function_typical | <= 1.5 LSB | 0.21 LSB (one high-range conversion at 100 MHz) | extracted + pt_probe RTL | probe |
-| function_corners | <= 1.5 LSB | 0.58 LSB at fast_hot; slow_cold 0.45, typical 0.21 | extracted + pt_probe RTL | probe |
+| range_ratio | 3.6 to 4.4 | 3.83 (slow_cold 27 C) to 4.22 (typical and fast_hot, 125 C) | extracted | rings |
+| ratio_bow (project row) | -1 to +1 % | -2.55 % slow_cold, +1.24 % fast_hot, +0.31 % typical: out of reach after three attempts, on signoff/pending | extracted | tratio |
+| tring_mismatch_low / _high | <= 4 % | 3.51 % / 2.73 % (30 samples at typical) | extracted | tmc |
+| idd_sampling_high | <= 150 uA at typical | 87.0 uA | extracted | supply |
+| startup | <= 10 us | 0.81 us at slow_cold (typical and fast_hot 0.087 us) | extracted | startup |
+| function_typical | <= 1.5 LSB | 0.46 LSB (one high-range conversion from power-down at 100 MHz) | extracted + pt_probe RTL | probe |
+| function_corners | <= 1.5 LSB | 0.62 LSB at slow_cold; fast_hot 0.40, typical 0.46 | extracted + pt_probe RTL | probe |
 | frame_flags / frame_flags_restart | 0 / 0 | 0 / 0 at every corner | extracted + pt_probe RTL | probe, restart |
-| restart (project row) | <= 1.5 LSB | 0.74 LSB at typical; fast_hot 0.70, slow_cold 0.23 | extracted + pt_probe RTL | restart |
-| estimate_1v2 | <= 5 C | 4.62 C at fast_hot (sample 4); slow_cold 2.63, typical 0.28 (10 samples each) | model, fitted to block runs (bias cell, mirror, ring extracted; reference ring schematic) | model |
-| estimate_supply | <= 10 C | 7.29 C at slow_cold (sample 5); fast_hot 5.06, typical 0.86 | model, as above | model |
-| estimate_1v2_stretch | <= 3 C | 4.62 C at fast_hot, missed (stretch, gates nothing) | model | model |
-| model_agreement | <= 2 % | 1.76 % at slow_cold; fast_hot 0.68, typical 0.62 | model against extracted rings at six unfitted points | model (unseeded) |
-| estimate_1v2_transistor (project row) | <= 5 C | 2.84 C at fast_hot (high range, -40 C); slow_cold 1.90, typical 0.97 | extracted core rings, each corner's part calibrated at 25 C and 100 C | accuracy |
-| estimate_supply_transistor (project row) | <= 10 C | 8.71 C at fast_hot (high range, 125 C, 1.26 V); slow_cold 7.00, typical 3.16 | as above | accuracy |
-| logic_bench / logic_reset | 0 / 0 | 0 failures of 3928 checks (2259 in a chain of one head, 1669 in a chain of four) / 0 unknown outputs of 23 | pt_ctrl and pt_head RTL around the model | logic |
+| restart (project row) | <= 1.5 LSB | 0.70 LSB at fast_hot, bias_on high; slow_cold 0.23, typical 0.06 | extracted + pt_probe RTL | restart |
+| tap_low_v (project row) | <= 0.1 V | -0.0008 V at slow_cold, the highest of 6 mismatch samples (lowest -0.0023 V) | extracted | tap |
+| tap_low_v_corners (project row) | <= 0.1 V | -0.0005 V at typical; slow_cold -0.0008, fast_hot -0.0007 | extracted | tap |
+| startup_leg (project row) | <= 0.05 % | 2.2e-5 % at fast_hot (typical 2.6e-6, slow_cold 2.1e-6), worse of both ranges | extracted core, power-down cells schematic | leg |
+| header_drop (project row) | <= 2 mV | 1.39 mV at fast_hot (typical 0.45, slow_cold 0.05) | extracted core, power-down cells schematic | leg |
+| startup_trip_margin (project row) | >= 100 mV | 225 mV at slow_cold (T 0.559 V, trip 0.334 V); typical 279, fast_hot 370 | extracted core, power-down cells schematic | leg |
+| wake (project row) | <= 64 clk cycles (WAKE_CYCLES) | 32.8 clk cycles at slow_cold after 20 ns of power-down, 24.7 from the BIAS_EN-low operating point; typical 6.7 / 5.7, fast_hot 3.7 / 1.6 | extracted core, power-down cells schematic | wake |
+| idle_ua (project row) | <= 0.1 uA at typical | 0.0076 uA | extracted core, power-down cells schematic | idle |
+| idle_ua_fast_hot (project row, printed) | <= 0.1 uA | 1.24 uA at fast_hot, missed (stretch, gates nothing): 0.96 uA of it is the header's leakage | extracted core, power-down cells schematic | idle |
+| idd_bias (printed, no row) | none | 39.1 uA at typical, high range (26.9 uA in the low range), bias on with the rings stopped | extracted core, power-down cells schematic | leg |
+| estimate_1v2 | <= 5 C | 4.70 C at fast_hot (sample 4); slow_cold 2.63, typical 0.29 (10 samples each) | model, fitted to block runs (bias cell, mirror, ring extracted; the rest schematic) | model |
+| estimate_supply | <= 10 C | 7.35 C at slow_cold (sample 5); fast_hot 5.11, typical 0.94 | model, as above | model |
+| estimate_1v2_stretch | <= 3 C | 4.70 C at fast_hot, missed (stretch, gates nothing) | model | model |
+| model_agreement | <= 2 % | 1.83 % at slow_cold; fast_hot 0.77, typical 0.62 | model against extracted rings at six unfitted points | model (unseeded) |
+| estimate_1v2_transistor (project row) | <= 5 C | 2.87 C at fast_hot; slow_cold 1.83, typical 1.00 | extracted core rings, each corner's part calibrated at 25 C and 100 C | accuracy |
+| estimate_supply_transistor (project row) | <= 10 C | 8.80 C at fast_hot; slow_cold 7.11, typical 3.25 | as above | accuracy |
+| logic_bench / logic_reset | 0 / 0 | 0 failures of 6930 checks (3438 in a chain of one head, 3492 in a chain of four) / 0 unknown outputs of 25 | pt_ctrl and pt_head RTL around the model | logic |
 | flow_routed | 0 | 0 violations in either design (router check and antennas of the final design) | pt_ctrl and pt_head, each through the kit's OpenROAD flow | flow |
-| flow_setup_slack / flow_hold_slack | >= 0 ns | 1.0717 ns (pt_head, slow) / 0.1143 ns (pt_head, fast), 5 % derate; pt_ctrl 1.7129 / 0.1183 ns | as above | flow |
+| flow_setup_slack / flow_hold_slack | >= 0 ns | 1.0717 ns (pt_head, slow) / 0.1143 ns (pt_head, fast), 5 % derate; pt_ctrl 1.7182 / 0.1211 ns | as above | flow |
 | flow_ring_clock / flow_derate | <= 2.5 ns / >= 5 % | 2.5 ns / 5 % | read back from the flow's timer | flow |
 
 The row ratio_bow is still open on the sign-off's pending list.
@@ -343,11 +346,12 @@ figures are those of the flow note (pt_ctrl and pt_head: place and route, sectio
 were given as follows.
 
 The figures below come from the routed layouts with extracted parasitics, in the bench `flow` of
-CI on a clean clone of commit 7a4f0fe (`.ci/run`, which runs `signoff run
-signoff/pertherm.toml`), the same as in CI on 7b54392. The bench took 88 s of wall time there,
-both designs side by side, on a machine whose 8 cores the other runs shared. Route violations
-are summed over both designs, and each slack and the derate are the smaller of the two designs'.
-The ring clock period is the longer of pt_head's two ring clocks, since pt_ctrl has none.
+CI on a clean clone of commit 719f024 (`.ci/run`, which runs `signoff run
+signoff/pertherm.toml`), with pt_ctrl's bias_on, bias_en and wake counter. The bench took 108 s
+of wall time there, both designs side by side, on a machine whose 8 cores the other runs shared.
+Route violations are summed over both designs, and each slack and the derate are the smaller of
+the two designs'. The ring clock period is the longer of pt_head's two ring clocks, since
+pt_ctrl has none.
 
 | figure | value | limit | read from |
 |---|---|---|---|
@@ -447,8 +451,8 @@ pertherm/accuracy.py.
 ## 7. Layout
 
 The bias cell, the mirror and the temperature ring are drawn, and their areas are given below
-(signoff run signoff/pertherm_core.toml in CI on a clean clone of commit e6f0d74). Each has no
-DRC error in the kit's deck and matches its schematic in LVS.
+(signoff run signoff/pertherm_core.toml in the same CI run). Each has no DRC error in the kit's
+deck and matches its schematic in LVS.
 
 | cell | area (um2) |
 |---|---|
@@ -490,10 +494,9 @@ the PMOS starvers on VBP are taken to carry the same relative noise as the NMOS 
 count's quantisation is not included (up to one LSB).
 
 The figures are given below at each corner's own supply and temperature. They come from the run
-`signoff sim signoff/pertherm.toml noise -j 2 --out build/signoff/noise` on commit 4ac7f46 with
-changes not committed. The count and the temperature slopes come from the model (model/params at
-commit e18ac94). The last column gives the temperature noise from the ring's own slope at a held
-supply, for comparison.
+`signoff sim signoff/pertherm.toml noise -j 3 --out build/signoff/noise` on commit 6ffcbe8. The
+count and the temperature slopes come from the model (model/params at commit e18ac94). The last
+column gives the temperature noise from the ring's own slope at a held supply, for comparison.
 
 | corner | range | starve current (uA) | current noise (nA rms) | relative (ppm) | count, long window | count noise (LSB rms) | temperature noise (C rms) | at a held supply (C rms) |
 |---|---|---|---|---|---|---|---|---|
