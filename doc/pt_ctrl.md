@@ -245,18 +245,18 @@ and the four bits behind them were scan_in's.
 
 ## Bench around the ring model
 
-The self-checking bench is compiled twice, for a chain of one head (pt_probe) and for a chain
-of four (pt_ctrl with four pt_head, wired as in section "Chained scan path"). Each head is
-driven by its own `pt_analog_model`, the real-number model of pt_analog, at its own supply and
-temperature, and its clk can be a delayed copy of the host's. bias_en reaches every model,
-whose rings give no edge while it is low or for the model's wake after its rise (WAKE_NS,
-330 ns, the wake bench's slowest). ring_en enables the model rings, range selects the temperature rings' bias range,
-and each model's tclk and rclk clock its head's counters. A ring's expected count is its
-model frequency at the start of the conversion times the window (cycles times the clk
-period), met within one edge. A count past 65535 must
-read 65535 with the overflow bit set, and a ring that the model gives no edge must read 0 with
-the timeout bit set. Every chain is shifted out after every conversion, with a known pattern
-behind it on scan_in, which must follow the N x 36 frame bits.
+The self-checking bench is compiled twice, for a chain of one head (pt_probe) and for a chain of
+four (pt_ctrl with four pt_head, wired as in section "Chained scan path"). Each head is driven
+by its own `pt_analog_model`, the real-number model of pt_analog, at its own supply and
+temperature, and its clk can be a delayed copy of the host's. bias_en reaches every model, whose
+rings give no edge while it is low or for the model's wake after its rise (WAKE_NS, 330 ns, the
+wake bench's slowest). ring_en enables the model rings, range selects the temperature rings'
+bias range, and each model's tclk and rclk clock its head's counters. A ring's expected count is
+its model frequency at the start of the conversion times the window (cycles times the clk
+period), met within one edge. A count past 65535 must read 65535 with the overflow bit set, and
+a ring that the model gives no edge must read 0 with the timeout bit set. Every chain is shifted
+out after every conversion, with a known pattern behind it on scan_in, which must follow the N x
+36 frame bits.
 
 Monitors run through every case: ring_en is low for at least 128 cycles before each rise,
 range, supply and temperature stay steady while busy, ring_en is high only while busy and for
@@ -304,21 +304,21 @@ Another file can be given with `--params` or the environment variable `PT_PARAMS
 
 With the fitted `model/params/typical.par` of commit 50a19c1 (`make model`), `signoff sim
 signoff/pertherm.toml logic` on the tree of the change that added bias_en, with WAKE_CYCLES at
-64 and WAKE_NS at 330 ns, gave `failures = 0` (6930 checks, 3438 on the chain of one and 3492
-on the chain of four) and `reset_unknown_outputs = 0` in about 8 s, the three benches running
-side by side. These figures come from the model. In the clk skew cases the last head's lock-up latch,
+64 and WAKE_NS at 330 ns, gave `failures = 0` (6930 checks, 3438 on the chain of one and 3492 on
+the chain of four) and `reset_unknown_outputs = 0` in about 8 s, the three benches running side
+by side. These figures come from the model. In the clk skew cases the last head's lock-up latch,
 sampled where the host samples scan_out, misread 48 to 162 bits in every skew profile while
 scan_out read every bit. Before that change the bench made 3928 checks (commit b0d669c). With
 pt_probe's scan_out taken from its latch instead, the bench failed 836 checks, and with the
 lock-up latches removed, 75 on the chain of four (both on the bench of commit b0d669c). On the
-bias, scratch copies of the change, with WAKE_CYCLES still at a first 256 and WAKE_NS at
-1000 ns, failed as follows (not kept): bias_en falling one edge late
-failed 104 checks, a start that does not hold bias_en on its own edge 121, bias_on ignored 64,
-ring_en not waiting for the wake 48, a wake count not cleared with bias_en low 49, every
-model's bias_en tied high 309, a model with no wake 3, and a model wake of 3000 ns 171. The
-planted fault `tests/faults/carry_gated_by_window.patch` lets the window gate the middle
-stage's carry, and the bench of that change on a patched copy failed 44 checks (38 on the
-chain of one, 6 on the chain of four), as before.
+bias, scratch copies of the change, with WAKE_CYCLES still at a first 256 and WAKE_NS at 1000
+ns, failed as follows (not kept): bias_en falling one edge late failed 104 checks, a start that
+does not hold bias_en on its own edge 121, bias_on ignored 64, ring_en not waiting for the wake
+48, a wake count not cleared with bias_en low 49, every model's bias_en tied high 309, a model
+with no wake 3, and a model wake of 3000 ns 171. The planted fault
+`tests/faults/carry_gated_by_window.patch` lets the window gate the middle stage's carry, and
+the bench of that change on a patched copy failed 44 checks (38 on the chain of one, 6 on the
+chain of four), as before.
 
 The reset test (`bench/logic/tb_pt_ctrl_reset.sv`) holds a chain of four heads and a pt_probe.
 It looks at pt_ctrl's eight outputs, every head's done_out, scan_out and scan_next, and
