@@ -173,8 +173,10 @@ def test_missing_port_in_the_pin_tables_fails():
 
 
 def test_garbled_results_table_fails():
-    readme = (ROOT / "README.md").read_text().replace("| 87.2 uA | extracted | supply |",
-                                                      "| 87.2 uA | extracted |")
+    # the supply row loses its last cell, whatever its figure
+    readme = re.sub(r"^(\| idd_sampling_high \|.*\|) supply \|$", r"\1",
+                    (ROOT / "README.md").read_text(), count=1, flags=re.M)
+    assert "| supply |" not in readme.split("| idd_sampling_high |")[1].splitlines()[0]
     with pytest.raises(DatasheetError, match="table row of 4 cells"):
         datasheet.transistor_results(readme)
 
