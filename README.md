@@ -104,10 +104,11 @@ The model bench also prints the estimate with the transistor-minus-model residua
 unfitted points added to the model, which no row reads: 7.98 C at fast_hot at 1.2 V and over
 supply, 4.28 / 7.25 C at slow_cold and 2.72 / 3.91 C at typical (the same run). The direct
 reading on the transistors, which the rows take, is lower at 1.2 V. The accuracy record (`make
-accuracy`, doc/accuracy.md, made at commit 0b52761 before the tap moved and the power-down cells
-came) reads 44 points a corner: over supply 7.00 C at slow_cold and 8.71 C at fast_hot (design
-failure 35); it was not run again on this circuit, whose nine-point CI bench reads 7.11 and
-8.80 C there.
+accuracy`, doc/accuracy.md, on a fresh clone of commit dd31035, the circuit of the CI run) reads
+44 points a corner and nine points of three mismatch samples at fast_hot: its worst errors of the
+nominal parts are those of the CI bench, 2.87 C at 1.2 V and 8.80 C over supply at fast_hot
+(7.11 C over supply at slow_cold), and a mismatch sample at fast_hot reads 9.46 C over supply
+(design failure 35).
 
 Power-down. The probe rests with BIAS_EN low between conversions: pt_pdn's header (100 um /
 0.13 um) cuts the bias stack and the mirror's input leg from VDD, VX, VBN and T are pulled to
@@ -228,7 +229,7 @@ steps of 20 mV at five temperatures, 44 points a corner, and nine points of each
 samples at fast_hot, each part calibrated from its own counts at 25 C and 100 C, 1.2 V. It writes
 the accuracy record, `doc/accuracy.md` with `doc/accuracy_points.csv` and `doc/accuracy_error.png`
 (generated, committed), and fails where a point failed; ACCURACY_JOBS (8) sets its parallel runs
-(the committed record took 574 s with 8 on a fresh clone, alone on the machine, its netlists and
+(the committed record took 743 s with 8 on a fresh clone, alone on the machine, its netlists and
 layout built first).
 
 The datasheet is `doc/datasheet.md`.

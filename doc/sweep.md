@@ -32,7 +32,7 @@ The ring frequencies of the surface span the ranges below.
 ## Transistor points
 
 The transistor points come from the model bench's unseeded run at each corner (`signoff sim
-signoff/pertherm.toml model -j 3 --samples 0 --out build/signoff/sweep` on commit 0b52761). Each
+signoff/pertherm.toml model -j 3 --samples 0 --out build/signoff/sweep` on commit dd31035). Each
 is the model minus the transistor rings, over the transistor rings, at a point that the bench's
 own fit did not use. The bench's model is fitted in the same run on the corner's shape, so it is
 close to, and not the same as, the parameter file of the surface. The bias cell, mirror and
@@ -40,6 +40,6 @@ temperature ring are their extracted layouts, and the reference ring and buffers
 
 | corner | worst (%) | ring | at |
 |---|---|---|---|
-| typical | -0.615 | reference | 125 C, 1.14 V |
-| slow_cold | +1.759 | high | -40 C, 1.26 V |
-| fast_hot | +0.682 | high | 125 C, 1.26 V |
+| typical | -0.616 | reference | 125 C, 1.14 V |
+| slow_cold | +1.828 | high | -40 C, 1.26 V |
+| fast_hot | +0.772 | high | 125 C, 1.26 V |
