@@ -406,13 +406,13 @@ and 100 C. The lines are at 1.2 V, and the shaded band spans 1.14 to 1.26 V. Fro
 The model's agreement with the transistor rings was checked at six points of supply and
 temperature that the model bench's fit did not use. The worst differences, model minus
 transistor, are given below. They come from the model bench's unseeded runs, `signoff sim
-signoff/pertherm.toml model -j 3 --samples 0 --out build/signoff/sweep` on commit 0b52761.
+signoff/pertherm.toml model -j 3 --samples 0 --out build/signoff/sweep` on commit dd31035.
 
 | corner | worst difference (%) | ring | at |
 |---|---|---|---|
-| typical | -0.615 | reference | 125 C, 1.14 V |
-| slow_cold | +1.759 | high | -40 C, 1.26 V |
-| fast_hot | +0.682 | high | 125 C, 1.26 V |
+| typical | -0.616 | reference | 125 C, 1.14 V |
+| slow_cold | +1.828 | high | -40 C, 1.26 V |
+| fast_hot | +0.772 | high | 125 C, 1.26 V |
 
 ### 6.3 Estimate on transistors
 
@@ -425,22 +425,22 @@ Estimate accuracy on transistors, which lists every point. Its points were simul
 sim signoff/pertherm.toml accuracy_record -j 8 --corner typical,slow_cold,fast_hot -D shares=8
 --at share=1,2,3,4,5,6,7,8 --out build/signoff/accuracy` and `signoff sim signoff/pertherm.toml
 accuracy_record -j 8 --corner fast_hot --samples 3 -D shares=3 --at share=1,2,3 --out
-build/signoff/accuracy_samples` on commit 0b52761.
+build/signoff/accuracy_samples` on commit dd31035.
 
 The worst estimate errors, |T_est - T|, are given below for each corner's nominal part in each
 range and for the mismatch samples in both ranges together.
 
 | corner | part | range | worst at 1.2 V (C) | at | worst over 1.14 to 1.26 V (C) | at |
 |---|---|---|---|---|---|---|
-| typical | nominal | low | 0.69 | -40 C, 1.20 V | 2.12 | 125 C, 1.14 V |
-| typical | nominal | high | 0.97 | 125 C, 1.20 V | 3.16 | 125 C, 1.26 V |
-| slow_cold | nominal | low | 1.13 | -40 C, 1.20 V | 7.00 | 125 C, 1.14 V |
-| slow_cold | nominal | high | 1.90 | -40 C, 1.20 V | 6.57 | 125 C, 1.14 V |
-| fast_hot | nominal | low | 1.07 | 125 C, 1.20 V | 5.73 | 125 C, 1.26 V |
-| fast_hot | nominal | high | 2.84 | -40 C, 1.20 V | 8.71 | 125 C, 1.26 V |
-| fast_hot | sample 1 | both | 2.80 | -40 C, 1.20 V | 8.57 | 125 C, 1.26 V |
-| fast_hot | sample 2 | both | 3.04 | -40 C, 1.20 V | 8.85 | 125 C, 1.26 V |
-| fast_hot | sample 3 | both | 2.68 | -40 C, 1.20 V | 9.46 | 125 C, 1.26 V |
+| typical | nominal | low | 0.63 | -40 C, 1.20 V | 2.12 | 125 C, 1.14 V |
+| typical | nominal | high | 1.00 | 125 C, 1.20 V | 3.25 | 125 C, 1.26 V |
+| slow_cold | nominal | low | 0.78 | -40 C, 1.20 V | 7.11 | 125 C, 1.14 V |
+| slow_cold | nominal | high | 1.83 | -40 C, 1.20 V | 6.61 | 125 C, 1.14 V |
+| fast_hot | nominal | low | 1.17 | 125 C, 1.20 V | 5.78 | 125 C, 1.26 V |
+| fast_hot | nominal | high | 2.87 | -40 C, 1.20 V | 8.80 | 125 C, 1.26 V |
+| fast_hot | sample 1 | both | 2.48 | -40 C, 1.20 V | 8.46 | 125 C, 1.26 V |
+| fast_hot | sample 2 | both | 2.88 | -40 C, 1.20 V | 8.81 | 125 C, 1.26 V |
+| fast_hot | sample 3 | both | 2.78 | -40 C, 1.20 V | 9.46 | 125 C, 1.26 V |
 
 ![Estimate error on transistors at 1.2 V](accuracy_error.png)
 
@@ -494,7 +494,7 @@ the PMOS starvers on VBP are taken to carry the same relative noise as the NMOS 
 count's quantisation is not included (up to one LSB).
 
 The figures are given below at each corner's own supply and temperature. They come from the run
-`signoff sim signoff/pertherm.toml noise -j 3 --out build/signoff/noise` on commit 6ffcbe8. The
+`signoff sim signoff/pertherm.toml noise -j 3 --out build/signoff/noise` on commit fb0af07. The
 count and the temperature slopes come from the model (model/params at commit e18ac94). The last
 column gives the temperature noise from the ring's own slope at a held supply, for comparison.
 
