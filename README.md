@@ -146,7 +146,9 @@ window gating the ring counter's middle carry failed logic_bench (44 failures), 
 reference inverters' NMOS stack at twice its length failed model_agreement (8.0 % at typical).
 
 CI wall time: 1740 s (commit 719f024, `.ci/run`'s last line, 8 cores, nothing else running on
-the machine), within the 1800 s aimed at. The whole probe's spec check took 1264 s and its fault
+the machine), within the 1800 s aimed at. CI on a clean clone of dd34564, whose later records,
+documents and one datasheet test changed nothing that the benches simulate, gave every figure
+of the table to the last digit in 1647 s (spec check 1217 s, faults 406 s). The whole probe's spec check took 1264 s and its fault
 run 456 s, with the drawn core's sign-off (107 s over its checks, 92 s of them its spec check)
 beside them. The runs add up to about 179 run-minutes (151 in the whole probe's spec check, 3.4 in
 the core's, 24.6 in the faults). The spec check ends with the restart runs, which signoff starts
