@@ -53,9 +53,15 @@ foreach temp_c -40 27 125
   let win_start = win_late
   let opened    = 0
   let t_check   = t_first
+  let t_prev    = 0
   while t_check < win_end
     let n_pts = length(time)
     let t_now = time[n_pts-1]
+    * a transient that no longer advances has stopped: leave, and let the measures fail
+    if t_now <= t_prev
+      break
+    end
+    let t_prev = t_now
     let up    = v(tap) gt v(mid)
     let rises = up[1,n_pts-1] gt up[0,n_pts-2]
     if opened eq 0
