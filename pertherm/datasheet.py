@@ -38,6 +38,7 @@ ERROR_PLOT = "datasheet_error.png"
 CTRL_CONSTANTS = ("SETTLE_CYCLES", "WIN_SHORT", "WIN_LONG", "RING_OFF_MIN", "TIMEOUT_CYCLES",
                   "WAKE_CYCLES", "FRAME_BITS")
 CLOCKS_MHZ = (50.0, 100.0)
+# drain with both rings near 80 MHz at a 100 MHz clk (slower rings make it longer)
 DRAIN_CYCLES = (8, 13)
 STARTS = ("power-down", "ring-off", "bias held")
 POWER_ROWS = (("wake", "wake"), ("idle_ua", "idle current"),

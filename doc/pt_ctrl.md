@@ -93,11 +93,17 @@ scan_out, scan_en and scan_in.
 7. ring_en and busy drop together on the next edge. With start still high, the next conversion
    is accepted on the edge after and goes on with step 1.
 
-A short-window conversion at 100 MHz with live rings takes about 66 + 1 + 128 + 256 + 8 to 13
-+ 2 cycles from start to the end of busy (about 4.7 us) when the bias wakes for it, about 130 +
-1 + 128 + 256 + 8 to 13 + 2 (5.3 us) for a start in the ring-off wait, and about 2 + 1 + 128 +
-256 + 8 to 13 + 2 (4.0 us) with bias_on held high since long before the start. start is
-ignored while busy; range and win_long changes while busy wait for the next start.
+The drain lasts about two periods of the slower ring plus about six clk cycles. Each ring
+domain sees the window close through its own two-flop synchroniser, clocked by its ring, and
+lands its last carries before its report falls, and the report then passes the head's
+synchroniser, the done flag and pt_ctrl's two done flops. It is 8 to 13 cycles only with both
+rings near 80 MHz at a 100 MHz clk. Slower rings make it longer, so busy marks the end of a
+conversion. With such rings a short-window conversion at 100 MHz takes about 66 + 1 + 128 +
+256 + 8 to 13 + 2 cycles from start to the end of busy (about 4.7 us) when the bias wakes for
+it, about 130 + 1 + 128 + 256 + 8 to 13 + 2 (5.3 us) for a start in the ring-off wait, and
+about 2 + 1 + 128 + 256 + 8 to 13 + 2 (4.0 us) with bias_on held high since long before the
+start. start is ignored while busy; range and win_long changes while busy wait for the next
+start.
 
 The waits counted in clk cycles are listed below. Each is shortest at 100 MHz, the fastest clk
 that the logic is timed for, and must hold what it waits for there.
