@@ -144,12 +144,22 @@ A conversion runs as follows (clk cycles).
    is accepted on the edge after. bias_en falls 128 cycles after ring_en unless bias_on holds it
    (section 5).
 
-The time from start to the end of busy is given below for three starts. A start from power-down
-waits the wake of step 2, 64 + 2 cycles before ring_en rises, since the ring-off time is always
-over by then. A start as soon as the previous conversion has ended finds the bias still up and
-waits the whole ring-off time, 128 + 2 cycles. A start with bias_on high since long before waits
-for neither, and ring_en rises 2 cycles after it. The drain of step 5 takes 8 to 13 cycles with
-live rings.
+The time from start to the end of busy is given below for three starts, with both rings near 80
+MHz and a 100 MHz clk, as in the high range at typical and 27 C (section 6.2). The column at 50
+MHz gives the same cycle counts in microseconds. With slower rings each row grows by the longer
+drain, as in the low range at slow_cold and -40 C. A start from power-down waits the wake of
+step 2, 64 + 2 cycles before ring_en rises, since the ring-off time is over by then. Within 128
+cycles of the release of reset it is not yet over, because it is counted from the release, and a
+start there waits up to 128 + 2 cycles. A start as soon as the previous conversion has ended
+finds the bias still up and waits the whole ring-off time, 128 + 2 cycles. A start with bias_on
+high since long before waits for neither, and ring_en rises 2 cycles after it.
+
+The drain of step 5 lasts about two periods of the slower ring plus about six clk cycles. Each
+ring domain sees the window close through its own two-flop synchroniser, clocked by its ring,
+and lands its last carries before its report falls. The report then passes the head's
+synchroniser, the done flag and pt_ctrl's two done flops. The drain is 8 to 13 cycles only with
+both rings near 80 MHz at a 100 MHz clk. Slower rings make it longer, so busy marks the end of a
+conversion.
 
 | window | start | clk cycles | at 50 MHz (us) | at 100 MHz (us) |
 |---|---|---|---|---|
@@ -264,12 +274,13 @@ cycle counts of pt_ctrl's RTL. While the rings run, the blocks draw idd_sampling
 core, power-down cells schematic).
 
 The rings run from ring_en's rise to the end of busy, through the settle wait, the window and
-the drain, which is taken at its longest (13 cycles). With bias_on low, the bias is up with the
-rings stopped for the wake (64 + 2 cycles from the start to ring_en's rise) and for the ring-off
-time of 128 cycles after ring_en's fall. With bias_on high and conversions back to back, one
-conversion's period holds the ring-off gap, 128 + 2 cycles from ring_en's fall to its next rise,
-and the rings' run. The bias held by bias_on also draws idd_bias whenever the host leaves a
-pause between conversions (46.9 uW at 1.2 V).
+the drain, which is taken at 13 cycles, its longest with both rings near 80 MHz at a 100 MHz clk
+(section 4). With bias_on low, the bias is up with the rings stopped for the wake (64 + 2 cycles
+from the start to ring_en's rise) and for the ring-off time of 128 cycles after ring_en's fall.
+With bias_on high and conversions back to back, one conversion's period holds the ring-off gap,
+128 + 2 cycles from ring_en's fall to its next rise, and the rings' run. The bias held by
+bias_on also draws idd_bias whenever the host leaves a pause between conversions (46.9 uW at 1.2
+V).
 
 | window | bias_on | cycles at idd_bias | cycles at idd_sampling_high | at 50 MHz (nJ) | at 100 MHz (nJ) |
 |---|---|---|---|---|---|
@@ -494,7 +505,7 @@ the PMOS starvers on VBP are taken to carry the same relative noise as the NMOS 
 count's quantisation is not included (up to one LSB).
 
 The figures are given below at each corner's own supply and temperature. They come from the run
-`signoff sim signoff/pertherm.toml noise -j 3 --out build/signoff/noise` on commit fb0af07. The
+`signoff sim signoff/pertherm.toml noise -j 3 --out build/signoff/noise` on commit 88ad01c. The
 count and the temperature slopes come from the model (model/params at commit e18ac94). The last
 column gives the temperature noise from the ring's own slope at a held supply, for comparison.
 
