@@ -285,8 +285,7 @@ finding; figures are in the README's results table with their runs.
        not timed.
      - medium
      - Fixed: pt_ctrl takes done through two flops (pt_sync), and each head's done flag only
-       rises during the drain, so the chain's output never pulses. The drain lasts about
-       two periods of the slower ring plus about six clk cycles.
+       rises during the drain, so the chain's output never pulses.
      - logic bench (every conversion of the chain of four, drain checked); flow of pt_ctrl
        and pt_head (rows flow_setup_slack and flow_hold_slack)
    * - C4

@@ -93,10 +93,8 @@ scan_out, scan_en and scan_in.
 7. ring_en and busy drop together on the next edge. With start still high, the next conversion
    is accepted on the edge after and goes on with step 1.
 
-The drain lasts about two periods of the slower ring plus about six clk cycles. Each ring
-domain sees the window close through its own two-flop synchroniser, clocked by its ring, and
-lands its last carries before its report falls, and the report then passes the head's
-synchroniser, the done flag and pt_ctrl's two done flops. It is 8 to 13 cycles only with both
+The drain of step 5 therefore lasts about two periods of the slower ring, for its window
+synchroniser and last carries, plus about six clk cycles. It is 8 to 13 cycles only with both
 rings near 80 MHz at a 100 MHz clk. Slower rings make it longer, so busy marks the end of a
 conversion. With such rings a short-window conversion at 100 MHz takes about 66 + 1 + 128 +
 256 + 8 to 13 + 2 cycles from start to the end of busy (about 4.7 us) when the bias wakes for
