@@ -154,12 +154,11 @@ start there waits up to 128 + 2 cycles. A start as soon as the previous conversi
 finds the bias still up and waits the whole ring-off time, 128 + 2 cycles. A start with bias_on
 high since long before waits for neither, and ring_en rises 2 cycles after it.
 
-The drain of step 5 lasts about two periods of the slower ring plus about six clk cycles. Each
-ring domain sees the window close through its own two-flop synchroniser, clocked by its ring,
-and lands its last carries before its report falls. The report then passes the head's
-synchroniser, the done flag and pt_ctrl's two done flops. The drain is 8 to 13 cycles only with
-both rings near 80 MHz at a 100 MHz clk. Slower rings make it longer, so busy marks the end of a
-conversion.
+The drain of step 5 lasts about two periods of the slower ring plus about six clk cycles,
+because each ring domain sees the window close through a two-flop synchroniser clocked by its
+own ring, and its report then passes the head's synchroniser, the done flag and pt_ctrl's two
+done flops. The drain is 8 to 13 cycles only with both rings near 80 MHz at a 100 MHz clk.
+Slower rings make it longer, so busy marks the end of a conversion.
 
 | window | start | clk cycles | at 50 MHz (us) | at 100 MHz (us) |
 |---|---|---|---|---|
@@ -505,7 +504,7 @@ the PMOS starvers on VBP are taken to carry the same relative noise as the NMOS 
 count's quantisation is not included (up to one LSB).
 
 The figures are given below at each corner's own supply and temperature. They come from the run
-`signoff sim signoff/pertherm.toml noise -j 3 --out build/signoff/noise` on commit 88ad01c. The
+`signoff sim signoff/pertherm.toml noise -j 3 --out build/signoff/noise` on commit 176df7a. The
 count and the temperature slopes come from the model (model/params at commit e18ac94). The last
 column gives the temperature noise from the ring's own slope at a held supply, for comparison.
 
