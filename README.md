@@ -150,16 +150,17 @@ machine), within the 1800 s aimed at. CI on a clean clone of dd34564, whose late
 and one datasheet test changed nothing that the benches simulate, gave every figure of the table to
 the last digit in 1647 s (spec check 1217 s, faults 406 s), and CI on a clean clone of 4d374b5,
 whose decks leave their pause-and-resume loop when a transient stalls, gave them again in 1627 s
-(spec check 1203 s, faults 403 s). CI on a clean clone of e7b6d96, whose commits after 4d374b5
-change documents and comments only, gave the worst figure of every row as the Results table gives
-it, in 1867 s (spec check 1382 s, faults 464 s), over the 1800 s aimed at. In the run of 719f024 the
-whole probe's spec check took 1264 s and its fault run 456 s, with the drawn core's sign-off (107 s
-over its checks, 92 s of them its spec check) beside them. The runs add up to about 179 run-minutes
-(151 in the whole probe's spec check, 3.4 in the core's, 24.6 in the faults). The spec check ends
-with the restart runs, which signoff starts after every locked row's runs (at 523 s); the project's
-rows for the tap, leg, wake and idle current add 11.7 run-minutes between them. The following table
-gives each bench's runs in that CI run, the time of one run (from its run folder's first and last
-file times, with the other runs sharing the 8 cores) and its run-minutes.
+(spec check 1203 s, faults 403 s). CI on clean clones of e7b6d96 and 639b38a, whose commits after
+4d374b5 change documents and comments only, gave the worst figure of every row as the Results table
+gives it, in 1867 s and 1854 s (spec check 1382 s and 1392 s, faults 464 s and 438 s), over the 1800
+s aimed at. In the run of 719f024 the whole probe's spec check took 1264 s and its fault run 456 s,
+with the drawn core's sign-off (107 s over its checks, 92 s of them its spec check) beside them. The
+runs add up to about 179 run-minutes (151 in the whole probe's spec check, 3.4 in the core's, 24.6
+in the faults). The spec check ends with the restart runs, which signoff starts after every locked
+row's runs (at 523 s); the project's rows for the tap, leg, wake and idle current add 11.7
+run-minutes between them. The following table gives each bench's runs in that CI run, the time of
+one run (from its run folder's first and last file times, with the other runs sharing the 8 cores)
+and its run-minutes.
 
 | bench | runs | time of one run | run-minutes |
 |---|---|---|---|
